@@ -27,4 +27,4 @@ clean:
 
 # Rewrite the README's table of results from the last sign-off report.
 results:
-	$(PYTHON) docs/results_table.py
+	$(PYTHON) doc/results_table.py

@@ -31,7 +31,7 @@ VSRCN vsrcn 0 pwl(0 {0.4-vd0/2} 1975n {0.4-vd0/2} 1980n {0.4-vd1/2} 3975n {0.4-v
 + 11975n {0.4-vd5/2} 11980n {0.4-vd6/2} 13975n {0.4-vd6/2} 13980n {0.4-vd7/2})
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(vref) v(vddd) v(xadc.clkc) v(vinp) v(vinn) i(vddr) i(vdda) i(vddd)
-* converter runs: reltol 1e-3 (docs/failures.md 20); gear integration from [spice]. Solver (docs/failures.md
+* converter runs: reltol 1e-3 (doc/failures.md 20); gear integration from [spice]. Solver (doc/failures.md
 * 26): KLU with the logic on transistors (9,213 equations; 256 s against Sparse 1.3's 421 s for the first
 * 2.2 us at tt); Sparse 1.3 with the RTL view (3,046 equations)
 .options reltol=1e-3

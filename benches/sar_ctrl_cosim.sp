@@ -38,7 +38,7 @@ Aout [d_SMP d_CMPEN d_EN8 d_EN7 d_EN6 d_EN5 d_EN4 d_EN3 d_EN2 d_EN1 d_EN0
 * SMP's second stage is a NAND2 with RST_N (SMP = a_SMP | !RST_N): the RTL already drives SMP high
 * while RST_N is low (asynchronous reset), and the gate makes that so at the operating point too, where
 * d_cosim has not run yet and gives its 0 default (tracking off: top plates floating, operating point
-* singular; docs/failures.md 19 and 26).
+* singular; doc/failures.md 19 and 26).
 XO1_SMP b_SMP a_SMP VDD VSS sg13g2_inv_1
 XO2_SMP SMP b_SMP RST_N_b VDD VSS sg13g2_nand2_1
 XO1_CMPEN b_CMPEN a_CMPEN VDD VSS sg13g2_inv_1

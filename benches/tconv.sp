@@ -11,8 +11,8 @@ VAMX amxs 0 0
 VSRCP vsrcp 0 0.4
 VSRCN vsrcn 0 0.4
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vddd)
-* converter runs: reltol 1e-3 (docs/failures.md 20); gear from [spice]; Sparse 1.3 with the RTL view
-* (docs/failures.md 26)
+* converter runs: reltol 1e-3 (doc/failures.md 20); gear from [spice]; Sparse 1.3 with the RTL view
+* (doc/failures.md 26)
 .options reltol=1e-3 sparse
 .control
 shell sh $ROOT/benches/wall.sh start

@@ -3,7 +3,7 @@ tmode: mid-scale code with the analog test route on (probe cpad on the pads) aga
 * two conversions: the first with TEST_AMUX = 1 from the settled state with the route on (the operating
 * point, 1 nF on each pad), the second with the route off: TEST_AMUX falls at 2.1 us, after the first
 * DONE (2.07 us) and before the second tracking phase (2.135 us). One transient because the RTL view of
-* the logic (d_cosim with Icarus) can neither be run twice nor twice in one process (docs/failures.md 26).
+* the logic (d_cosim with Icarus) can neither be run twice nor twice in one process (doc/failures.md 26).
 * Prints code_on, code_off, dcode_lsb, wall_s.
 * The route switched on mid-run (DR-8 recovery) is another bench, not this one.
 .param cref=20p cpad=1n tconv=0
@@ -16,8 +16,8 @@ VAMX amxs 0 pwl(0 {vdd} 2100n {vdd} 2101n 0)
 VSRCP vsrcp 0 {0.4+lsb/4}
 VSRCN vsrcn 0 {0.4-lsb/4}
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vddd)
-* converter runs: reltol 1e-3 (docs/failures.md 20); gear from [spice]; Sparse 1.3 with the RTL view
-* (docs/failures.md 26)
+* converter runs: reltol 1e-3 (doc/failures.md 20); gear from [spice]; Sparse 1.3 with the RTL view
+* (doc/failures.md 26)
 .options reltol=1e-3 sparse
 .control
 shell sh $ROOT/benches/wall.sh start

@@ -24,7 +24,7 @@ def sizes(k):
         "in_n": max(0.5, round(8 * frac, 2)),   # IN TG NMOS, L 0.5 um (DR-5 dead band); MSB ~2 kohm
         "cm_n": max(0.5, round(8 * frac, 2)),   # CM NMOS at 0.4 V, L 0.5 um; MSB ~2 kohm at ss_cold
         # REF and GND hold the bottom plates against the comparator's common-mode kick: unequal
-        # on-resistances turn it into a differential error (11 mV with REF at 4 um, docs/failures.md),
+        # on-resistances turn it into a differential error (11 mV with REF at 4 um, doc/failures.md),
         # so REF (PMOS at 0.8 V, only 0.8 V of drive) is sized to the GND NMOS's resistance
         "ref_p": max(0.3, round(14 * frac, 2)),  # REF PMOS, L 0.13 um; MSB 14 um: 368 ohm at tt
         "gnd_n": max(0.3, round(2 * frac, 2)),   # GND NMOS, full gate drive; MSB 2 um: 333 ohm at tt

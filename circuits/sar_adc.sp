@@ -21,7 +21,7 @@ Xdac  VDDD VSS VREF VCM VSP VSN XP XN PHI_IN PHI_CM
 Xcmp  VDDA VSS XP XN CLKC OUTP OUTN sar_comp
 * clock input buffer: the pin sees one cell input whatever the customer's edge, and the flip-flops'
 * own clock inverters see a fast edge (a 1 ns edge straight into 20 flip-flops stalls ngspice,
-* docs/failures.md); buf_8 for the ~150 fF of the clock net
+* doc/failures.md); buf_8 for the ~150 fF of the clock net
 Xckb  CLKI CLK VDDD VSS sg13g2_buf_8
 Xph   VDDD VSS CLKI SMP CMPEN PHI_TOP PHI_IN PHI_CM CLKC sar_phases
 Xctl  VDDD VSS CLKI RST_N OUTP OUTN SMP CMPEN

@@ -10,7 +10,7 @@
 .subckt sar_comp VDD VSS XP XN CLKC OUTP OUTN
 * tail switch: narrow, so that TAIL falls over about 0.5 ns: the input pair's Cgs kicks both top plates
 * by about 18 mV, and at 4 um the kick came faster than the CDAC bottom plates could follow, 11 mV apart
-* on the two sides (docs/failures.md); at 1 um the decision takes 0.77 ns at 0.5 LSB at tt (cmp_noise)
+* on the two sides (doc/failures.md); at 1 um the decision takes 0.77 ns at 0.5 LSB at tt (cmp_noise)
 XM0 TAIL CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input pair: L = 0.5 um from the ss_cold sweep (reverse short-channel: Vth 0.39 V at ss_cold
 * against 0.54 V at 0.13 um); W = 8 um for gm/ID about 9 at VCMT and the input-referred noise

@@ -3,7 +3,7 @@ Design review: cases that held for the plan
 
 Cases from the second review of the plan (architecture.md) that held when checked against it. Each
 entry says what the case is, in the project's words, and what the project does about it. The
-project's review table, with the bench or row that covers every finding, is docs/review.md.
+project's review table, with the bench or row that covers every finding, is doc/design_review.rst.
 
 R2-1 The reference buffer had no feedback port
 ----------------------------------------------

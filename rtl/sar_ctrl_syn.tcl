@@ -13,7 +13,7 @@ yosys opt_merge
 yosys abc -liberty $lib
 yosys opt_clean -purge
 # Clock drivers. abc picks an inv_1 for the shared falling-edge clock inverter, which then drives half
-# the flip-flops with a slow edge (and ngspice stalls on it, docs/failures.md). It becomes an inv_8,
+# the flip-flops with a slow edge (and ngspice stalls on it, doc/failures.md). It becomes an inv_8,
 # standing in for the clock tree that the flow will build; the check fails if no inverter was found.
 yosys select -set ckinv t:sg13g2_dfrbpq_1 %ci2:+\[CLK,Y\] t:sg13g2_inv_1 %i
 yosys select -assert-count 1 @ckinv

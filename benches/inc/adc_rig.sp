@@ -16,7 +16,7 @@ VDDD vddd 0 {vdd}
 * ---- clock, reset, static test pins: real edges through a source resistance ----
 * The bench clock generator switches in 0.1 ns behind 50 ohm into 10 pF of cable, probe and pin:
 * exponential edges of about 1.1 ns 10-90 % (tau 0.5 ns), crossing VDD/2 0.35 ns after the source.
-* (A 1 ns linear ramp stalled ngspice at a clock edge, docs/failures.md.)
+* (A 1 ns linear ramp stalled ngspice at a clock edge, doc/failures.md.)
 VCLK clks 0 pulse(0 {vdd} 10n 0.1n 0.1n 31.15n 62.5n)
 RCLK clks clk 50
 CCLK clk 0 10p

@@ -5,7 +5,7 @@
 *   0  the RTL (build/rtl/sar_ctrl.vvp) in d_cosim, every input through a kit buffer and every output
 *      through two kit gates (benches/sar_ctrl_cosim.sp): device evaluation 4.1 ms a Newton iteration
 *      against 10.4 ms (conv8 at tt, first 2.2 us), and no flip-flop internals, which stalled ngspice
-*      at clock edges at ff_hot (docs/failures.md 22, 26). d_cosim with Icarus runs once per ngspice
+*      at clock edges at ff_hot (doc/failures.md 22, 26). d_cosim with Icarus runs once per ngspice
 *      process: a deck with this view has one transient.
 * ngspice reads .include and .subckt unconditionally; .if chooses among instance lines only, so both
 * views are defined and the choice is one instance inside this wrapper.

@@ -3,7 +3,7 @@
 each [[spec]] row of signoff/sar_adc.toml and its included locked file, with its limit, the worst figure
 and where it fell, the status and the source of the figure. The text between the README's
 'results:begin' and 'results:end' markers is replaced; nothing is measured here.
-Run: python3 docs/results_table.py [report.json] (or `make results`)."""
+Run: python3 doc/results_table.py [report.json] (or `make results`)."""
 import json
 import pathlib
 import sys

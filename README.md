@@ -26,7 +26,7 @@ kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control in SystemVerilog, synt
 Supplies: VDDR (buffer and bias), VDDA (comparator, sampler, test routes), VDDD (phases, CDAC drivers, logic);
 VSS. In simulation the bench chooses sar_ctrl's view (benches/inc/sar_ctrl_view.sp): the synthesised netlist
 on kit-cell transistors in conv8 at tt with 20 pF, the run that the power row judges; the RTL in ngspice's
-d_cosim (Icarus), behind kit buffers and gates, in every other converter run (docs/failures.md 26). Timing: 32 clock cycles a conversion, 9 of them tracking; the comparator fires on a rising edge and the
+d_cosim (Icarus), behind kit buffers and gates, in every other converter run (doc/failures.md 26). Timing: 32 clock cycles a conversion, 9 of them tracking; the comparator fires on a rising edge and the
 decision moves the DAC on the same cycle's falling edge, 94 ns before the next strobe (rtl/TIMING.md has the
 diagram). Codes are offset binary against the 0.8 V bench reference; LSB = 1.5625 mV.
 
@@ -86,7 +86,7 @@ in the five RTL-view runs (ss_cold the slowest); tmode (two conversions in one t
 tconv (one conversion) 131 s at tt, 174 s at ss_cold, 144 s at ff_hot. The same runs took 1.6 to 2.1
 times as long in the run of 41b51ce, when vmstat showed 20-50 % of the processors' time stolen by the
 host of this virtual machine. One converter run at ss_cold: tconv meets the 10 minute target, conv8 does
-not; the whole CI misses its 30 minutes (signoff/pending, ci_time). docs/failures.md 26 has the counts
+not; the whole CI misses its 30 minutes (signoff/pending, ci_time). doc/failures.md 26 has the counts
 behind the choice of logic view and solver.
 
 ## Set-up

@@ -19,7 +19,7 @@ drawn or extracted yet.
 | DR-9 self-test on the 767/768 edge | tconv bench, own row tconv_window (764-771) | shown: 767 at tt and ss_cold; 747 at ff_hot misses (signoff/pending) |
 | DR-10 buffer offset | `make size` offset sum as a constraint (Gmb/Gm1 1.38); buf_offset 30 fixed-seed samples at tt (locked row buf_offset_sigma) | shown: sigma 1.47 mV at tt (first cut) |
 | DR-11 minimum phase margin, recovery budget | `make size` prints (10)/(11) per corner: predicted load of lowest PM 318 pF at tt; buf_loop sweep at tt: lowest PM 50.4 deg at 100 pF of the four locked loads | shown at tt (prediction next to the sweep); the recovery budget (GBW >= 3.5 MHz at ss_cold) is not met (2.3 MHz); ref_recovery judged by conv8 |
-| DR-12 logic power | conv8 at tt with 20 pF, the power row's run, has the synthesised sar_ctrl on kit-cell transistors (benches/inc/sar_ctrl_view.sp); every other converter run has the RTL in d_cosim (docs/failures.md 26); conv8 prints power_uw and its split (p_ref_uw, p_ana_uw, p_dig_uw) in that run | shown at tt: power_uw 82.7 (p_ref 56.7, p_ana 1.3, p_dig 24.7) in the sign-off runs of 41b51ce and 2f0f133 |
+| DR-12 logic power | conv8 at tt with 20 pF, the power row's run, has the synthesised sar_ctrl on kit-cell transistors (benches/inc/sar_ctrl_view.sp); every other converter run has the RTL in d_cosim (doc/failures.md 26); conv8 prints power_uw and its split (p_ref_uw, p_ana_uw, p_dig_uw) in that run | shown at tt: power_uw 82.7 (p_ref 56.7, p_ana 1.3, p_dig 24.7) in the sign-off runs of 41b51ce and 2f0f133 |
 | DR-13 CI time | every bench prints wall_s; README gives the converter run times | shown; not met: CI 2189 s (target 30 min; sign-off run of 2f0f133); conv8 at ss_cold 1177 s against 10 min (tconv 174 s meets it); conv8 2146 s at tt with the logic on transistors; under up to eight runs at once (signoff/pending ci_time) |
 | DR-14 class-AB headroom | buf_step at ss_cold 10 nF | pending with buf_settle_10n |
 | R2-1 the buffer had no feedback port | sar_refbuf has INN; the top ties it to OUT; buf_loop breaks that tie with Tian's double injection | fixed |
