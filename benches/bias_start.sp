@@ -15,7 +15,9 @@ Vam ibuf ibias 0                      $ ammeter: the bias current into the buffe
 Vref_src nref 0 0.8
 Rref_src nref inp 100
 Rrst vdd rst 1k                       $ RST_N tied high through the pin resistance
-Xbuf vdd 0 inp out out ibias rst sar_refbuf
+Xbuf vdd 0 inp out out ibias rst trk sar_refbuf
+Vtrk ntrk 0 0
+Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring
 Cref out 0 20p
 

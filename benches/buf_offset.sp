@@ -14,7 +14,9 @@ Vref_src nref 0 0.8
 Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 {vdd}
 Rrst nrst rst 1k                      $ RST_N high (run)
-Xbuf vdd 0 inp out out ibias rst sar_refbuf
+Xbuf vdd 0 inp out out ibias rst trk sar_refbuf
+Vtrk ntrk 0 0
+Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF
 Cref out 0 20p
 

@@ -23,7 +23,9 @@ Vref_src nref 0 pwl(0 0.7 2u 0.7 2.02u 0.9 {2u+tw} 0.9 {2u+tw+20n} 0.7)
 Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 pwl(0 0 1u 0 {1u+20n} {vdd})
 Rrst nrst rst 1k                      $ RST_N through a pin resistance
-Xbuf vddb 0 inp out out ibias rst sar_refbuf
+Xbuf vddb 0 inp out out ibias rst trk sar_refbuf
+Vtrk ntrk 0 0
+Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF
 Cref out 0 {cref}
 * bench constants for the control section

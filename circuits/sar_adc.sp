@@ -11,7 +11,7 @@
 + TEST_CONV DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
 * ---- reference: bias, buffer, string, test routes ----
 Xbias  VDDR VSS ibias sar_bias
-Xbuf   VDDR VSS VREF_IN VREF VREF ibias RST_N sar_refbuf
+Xbuf   VDDR VSS VREF_IN VREF VREF ibias RST_N SMP sar_refbuf   $ TRK = SMP: Cbat refreshed while the converter tracks
 Xstr   VSS VREF VCM VCMT sar_refstring
 Xatest VDDA VSS TEST_AMUX VREF VCM ATEST_REF ATEST_CM sar_atest
 * ---- conversion path ----

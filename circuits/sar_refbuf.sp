@@ -6,6 +6,7 @@
 * loop bench can break the tie with a probe). INP = VREF_IN (0.8 V), OUT = VREF (pin, 20 pF .. 10 nF).
 * IBIAS: sar_bias sources ~1.3 uA (tt; 0.84 ss_cold, 2.05 ff_hot, constant gm) INTO this pin (Mb1, an NMOS diode, takes it to VSS).
 * RST_N low shorts MR (and its replica MRb), so Cbat starts at its bias (DR-7).
+* TRK: high while the converter tracks (the top ties it to SMP); the Cbat refresh of Revision 2 uses it.
 *
 * First stage: NMOS pair M1/M2 (tail Mb8) folded into PMOS sources M3/M4 and PMOS cascodes M5/M6,
 * NMOS folding mirror M7/M8. Embedded capacitor multiplier: Rb between M7's drain (vb, also M8's
@@ -32,7 +33,7 @@
 * Currents at tt (IBIAS 1.25 uA): tail 7.5, M3/M4 12.8 each, M7/M8 9 each, M9 ~3, M10 5 (M9 + 2 uA
 * of the reference string), Mb3 5, bias branches 3 x 1.25: 43 uA from VDD measured at tt (budget 90 uA).
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
-.subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N
+.subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N TRK
 * ---- bias distribution: NMOS sinks are 2/2 um units of 1.25 uA ----
 XMb1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ input diode: 1.25 uA from sar_bias (unit of all NMOS sinks)
 XMb8_1 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ tail 7.5 uA (6 units): Gm1 ~ 100 uS, Gmb/Gm1 ~ 2 (DR-10)
