@@ -2,11 +2,11 @@
 import os
 from pathlib import Path
 
-# The locked corners (signoff/sar_adc.limits.toml): process section, supply, temperature.
+# The locked corners (signoff/sar_adc.limits.toml): MOS, rppd and cap_cmim sections, supply, temperature.
 CORNERS = {
-    "tt": {"lib": "mos_tt", "vdd": 1.2, "temp": 27.0},
-    "ss_cold": {"lib": "mos_ss", "vdd": 1.08, "temp": -40.0},
-    "ff_hot": {"lib": "mos_ff", "vdd": 1.32, "temp": 105.0},
+    "tt": {"lib": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.2, "temp": 27.0},
+    "ss_cold": {"lib": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.08, "temp": -40.0},
+    "ff_hot": {"lib": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.32, "temp": 105.0},
 }
 
 # Channel lengths swept for the gm/ID tables (um).

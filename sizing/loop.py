@@ -192,3 +192,45 @@ def pm_at_load(p: dict, cl: float) -> dict:
         case = "(8)"
     fu, pm = _pm_from_response(w, h)
     return {"cl": cl, "lg": lg, "case": case, "ugf_hz": fu / (2 * math.pi), "pm_deg": pm}
+
+
+def bw_identity(a1: float, gml: float, cp1: float, g: float, cb: float, cl: float) -> dict:
+    """Revision 2's 10 nF bandwidth identity: A1 GmL / CL = [A1 Cp1 / ((GmbRb - 1) Cb)] x
+    w_mu(20 pF) x (20 pF / CL). The first factor is the one that (11) bounds for PM_min, so the
+    bandwidth at a heavy load is fixed by the loop, not by current. Returns both sides in Hz."""
+    ratio = dr11_ratio(a1, cp1, g, cb)
+    wmu20 = w_mu(gml, g, cb, 20e-12, cp1)
+    rhs = ratio * wmu20 * 20e-12 / cl
+    return {"bw_hz": a1 * gml / cl / (2 * math.pi), "ratio": ratio, "fmu20_hz": wmu20 / (2 * math.pi),
+            "product_hz": rhs / (2 * math.pi)}
+
+
+def open_loop_polys(p: dict, cl: float) -> tuple:
+    """Numerator and denominator (numpy.poly1d in s) of the loop gain that pm_at_load evaluates."""
+    g = p["gmb"] * p["rb"]
+    lg = loop_gain_mid(g, p["gml"], p["cb"], p["go1"], cl)
+    adc = p["gm1"] * p["gml"] / (p["go1"] * p["gol"])
+    if lg >= 1:
+        wd = p["go1"] * p["gol"] / (p["gml"] * (g - 1) * p["cb"])
+        wz = w_z(p["gmb"], g, p["cb"])
+        wm = w_mu(p["gml"], g, p["cb"], cl, p["cp1"])
+        wp2 = w_p2(p["gmb"], p["cb"])
+        wp3 = w_p3(p["rb"], p["cpb"])
+        num = np.poly1d([adc / wz, adc])
+        den = np.poly1d([1 / wd, 1]) * np.poly1d([1 / (wm * wp2 * wp3), 1 / (wm * wp2), 1 / wm, 1])
+    else:
+        wpd = p["gol"] / ((1 + lg) * cl)
+        wp1 = (1 + lg) * p["go1"] / p["cp1"]
+        num = np.poly1d([adc])
+        den = np.poly1d([1 / wpd, 1]) * np.poly1d([1 / wp1, 1])
+    return num, den
+
+
+def decay_rate(p: dict, cl: float) -> float:
+    """Slowest decay rate (rad/s) of the unity-feedback closed loop, -max Re(pole) of N/(N + D).
+    Revision 2 budgets it at 20 pF: a kick decays as exp(-sigma t) to the next strobe."""
+    num, den = open_loop_polys(p, cl)
+    poles = np.roots((num + den).coeffs)
+    if len(poles) == 0:
+        raise ValueError("the closed loop has no pole")
+    return float(-max(r.real for r in poles))
