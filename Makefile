@@ -28,3 +28,9 @@ clean:
 # Rewrite the README's table of results from the last sign-off report.
 results:
 	$(PYTHON) doc/results_table.py
+
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges
+# (crossings/crossings.toml); writes doc/crossings.md.
+.PHONY: crossings
+crossings: rtl
+	$(PYTHON) crossings/run.py --jobs 4
