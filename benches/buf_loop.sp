@@ -5,8 +5,10 @@ buf_loop: reference buffer loop gain, Tian double injection in the OUT-to-INN ti
 * through 100 ohm, the reference string and cref on VREF, the test route to the pad (a kit-device TG
 * as in sar_atest: PMOS 8/0.13 + NMOS 4/0.13) on when cpad is not 0, with cpad at its far side.
 * Prints pm_deg and gm_db (smallest over every crossing, see the margin code below), ugf_mhz, wall_s.
+* trk = 1 holds TRK high (tracking, Cbat refresh switches on): the design check of the loop in that
+* phase (signoff sim ... buf_loop --at trk=1 --at cref=20p,10n); the rows run with trk = 0.
 * Hand-written.
-.param cref=20p cpad=0
+.param cref=20p cpad=0 trk=0
 * Floating pA nodes (M10's gate behind MR) need a gmin far below ngspice's 1 pA/V default, which
 * would pull them and fake a broken bias at ss_cold; the circuit has no such conductance.
 .option gmin=1e-15
@@ -18,8 +20,8 @@ Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 {vdd}
 Rrst nrst rst 1k                      $ RST_N high (run), through a pin resistance
 Xbuf vdd 0 inp inn out ibias rst trk sar_refbuf
-Vtrk ntrk 0 0
-Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
+Vtrk ntrk 0 {trk*vdd}
+Rtrk ntrk trk 1k                      $ TRK low (conversion phase) or, with trk=1, high (tracking: Cbat refresh on), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF
 Cref out 0 {cref}
 * test route to the pad (TEST_AMUX on when cpad > 0), the TG of sar_atest

@@ -7,10 +7,15 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 * value at the window's end, and for the falling step VREF's settled value before the first step
 * (same input); a falling step that never gets there within its window reports the window length.
 * Prints t_settle_us (worse of the two), t_rise_us, t_fall_us, and DR-7's check of M10's bias after
-* the steps: m10_shift_mv = V(ng10) - V(nb3g) (M10's gate against its replica Mb3's gate; 0 when M10
-* carries Mb3's current); iq_change_ua = the buffer's supply current at the end minus before the
-* steps (both at VREF = 0.7 V, so the change is M10's and M9's shoot-through); m10_iq_ua = M10's
-* quiescent current after the steps = its bias (4 x IBIAS, the Mb7 units) + iq_change_ua. Hand-written.
+* the steps: m10_shift_mv = V(ng10) - V(nb3g) at the end (M10's gate against its replica Mb3's gate;
+* 0 when M10 carries Mb3's current), m10_shift_rise_mv and m10_shift_fall_mv the same 20 us after
+* each step starts (at the window's end when the window is shorter, 20 pF), ng10_nb3_max_mv =
+* max(V(ng10) - V(nb3)) over both steps (MR's forward bias: Cbat loses charge through MR when it
+* conducts, R-1); iq0_ua = the buffer's quiescent supply current before the steps, iq_change_ua =
+* the supply current at the end minus iq0 (both at VREF = 0.7 V, so the change is M10's and M9's
+* shoot-through) and iq_change_pct the same in per cent of iq0; m10_iq_ua = M10's quiescent current
+* after the steps = its bias (4 x IBIAS, the Mb7 units) + iq_change_ua; isrc_pk_ua and
+* isnk_pk_ua = the peak currents into and out of cref (class-AB peaks). Hand-written.
 .param cref=20p
 .param tw={cref > 1.1n ? 80u : 5u}
 .option gmin=1e-15
@@ -27,12 +32,13 @@ Xbuf vddb 0 inp out out ibias rst trk sar_refbuf
 Vtrk ntrk 0 0
 Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF
-Cref out 0 {cref}
+Vcl out ncl 0                         $ ammeter: the load capacitor's current
+Cref ncl 0 {cref}
 * bench constants for the control section
 Vtw ntw 0 {tw}
 
 .control
-set t0 = `python3 -c "import time;t=time.time();print(int(t*1000)-int(t/1e6)*1000000000)"`
+shell sh $ROOT/benches/wall.sh start
 op
 let twin = v(ntw)
 let tstep = twin/2000
@@ -67,25 +73,44 @@ else
   let t_fall_us = twv*1e6
 end
 let t_settle_us = max(t_rise_us, t_fall_us)
-* M10's bias after the steps (DR-7)
+* M10's bias after the steps (DR-7, R-1)
 meas tran iq1 avg i(vddb) from=$&te to=$&tf
 meas tran vsh find v(xbuf.ng10) at=$&td
 meas tran vrp find v(xbuf.nb3g) at=$&td
 meas tran ib find i(vib) at=$&td
 let m10_shift_mv = (vsh - vrp)*1000
+let iq0_ua = iq0*1e6
 let iq_change_ua = (iq1 - iq0)*1e6
+let iq_change_pct = 100*(iq1 - iq0)/iq0
 let m10_iq_ua = 4*ib*1e6 + iq_change_ua
+let dt20 = min(20u, twv - 10n)
+let tsr = t1 + dt20
+let tsf = t2 + dt20
+let dmr = v(xbuf.ng10) - v(xbuf.nb3g)
+meas tran shr find dmr at=$&tsr
+meas tran shf find dmr at=$&tsf
+let m10_shift_rise_mv = shr*1000
+let m10_shift_fall_mv = shf*1000
+let dmr3 = v(xbuf.ng10) - v(xbuf.nb3)
+meas tran dmx max dmr3 from=$&t1 to=$&tend
+let ng10_nb3_max_mv = dmx*1000
+meas tran icmax max i(vcl) from=$&t1 to=$&tend
+meas tran icmin min i(vcl) from=$&t1 to=$&tend
+let isrc_pk_ua = icmax*1e6
+let isnk_pk_ua = -icmin*1e6
 echo "t_rise_us = $&t_rise_us"
 echo "t_fall_us = $&t_fall_us"
 echo "t_settle_us = $&t_settle_us"
 echo "m10_shift_mv = $&m10_shift_mv"
+echo "m10_shift_rise_mv = $&m10_shift_rise_mv"
+echo "m10_shift_fall_mv = $&m10_shift_fall_mv"
+echo "ng10_nb3_max_mv = $&ng10_nb3_max_mv"
 echo "m10_iq_ua = $&m10_iq_ua"
+echo "iq0_ua = $&iq0_ua"
 echo "iq_change_ua = $&iq_change_ua"
-set t1 = `python3 -c "import time;t=time.time();print(int(t*1000)-int(t/1e6)*1000000000)"`
-let wall_s = ($t1 - $t0)/1000
-if wall_s < 0
-  let wall_s = wall_s + 1e6
-end
-echo "wall_s = $&wall_s"
+echo "iq_change_pct = $&iq_change_pct"
+echo "isrc_pk_ua = $&isrc_pk_ua"
+echo "isnk_pk_ua = $&isnk_pk_ua"
+shell sh $ROOT/benches/wall.sh stop
 .endc
 .end

@@ -6,7 +6,13 @@
 * loop bench can break the tie with a probe). INP = VREF_IN (0.8 V), OUT = VREF (pin, 20 pF .. 10 nF).
 * IBIAS: sar_bias sources ~1.3 uA (tt; 0.84 ss_cold, 2.05 ff_hot, constant gm) INTO this pin (Mb1, an NMOS diode, takes it to VSS).
 * RST_N low shorts MR (and its replica MRb), so Cbat starts at its bias (DR-7).
-* TRK: high while the converter tracks (the top ties it to SMP); the Cbat refresh of Revision 2 uses it.
+* TRK: high while the converter tracks (the top ties it to SMP: 250 ns every 2 us). While TRK is high,
+* Mswt shorts MR and Mswtb shorts MRb, as the reset does: M10's gate is put back on the replica's
+* (diode-connected) node and Cbat is recharged to nb3 - v1 every conversion, so charge lost in a slew
+* or to leakage is restored within one conversion (Revision 2 (b)); VREF carries no reference load
+* then. Loop with TRK high (M10 a current source below ~Cbat's corner, M9 alone as GmL): buf_loop
+* --at trk=1, schematic: 20 pF PM 63.8/80.2/64.5 deg, GM 22.7/22.0/23.4 dB; 10 nF PM 86.6/86.3/88.8
+* deg (tt/ss_cold/ff_hot). TRK is inverted by a minimum inverter (Mti) for the PMOS switches.
 *
 * First stage: NMOS pair M1/M2 (tail Mb8) folded into PMOS sources M3/M4 and PMOS cascodes M5/M6,
 * NMOS folding mirror M7/M8. Embedded capacitor multiplier: Rb between M7's drain (vb, also M8's
@@ -59,6 +65,10 @@ XMb3_5 nb3 nb3g VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XMb3_6 nb3 nb3g VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 6)
 XMRb nb3 nb3 nb3g nb3g sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ replica of MR
 XMswb nb3g RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ replica of Msw: shorts MRb while RST_N is low
+XMswtb nb3g trkb nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ replica of Mswt: shorts MRb while TRK is high (same leakage as Mswt on ng10)
+* ---- TRK inverter: trkb low while the converter tracks ----
+XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum inverter: drives only two 1 um switch gates (~5 fF)
+XMti_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter, NMOS half
 * ---- first stage: folded cascode ----
 XM1_1 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ input pair, 3 x 8/2 = 48 um2 (offset), weak inversion
 XM1_2 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 2 of 3)
@@ -110,6 +120,7 @@ XCp1 v1 VSS cap_cmim w=31.6u l=31.6u   $ 1.5 pF shunt on v1 (paper II-B, eq. (3)
 XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate (10x M10's gate)
 XMR nb3 nb3 ng10 ng10 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ diode-connected MR (gate and drain on nb3): conducts when ng10 rises; sized to hold ng10 within 10 mV of the replica
 XMsw ng10 RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while RST_N is low (DR-7)
+XMswt ng10 trkb nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while TRK is high: Cbat refresh, 2 pF x (~10 kohm + 1/gm of Mb3) ~ 40 ns << 250 ns of tracking
 * ---- estimated wire loads ----
 Cw_v1 v1 VSS 4f        $ wire estimate: ~40 um Metal2, M8/M6 drains to M9 gate and Cbat
 Cw_vb vb VSS 3f        $ wire estimate: ~30 um Metal2, M7/M5 drains to M8 gates and Rb
@@ -120,4 +131,5 @@ Cw_out OUT VSS 5f      $ wire estimate: ~50 um Metal3 to the output pin
 Cw_nf1 nf1 VSS 1f      $ wire estimate: local
 Cw_nf2 nf2 VSS 1f      $ wire estimate: local
 Cw_tail ntail VSS 1f   $ wire estimate: local
+Cw_trkb trkb VSS 2f    $ wire estimate: ~20 um Metal1, inverter to the two switch gates
 .ends sar_refbuf
