@@ -38,6 +38,12 @@
 * same finger (NMOS sinks 2/2 um, M7/M8/M9 5/2 um, M10/Mb3 5/0.3 um).
 * Currents at tt (IBIAS 1.25 uA): tail 7.5, M3/M4 12.8 each, M7/M8 9 each, M9 ~3, M10 5 (M9 + 2 uA
 * of the reference string), Mb3 5, bias branches 3 x 1.25: 43 uA from VDD measured at tt (budget 90 uA).
+* Measured (schematic, signoff sim signoff/sar_adc.toml BENCH --corner tt|ss_cold|ff_hot):
+*   buf_loop PM/GM: 20 pF 74.9/14.5, 59.8/23.3, 78.6/11.0 deg/dB; 100 pF 50.6, 43.0, 58.5 deg; 1 nF 61.9,
+*   60.8, 75.2 deg; 10 nF 85.6, 85.6, 93.9 deg; pad 1 nF with 20 pF / 10 nF >= 86 deg, GM >= 22 dB (tt,
+*   ss_cold, ff_hot). buf_step 20 pF 0.27/0.35/0.26 us; 10 nF not settled in 80 us (open, doc/failures.md
+*   6 and 27). buf_sysoff -0.24/-1.90/+0.82 mV. buf_offset sigma 1.36 mV (30 samples, tt). buf_kick:
+*   MSB kick -6.5/-6.7/-6.4 LSB, +0.31/+1.75/+0.04 LSB after 156 ns (failures 28). Supply 42.7 uA at tt.
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
 .subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N TRK
 * ---- bias distribution: NMOS sinks are 2/2 um units of 1.25 uA ----

@@ -39,6 +39,33 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
    0.08-0.38 V and VREF at 0.93 V. Fix so far: MR stays 4/0.3 um; a weaker MR needs a bias that does not
    rest on pA leakage.
 
+27. **Open: v1 clamp and larger class-AB stage for the 10 nF step (R-1, Revision 2 (a)).** Three attempts,
+   each on the cell with the Cbat refresh, figures from buf_step at cref=10n and buf_loop (schematic):
+   (1) M9 25 x 5/2 um, M10 24 x 5/0.3 (1:4 replica, Mb3 6 fingers at 5 units), Cbat 3 pF, NMOS diode clamp
+   2/2 um on v1 with a matched one on vb: 10 nF settles in 8.3 us at tt (iq +11 %), but the 20 pF loop
+   is unstable (PM -13 deg, UGF 17.7 MHz): GmL x5 puts the local loop's unity gain on the multiplier's
+   poles (reference document, eq. (3): the lightest load grows with GmL). (2) Output stage halved (M9 14,
+   M10 12 fingers), Cp1 3-4.5 pF, Rb 20-25 kohm: 20 pF GM 9.5-13 dB but PM 29-37 deg at 100 pF-1 nF at
+   ss_cold (eq. (11): Cp1 up, PM_min down); the NMOS diode clamp's Delta v1 grows with temperature (n
+   UT ln of a density ratio) while MR's loss grows with the hot gate leakage, so ff_hot lost 30-70 mV of
+   Cbat (iq +22-62 %); a diode clamp also loads v1 (A1 ~ 2.5 at ff_hot), so each uA of shifted
+   output current moves VREF. (3) PMOS diode clamp (v1 to VSS, 3-4 x 5/0.3 um, CTAT like MR), Cbat 5.8
+   pF, weaker MR (1/0.3 or 0.3/2 um a finger), A1 set by 52 kohm from v1 to a V_GS7 replica: 10 nF in
+   12-15 us at tt and ss_cold, 19.7 us at ff_hot in one variant, loop PM 42-75 deg and 20 pF GM 12.3-15.8
+   dB at tt and ff_hot; but the DC state at ss_cold is not defined: with the pA currents of -40 C the
+   operating point of buf_loop and buf_sysoff put nb3 0.10-0.27 V below nb3g and M10's gate 45-100 mV
+   off (sys_offset 60-86 mV, loop results that change with a 1-finger edit), the 1:4 replica (MR as four
+   fingers) alone does the same (ss_cold 10 nF PM 46 deg, sys_offset within limits but GM 9.5 dB at 100
+   pF), and the weak MR reverse leak (nb3 above ng10) pumps Cbat on the rising step at ff_hot when MR is
+   4/0.3 (rise 47-51 us). Kept: the first cut with the Cbat refresh only (entry 6's figures); the row
+   stays pending. What is left: a DC definition of ng10 and nb3g that does not rest on pA at -40 C (the
+   refresh defines it in the converter, not in a DC bench), then the clamp of attempt (3).
+28. **buf_kick reproduces the 20 pF recovery miss**: MSB move with the CDAC's switches at 20 pF, schematic
+   (signoff sim buf_kick): kick -6.5/-6.7/-6.4 LSB, 156 ns later +0.31/+1.75/+0.04 LSB, 94 ns later
+   +1.27/+2.13/+0.13 LSB (tt/ss_cold/ff_hot); the budget is 0.3 LSB. The 20 pF loop has UGF 3.5/2.3/4.2
+   MHz at PM 75/60/79 deg (buf_loop): at ss_cold the decay rate is short of Revision 2's 22 Mrad/s
+   (GBW 4.6 MHz at PM 60 deg). Open; no circuit change was tried for it in this round.
+
 ## Comparator (sar_comp) and sizing
 
 8. **Comparator decided OUTP = 1 on every strobe**, also at -0.8 mV: the NAND SR latch driven straight from
