@@ -5,7 +5,9 @@ phases: sar_ctrl_rtl (d_cosim) drives sar_phases; end-of-sampling order, first D
 * Figures: min_gap_ns (smallest of PHI_TOP fall -> PHI_IN fall and PHI_IN fall -> PHI_CM rise, at
 * VDD/2), first_dac_gap_ns (PHI_CM rise -> first EN change), track_gap_ns (start of tracking:
 * PHI_CM fall -> PHI_IN rise, break before make), clkc_high_ns (strobe width), wall_s.
-* Measured on the second conversion after reset.
+* Measured on the second conversion after reset. Schedule of Revision 2 (rtl/TIMING.md): SMP falls at
+* the rising edge of cycle 4, the first strobe is cycle 6 and EN8 moves on its falling edge, so the
+* first DAC step comes 2.5 cycles (156 ns) after SMP's fall, less the phase chain.
 
 .include sar_ctrl_cosim.sp
 
@@ -69,10 +71,12 @@ Cl_done DONE VSS 10f
 shell sh $ROOT/benches/wall.sh start
 save v(VDD) v(CLK) v(SMP) v(CMPEN) v(PHI_TOP) v(PHI_IN) v(PHI_CM) v(CLKC) v(EN8) v(DONE)
 * 0.5 ns steps at most; the step shrinks at every edge (interpolated crossings)
-tran 0.5n 3.1u
+tran 0.5n 2.8u
 let vh = vecmax(v(VDD))/2
 * second conversion after reset: RST_N rises at 200.5 ns; the first conversion starts at the second
-* clock edge after it (250 ns + 62.5 ns, reset synchroniser), the second 32 cycles later, just after t2
+* clock edge after it (250 ns + 62.5 ns, reset synchroniser), the second 32 cycles later (2312.5 ns),
+* just after t2; its SMP falls at 2562.5 ns, its first strobe rises at 2687.5 ns and EN8 moves at
+* 2718.75 ns, inside the 2.8 us run
 let t2 = 200n + 33.5*62.5n
 meas tran t_smp  when v(SMP)=$&vh fall=1 td=$&t2
 meas tran t_top  when v(PHI_TOP)=$&vh fall=1 td=$&t2

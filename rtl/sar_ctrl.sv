@@ -1,14 +1,17 @@
 // sar_ctrl: conversion control of the 10-bit SAR ADC (sar_adc macro, IHP SG13G2).
 //
 // CLK 16 MHz (62.5 ns), 32 cycles a conversion (2 us, 500 kS/s), free-running after RST_N rises.
-// The exact cycle schedule is in rtl/TIMING.md. In short, with c = the cycle count (0..31):
-//   c = 0..8      SMP = 1 (tracking, 9 cycles); EN = DP = 0.
-//   c = 9         SMP = 0; sar_phases makes PHI_TOP fall, PHI_IN fall, PHI_CM rise.
-//   c = 10        bottom plates settle on VCM (no strobe).
-//   c = 11,13..29 strobe cycles of bits 9..0: CMPEN is high around the cycle's high phase, so
-//                 CLKC = CLK & CMPEN fires the comparator on the rising edge; on the same cycle's
-//                 falling edge the decision is captured and EN/DP move (DR-2), 94 ns before
-//                 the next strobe.
+// The exact cycle schedule is in rtl/TIMING.md (Revision 2). In short, with c = the cycle count (0..31):
+//   c = 0..3      SMP = 1 (tracking, 4 cycles, 250 ns); EN = DP = 0.
+//   c = 4         SMP = 0 at the rising edge; sar_phases makes PHI_TOP fall, PHI_IN fall, PHI_CM rise.
+//   c = 4-5       bottom plates settle on VCM (no strobe).
+//   c = 6, 9, 12, 15, 18, 21   strobes of bits 9..4 (every third cycle),
+//   c = 23, 25, 27, 29         strobes of bits 3..0 (every second cycle):
+//                 CMPEN is high around the strobe cycle's high phase, so CLKC = CLK & CMPEN fires the
+//                 comparator on the rising edge; on the same cycle's falling edge the decision is
+//                 captured and EN/DP move (DR-2). The five largest kicks (EN8..EN4, after the strobes
+//                 of bits 9..5) get 2.5 cycles (156 ns) before the next strobe, the four smallest
+//                 (EN3..EN0) 1.5 cycles (94 ns).
 //   c = 30        DOUT latched on the rising edge; EN/DP return to 0 on the falling edge.
 //   c = 31        DONE = 1 for this one cycle (DOUT has been stable for a cycle).
 //
@@ -37,9 +40,7 @@ module sar_ctrl (
     output logic       DONE
 );
     // Schedule constants (cycles). Changing them changes rtl/TIMING.md.
-    localparam logic [4:0] C_TRACK_LAST = 5'd8;   // SMP high in cycles 0..8
-    localparam logic [4:0] C_STROBE0    = 5'd11;  // first strobe (bit 9)
-    localparam logic [4:0] C_STROBE9    = 5'd29;  // last strobe (bit 0)
+    localparam logic [4:0] C_TRACK_LAST = 5'd3;   // SMP high in cycles 0..3
     localparam logic [4:0] C_LATCH      = 5'd30;  // DOUT latched at this cycle's rising edge
     localparam logic [4:0] C_DONE       = 5'd31;  // DONE high during this cycle
 
@@ -84,14 +85,35 @@ module sar_ctrl (
     assign SMP = !smp_n;
 
     // ---- falling-edge group ----
-    // Strobe cycle of bit k (k = 9..0): C_STROBE0 + 2*(9-k); odd cycles 11..29.
+    // Strobe cycles: 6, 9, 12, 15, 18, 21 (bits 9..4), 23, 25, 27, 29 (bits 3..0).
+    // strobe_at(c) = {1, step} when cycle c is a strobe cycle, step = 0 (bit 9) .. 9 (bit 0).
+    function automatic logic [4:0] strobe_at(input logic [4:0] c);
+        case (c)
+            5'd6:    return {1'b1, 4'd0};
+            5'd9:    return {1'b1, 4'd1};
+            5'd12:   return {1'b1, 4'd2};
+            5'd15:   return {1'b1, 4'd3};
+            5'd18:   return {1'b1, 4'd4};
+            5'd21:   return {1'b1, 4'd5};
+            5'd23:   return {1'b1, 4'd6};
+            5'd25:   return {1'b1, 4'd7};
+            5'd27:   return {1'b1, 4'd8};
+            5'd29:   return {1'b1, 4'd9};
+            default: return {1'b0, 4'd0};
+        endcase
+    endfunction
+
+    logic [4:0] st_now;       // strobe_at(cnt)
+    logic [4:0] st_next;      // strobe_at(cnt + 1)
     logic       strobe_now;   // this cycle is a strobe cycle
     logic       strobe_next;  // the next cycle is a strobe cycle
     logic [3:0] step;         // 0..9 during strobe cycles: which decision (0 = bit 9)
 
-    assign strobe_now  = (cnt >= C_STROBE0) && (cnt <= C_STROBE9) && cnt[0];
-    assign strobe_next = (cnt >= C_STROBE0 - 5'd1) && (cnt <= C_STROBE9 - 5'd1) && !cnt[0];
-    assign step        = 4'((cnt - C_STROBE0) >> 1);
+    assign st_now      = strobe_at(cnt);
+    assign st_next     = strobe_at(cnt_next);
+    assign strobe_now  = st_now[4];
+    assign strobe_next = st_next[4];
+    assign step        = st_now[3:0];
 
     always_ff @(negedge CLK or negedge rst_n_sync) begin
         if (!rst_n_sync) begin

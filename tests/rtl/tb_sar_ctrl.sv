@@ -1,7 +1,8 @@
 // Self-checking Icarus bench of sar_ctrl (RTL or the synthesised kit-cell netlist).
 // A behavioural comparator decides on the CDAC residue of a known input, x in LSB
 // (x = (VINP - VINN) / LSB); the bench checks each DOUT against clamp(floor(x) + 512, 0, 1023),
-// the cycle schedule of rtl/TIMING.md, that CMPEN only moves while CLK is low (no glitch on
+// the cycle schedule of rtl/TIMING.md (Revision 2: tracking 0..3, strobes 6, 9, ..., 21, 23, ..., 29,
+// EN/DP moving on the strobe cycle's falling edge), that CMPEN only moves while CLK is low (no glitch on
 // CLKC = CLK & CMPEN), that EN is 0 while SMP is high, and that no output is unknown from the
 // moment RST_N falls. A reset in the middle of a conversion is included.
 // Prints: conversions = N, failures = N, reset_unknown = N.
@@ -12,6 +13,10 @@
 module tb_sar_ctrl;
     localparam real TCLK = 62.5;
     localparam int  NCONV = 24;
+    // Revision 2 schedule (rtl/TIMING.md): strobe cycles of bits 9..0
+    function automatic int STROBE_CYC(int k);    // k = 0 (bit 9) .. 9 (bit 0)
+        return (k < 6) ? 6 + 3 * k : 23 + 2 * (k - 6);
+    endfunction
 
     logic       CLK = 1'b0, RST_N;
     logic       OUTP = 1'b1, OUTN = 1'b0;
@@ -107,12 +112,12 @@ module tb_sar_ctrl;
             cyc = (cyc + 1) % 32;
             if (cyc == 0) strobes = 0;
             if (cyc >= 0) begin
-                if ((SMP === 1'b1) != (cyc >= 0 && cyc <= 8))
+                if ((SMP === 1'b1) != (cyc >= 0 && cyc <= 3))
                     fail($sformatf("SMP=%b in cycle %0d", SMP, cyc));
                 if (SMP === 1'b1 && EN !== 9'd0) fail("EN not 0 while SMP is high");
                 if ((DONE === 1'b1) != (cyc == 31)) fail($sformatf("DONE=%b in cycle %0d", DONE, cyc));
                 if (CMPEN === 1'b1) begin
-                    if (cyc != 11 + 2 * strobes) fail($sformatf("strobe %0d in cycle %0d", strobes, cyc));
+                    if (strobes > 9 || cyc != STROBE_CYC(strobes)) fail($sformatf("strobe %0d in cycle %0d", strobes, cyc));
                     strobes++;
                 end
                 if (DONE === 1'b1) begin
@@ -126,6 +131,16 @@ module tb_sar_ctrl;
                 end
             end
         end
+    end
+
+    // EN/DP may only move on the falling edge of a strobe cycle of bits 9..1 (the DAC step after
+    // that decision), or of cycle 30 (back to 0); so each DAC step has 2.5 or 1.5 cycles before
+    // the next strobe. (cyc holds the current cycle here: the falling edge is 31 ns after it moved)
+    always @(EN or DP) if (!in_reset && cyc >= 0) begin
+        bit ok_cycle;
+        ok_cycle = (cyc == 30);
+        for (int i = 0; i < 9; i++) if (cyc == STROBE_CYC(i)) ok_cycle = 1'b1;
+        if (CLK !== 1'b0 || !ok_cycle) fail($sformatf("EN/DP moved in cycle %0d with CLK=%b", cyc, CLK));
     end
 
     // DOUT may only change at the rising edge of cycle 30.
