@@ -3,14 +3,34 @@ PYTHON ?= python3
 SIGNOFF_CFG = signoff/sar_adc.toml
 CORNER ?= tt
 
-.PHONY: all test signoff conv pending clean results
+.PHONY: all test signoff conv conv8 pending clean results
 all: rtl
 
 -include sizing/sizing.mk
 -include rtl/rtl.mk
 
-# Convert the eight levels at the default corner and print the codes.
+# Quick check: convert each DC input of VIN (differential volts at the 0.4 V common mode) once, RTL view,
+# 20 pF, at CORNER (benches/conv_dc.sp; one conversion, about 3 minutes at tt), CONV_JOBS runs side by
+# side, and print each code with the ideal one. A run that prints no code fails the target.
+VIN ?= 0.1 -0.45
+CONV_JOBS ?= 2
 conv: rtl
+	@mkdir -p build/conv_dc && rm -f build/conv_dc/run*.log
+	@i=0; for v in $(VIN); do echo "$$i $$v"; i=$$((i+1)); done | xargs -P $(CONV_JOBS) -n 2 sh -c \
+	  'signoff sim $(SIGNOFF_CFG) conv_dc --corner $(CORNER) --at vin=$$1 --out build/conv_dc/run$$0 \
+	   > build/conv_dc/run$$0.log 2>&1; echo "conv_dc: vin = $$1 V finished (build/conv_dc/run$$0.log)"'
+	@echo "corner $(CORNER), 20 pF, LSB = 1.5625 mV; ideal = clamp(floor(vin/LSB) + 512, 0, 1023)"
+	@printf '%10s %6s %6s %8s %8s\n' vin_v code ideal err_lsb wall_s
+	@i=0; bad=0; for v in $(VIN); do \
+	  line=$$(grep -m1 '^conv_dc .*code=' build/conv_dc/run$$i.log); \
+	  if [ -z "$$line" ]; then printf '%10s   no code: see build/conv_dc/run%s.log\n' "$$v" "$$i"; bad=1; \
+	  else echo "$$line" | tr ',' '\n' | sed 's/^.*: //; s/^ *//' | awk -F= \
+	    '{f[$$1]=$$2} END {printf "%10s %6d %6d %8d %8.0f\n", f["vin_v"], f["code"], f["ideal"], f["err_lsb"], f["wall_s"]}'; fi; \
+	  i=$$((i+1)); done; exit $$bad
+
+# Convert the eight levels (conv8) at CORNER with 20 pF and print the codes. At tt this is the run with
+# the logic on kit-cell transistors (the power row's): 35-40 minutes.
+conv8: rtl
 	signoff sim $(SIGNOFF_CFG) conv8 --corner $(CORNER) --at cref=20p
 
 test: rtl
