@@ -3,8 +3,10 @@
 * inc/sar_ctrl_view.sp), the sources VSRCP / VSRCN on nodes vsrcp / vsrcn (the input generator, before
 * its 1 kohm source resistance) and VAMX on node amxs (the TEST_AMUX pin's driver, before 1 kohm).
 * CLK: 16 MHz, rising edges at 10 ns + n x 62.5 ns (RC edges, below). RST_N low until 40 ns;
-* the logic synchronises the release, so conversion j tracks from 135 ns + j x 2 us and samples at
-* 697.5 ns + j x 2 us, and DONE rises at 2072.5 ns + j x 2 us.
+* the logic synchronises the release, so conversion j tracks from 135 ns + j x 2 us (the first one from
+* t = 0: SMP is high in reset) and samples at 385 ns + j x 2 us (SMP falls at cycle 4, rtl/TIMING.md),
+* its strobes rise at 510, 697.5, 885, 1072.5, 1260, 1447.5, 1572.5, 1697.5, 1822.5, 1947.5 ns + j x 2 us
+* (cycles 6, 9, ..., 21, 23, ..., 29), and DONE rises at 2072.5 ns + j x 2 us.
 .include $ROOT/circuits/sar_adc.sp
 .include $ROOT/benches/inc/sar_ctrl_view.sp
 * the view as a vector for the .control block (1 kit-cell transistors, 0 RTL)

@@ -26,9 +26,9 @@ kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control in SystemVerilog, synt
 Supplies: VDDR (buffer and bias), VDDA (comparator, sampler, test routes), VDDD (phases, CDAC drivers, logic);
 VSS. In simulation the bench chooses sar_ctrl's view (benches/inc/sar_ctrl_view.sp): the synthesised netlist
 on kit-cell transistors in conv8 at tt with 20 pF, the run that the power row judges; the RTL in ngspice's
-d_cosim (Icarus), behind kit buffers and gates, in every other converter run (doc/failures.md 26). Timing: 32 clock cycles a conversion, 9 of them tracking; the comparator fires on a rising edge and the
-decision moves the DAC on the same cycle's falling edge, 94 ns before the next strobe (rtl/TIMING.md has the
-diagram). Codes are offset binary against the 0.8 V bench reference; LSB = 1.5625 mV.
+d_cosim (Icarus), behind kit buffers and gates, in every other converter run (doc/failures.md 26). Timing: 32 clock cycles a conversion, 4 of them tracking (250 ns); the comparator fires on a rising edge and
+the decision moves the DAC on the same cycle's falling edge, 156 ns before the next strobe after the five
+largest steps and 94 ns after the four smallest (rtl/TIMING.md has the diagram). Codes are offset binary against the 0.8 V bench reference; LSB = 1.5625 mV.
 
 ## Results
 
@@ -94,7 +94,10 @@ behind the choice of logic view and solver.
 On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit in $PDK_ROOT and the
 `signoff` command):
 
-    make conv        # builds the logic, converts the eight levels at tt with 20 pF and prints the codes
+    make conv VIN="0.1 -0.45"   # builds the logic, converts each DC input (differential volts at the 0.4 V
+                                # common mode) once at tt with 20 pF, RTL view, two runs side by side, and
+                                # prints code, ideal code and error: about 3 minutes
+    make conv8       # the eight levels (5-95 %) at tt with 20 pF, logic on kit-cell transistors: 35-40 minutes
     make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers
 
 `make size` prints the buffer sizing procedure's result; `make signoff` runs the whole sign-off;
