@@ -1,0 +1,126 @@
+wake: power-up of the reference (sar_bias, sar_refbuf, sar_refstring) from VDD = 0, fast and slow ramp
+* Hand-written. VDD ramps from 0 to {vdd} through the supply's 1 ohm, once in 1 us (fast) and once in
+* 100 us (slow), each a transient of its own from 0 V. The bench reference VREF_IN (0.8 V, through the
+* 1 kohm of the converter bench) rises with the supply: a reference on the same board supply, present
+* once VDD passes 0.8 V. RST_N is held low through the ramp and released at its end (20 ns edge,
+* through 1 kohm). TRK is driven as the macro drives it (the top ties TRK to SMP): high while RST_N is
+* low (the reset state of sar_ctrl is tracking), high for the first conversion's 2 + 4 cycles after
+* the release (reset synchroniser and tracking), then the tracking train, 250 ns high every 2 us
+* (1 ns edges, through 1 kohm), so the Cbat refresh of Revision 2 gets the pulses it has in the macro.
+* trk_train = 0 holds TRK low after the first conversion's tracking instead (no refresh pulses).
+* The converter's CDAC is absent: VREF carries the string and cref only.
+* Figures, from the end of the ramp (RST_N release), each ramp:
+*   t_vref_X_us   until VREF stays within 0.5 LSB (0.78 mV) of its final value
+*   t_iq_X_us     until the buffer's supply current (M10's branch and the rest of the buffer, through
+*                 a 0 V ammeter) stays within 10 % of its final value
+*   t_ready_X_us  the later of the two; X = fast or slow
+* t_ready_us = worse of both ramps; vref_v and iq_ua = final values (mean over the window's last 2 us,
+* one conversion period); m10_shift_mv = V(ng10) - V(nb3g) at the end (M10's gate against its
+* replica's, DR-7: 0 when M10 carries Mb3's current); wall_s. A figure whose last excursion lies in
+* the window's last 20 % is reported as the window length (not settled in the window).
+* Window after the release: 40 us with 20 pF, 300 us with more than 1.1 nF.
+.param cref=20p trk_train=1
+.param tramp=1u
+.param twin={cref > 1.1n ? 300u : 40u}
+.param trel={1u+tramp}
+.option gmin=1e-15
+
+* ---- supply: ramp source behind 1 ohm (regulator output and board) ----
+Vsup nsup 0 pwl(0 0 1u 0 {trel} {vdd})
+Rsup nsup vdd 1
+Vddb vdd vddb 0                        $ ammeter: the buffer's own supply current
+Xbias vdd 0 ibias sar_bias
+* ---- reference input: 0.8 V on the same supply, through 1 kohm ----
+Vref_src nref 0 pwl(0 0 1u 0 {1u+tramp*0.8/vdd} 0.8)
+Rref_src nref inp 1k
+* ---- RST_N: low through the ramp, released at its end with a 20 ns edge, through 1 kohm ----
+Vrst nrst 0 pwl(0 0 {trel} 0 {trel+20n} {vdd})
+Rrst nrst rst 1k
+* ---- TRK = SMP of the macro: follows VDD in reset, falls after the first conversion's tracking
+* (release + 2 synchroniser edges + 4 cycles = 375 ns), then 250 ns high every 2 us (two sources
+* in series: the reset part and the train) ----
+Vtrka ntrka 0 pwl(0 0 1u 0 {trel} {vdd} {trel+375n} {vdd} {trel+376n} 0)
+Vtrkb ntrk ntrka pulse(0 {trk_train*vdd} {trel+2125n} 1n 1n 249n 2u)
+Rtrk ntrk trk 1k
+* ---- the blocks ----
+Xbuf vddb 0 inp out out ibias rst trk sar_refbuf
+Xstr 0 out vcm vcmt sar_refstring
+Cw_vref out 0 100f                     $ wire estimate as in the top: ~500 um Metal5
+Cw_ibias ibias 0 10f                   $ wire estimate as in the top: ~100 um Metal2
+Cref out 0 {cref}
+* the window as a vector for the .control block
+.csparam twc={twin}
+.save v(out) i(vddb) v(xbuf.ng10) v(xbuf.nb3g) v(vdd)
+
+.control
+shell sh $ROOT/benches/wall.sh start
+set rfast = 0
+foreach tr 1u 100u
+  alterparam tramp = $tr
+  reset
+  let tend = 1u + $tr + twc
+  let tmx = twc/2000
+  tran $&tmx $&tend 0 $&tmx uic
+  let twv = twc
+  let trl = 1u + $tr
+  let tend = trl + twv
+  let ta = tend - 2u
+  let tz = tend - 1n
+  meas tran vfin avg v(out) from=$&ta to=$&tend
+  meas tran ifin avg i(vddb) from=$&ta to=$&tend
+  meas tran ng10 find v(xbuf.ng10) at=$&tz
+  meas tran nb3g find v(xbuf.nb3g) at=$&tz
+  * last sample out of band after the release (0 when none): no search that could fail
+  let after = time ge trl
+  let outv = abs(v(out) - vfin) gt 0.78e-3
+  let outi = abs(i(vddb) - ifin) gt 0.1*abs(ifin)
+  let tlv = vecmax(outv * after * time)
+  let tli = vecmax(outi * after * time)
+  let tvs = max(tlv - trl, 0)*1e6
+  let tis = max(tli - trl, 0)*1e6
+  if tlv > trl + 0.8*twv
+    let tvs = twv*1e6
+  end
+  if tli > trl + 0.8*twv
+    let tis = twv*1e6
+  end
+  let trd = max(tvs, tis)
+  let vfv = vfin
+  let iqu = abs(ifin)*1e6
+  let shm = (ng10 - nb3g)*1000
+  if $tr = 1u
+    set tvf = "$&tvs"
+    set tif = "$&tis"
+    set trf = "$&trd"
+  else
+    set tvw = "$&tvs"
+    set tiw = "$&tis"
+    set trw = "$&trd"
+    set vfs = "$&vfv"
+    set iqs = "$&iqu"
+    set shs = "$&shm"
+  end
+end
+let t_vref_fast_us = $tvf
+let t_iq_fast_us = $tif
+let t_ready_fast_us = $trf
+let t_vref_slow_us = $tvw
+let t_iq_slow_us = $tiw
+let t_ready_slow_us = $trw
+let t_ready_us = max(t_ready_fast_us, t_ready_slow_us)
+let vref_v = $vfs
+let iq_ua = $iqs
+let m10_shift_mv = $shs
+echo "t_vref_fast_us = $&t_vref_fast_us"
+echo "t_iq_fast_us = $&t_iq_fast_us"
+echo "t_ready_fast_us = $&t_ready_fast_us"
+echo "t_vref_slow_us = $&t_vref_slow_us"
+echo "t_iq_slow_us = $&t_iq_slow_us"
+echo "t_ready_slow_us = $&t_ready_slow_us"
+echo "t_ready_us = $&t_ready_us"
+echo "vref_v = $&vref_v"
+echo "iq_ua = $&iq_ua"
+echo "m10_shift_mv = $&m10_shift_mv"
+shell sh $ROOT/benches/wall.sh stop
+.endc
+.end
