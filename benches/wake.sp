@@ -9,32 +9,41 @@ wake: power-up of the reference (sar_bias, sar_refbuf, sar_refstring) from VDD =
 * (1 ns edges, through 1 kohm), so the Cbat refresh of Revision 2 gets the pulses it has in the macro.
 * trk_train = 0 holds TRK low after the first conversion's tracking instead (no refresh pulses).
 * The converter's CDAC is absent: VREF carries the string and cref only.
-* Figures, from the end of the ramp (RST_N release), each ramp:
+* Final values: the operating point with every source at its final value (RST_N high, TRK low), the
+* steady state the power-up must reach; a transient that ends elsewhere (Cbat left with a wrong
+* charge, DR-7) has not reached it.
+* Figures, from the end of the ramp (RST_N release), each ramp (X = fast or slow):
 *   t_vref_X_us   until VREF stays within 0.5 LSB (0.78 mV) of its final value
 *   t_iq_X_us     until the buffer's supply current (M10's branch and the rest of the buffer, through
 *                 a 0 V ammeter) stays within 10 % of its final value
-*   t_ready_X_us  the later of the two; X = fast or slow
-* t_ready_us = worse of both ramps; vref_v and iq_ua = final values (mean over the window's last 2 us,
-* one conversion period); m10_shift_mv = V(ng10) - V(nb3g) at the end (M10's gate against its
-* replica's, DR-7: 0 when M10 carries Mb3's current); wall_s. A figure whose last excursion lies in
-* the window's last 20 % is reported as the window length (not settled in the window).
+*   t_ready_X_us  the later of the two; when either is still outside its band at the window's end,
+*                 the window length (not ready within the run)
+*   dvref_X_mv, diq_X_pct  VREF's and the current's deviation from the final value at the window's
+*                 end (mean over its last 2 us, one conversion period)
+*   m10_shift_X_mv  V(ng10) - V(nb3g) at the window's end (M10's gate against its replica Mb3's,
+*                 DR-7: near 0 when M10 carries Mb3's current)
+* t_ready_us = worse of both ramps; vref_v, iq_ua, m10_shift_mv = the final (operating-point) values;
+* wall_s.
 * Window after the release: 40 us with 20 pF, 300 us with more than 1.1 nF.
 .param cref=20p trk_train=1
+* dcop = 1 sets every source to its final value at t = 0 (RST_N high, TRK low): the operating point
+* that gives the final values (the steady state the power-up must reach)
+.param dcop=0
 .param tramp=1u
 .param twin={cref > 1.1n ? 300u : 40u}
 .param trel={1u+tramp}
 .option gmin=1e-15
 
 * ---- supply: ramp source behind 1 ohm (regulator output and board) ----
-Vsup nsup 0 pwl(0 0 1u 0 {trel} {vdd})
+Vsup nsup 0 pwl(0 {dcop*vdd} 1u {dcop*vdd} {trel} {vdd})
 Rsup nsup vdd 1
 Vddb vdd vddb 0                        $ ammeter: the buffer's own supply current
 Xbias vdd 0 ibias sar_bias
 * ---- reference input: 0.8 V on the same supply, through 1 kohm ----
-Vref_src nref 0 pwl(0 0 1u 0 {1u+tramp*0.8/vdd} 0.8)
+Vref_src nref 0 pwl(0 {dcop*0.8} 1u {dcop*0.8} {1u+tramp*0.8/vdd} 0.8)
 Rref_src nref inp 1k
 * ---- RST_N: low through the ramp, released at its end with a 20 ns edge, through 1 kohm ----
-Vrst nrst 0 pwl(0 0 {trel} 0 {trel+20n} {vdd})
+Vrst nrst 0 pwl(0 {dcop*vdd} {trel} {dcop*vdd} {trel+20n} {vdd})
 Rrst nrst rst 1k
 * ---- TRK = SMP of the macro: follows VDD in reset, falls after the first conversion's tracking
 * (release + 2 synchroniser edges + 4 cycles = 375 ns), then 250 ns high every 2 us (two sources
@@ -48,13 +57,26 @@ Xstr 0 out vcm vcmt sar_refstring
 Cw_vref out 0 100f                     $ wire estimate as in the top: ~500 um Metal5
 Cw_ibias ibias 0 10f                   $ wire estimate as in the top: ~100 um Metal2
 Cref out 0 {cref}
-* the window as a vector for the .control block
+* the window as a vector for the control block
 .csparam twc={twin}
 .save v(out) i(vddb) v(xbuf.ng10) v(xbuf.nb3g) v(vdd)
 
 .control
 shell sh $ROOT/benches/wall.sh start
-set rfast = 0
+* ---- final values: the operating point with the sources at their final values ----
+alterparam dcop = 1
+reset
+op
+let vdc = v(out)
+let idc = i(vddb)
+let shdc = (v(xbuf.ng10) - v(xbuf.nb3g))*1000
+let idcu = abs(idc)*1e6
+set vdcs = "$&vdc"
+set idcs = "$&idc"
+set idcus = "$&idcu"
+set shdcs = "$&shdc"
+alterparam dcop = 0
+* ---- the two ramps ----
 foreach tr 1u 100u
   alterparam tramp = $tr
   reset
@@ -66,8 +88,10 @@ foreach tr 1u 100u
   let tend = trl + twv
   let ta = tend - 2u
   let tz = tend - 1n
-  meas tran vfin avg v(out) from=$&ta to=$&tend
-  meas tran ifin avg i(vddb) from=$&ta to=$&tend
+  let vfin = $vdcs
+  let ifin = $idcs
+  meas tran vend avg v(out) from=$&ta to=$&tend
+  meas tran iend avg i(vddb) from=$&ta to=$&tend
   meas tran ng10 find v(xbuf.ng10) at=$&tz
   meas tran nb3g find v(xbuf.nb3g) at=$&tz
   * last sample out of band after the release (0 when none): no search that could fail
@@ -78,45 +102,60 @@ foreach tr 1u 100u
   let tli = vecmax(outi * after * time)
   let tvs = max(tlv - trl, 0)*1e6
   let tis = max(tli - trl, 0)*1e6
-  if tlv > trl + 0.8*twv
+  let dvm = (vend - vfin)*1000
+  let dip = (iend - ifin)/abs(ifin)*100
+  if abs(dvm) > 0.78
     let tvs = twv*1e6
   end
-  if tli > trl + 0.8*twv
+  if abs(dip) > 10
     let tis = twv*1e6
   end
   let trd = max(tvs, tis)
-  let vfv = vfin
-  let iqu = abs(ifin)*1e6
   let shm = (ng10 - nb3g)*1000
   if $tr = 1u
     set tvf = "$&tvs"
     set tif = "$&tis"
     set trf = "$&trd"
+    set dvf = "$&dvm"
+    set dif = "$&dip"
+    set shf = "$&shm"
   else
     set tvw = "$&tvs"
     set tiw = "$&tis"
     set trw = "$&trd"
-    set vfs = "$&vfv"
-    set iqs = "$&iqu"
-    set shs = "$&shm"
+    set dvw = "$&dvm"
+    set diw = "$&dip"
+    set shw = "$&shm"
   end
 end
 let t_vref_fast_us = $tvf
 let t_iq_fast_us = $tif
 let t_ready_fast_us = $trf
+let dvref_fast_mv = $dvf
+let diq_fast_pct = $dif
+let m10_shift_fast_mv = $shf
 let t_vref_slow_us = $tvw
 let t_iq_slow_us = $tiw
 let t_ready_slow_us = $trw
+let dvref_slow_mv = $dvw
+let diq_slow_pct = $diw
+let m10_shift_slow_mv = $shw
 let t_ready_us = max(t_ready_fast_us, t_ready_slow_us)
-let vref_v = $vfs
-let iq_ua = $iqs
-let m10_shift_mv = $shs
+let vref_v = $vdcs
+let iq_ua = $idcus
+let m10_shift_mv = $shdcs
 echo "t_vref_fast_us = $&t_vref_fast_us"
 echo "t_iq_fast_us = $&t_iq_fast_us"
 echo "t_ready_fast_us = $&t_ready_fast_us"
+echo "dvref_fast_mv = $&dvref_fast_mv"
+echo "diq_fast_pct = $&diq_fast_pct"
+echo "m10_shift_fast_mv = $&m10_shift_fast_mv"
 echo "t_vref_slow_us = $&t_vref_slow_us"
 echo "t_iq_slow_us = $&t_iq_slow_us"
 echo "t_ready_slow_us = $&t_ready_slow_us"
+echo "dvref_slow_mv = $&dvref_slow_mv"
+echo "diq_slow_pct = $&diq_slow_pct"
+echo "m10_shift_slow_mv = $&m10_shift_slow_mv"
 echo "t_ready_us = $&t_ready_us"
 echo "vref_v = $&vref_v"
 echo "iq_ua = $&iq_ua"
