@@ -50,13 +50,13 @@ DONE      ______________________________________________________________________
 
 - Tracking: 4 cycles, 250 ns (input through the 1 kohm bench source: τ ≈ 2.5 ns; top-plate TG τ ≈ 9 ns).
 - Sampling instant: SMP fall (cycle 4 rising edge) + kit delays; SMP -> PHI_TOP measured at the phases
-  bench: 0.12 ns (tt) to 0.20 ns (ss_cold).
+  bench: 0.09 ns (ff_hot) to 0.20 ns (ss_cold).
 - End-of-sampling gaps (PHI_TOP fall -> PHI_IN fall -> PHI_CM rise), each a delay cell and a gate;
-  smallest of the two (phases_order, at least 0.1 ns): 0.665 ns (tt), 0.947 ns (ss_cold), see the
-  ff_hot figure below.
+  smallest of the two (phases_order, at least 0.1 ns): 0.544 ns (ff_hot), 0.665 ns (tt), 0.947 ns
+  (ss_cold).
 - Bottom plates to VCM before the first strobe: 2 cycles less the chain, ~123 ns.
 - First DAC step after PHI_CM rise (DR-3; phases_first_dac, at least 62.5 ns): 2.5 cycles less the
-  chain: 154.67 ns (tt), 153.94 ns (ss_cold).
+  chain: 155.00 ns (ff_hot), 154.67 ns (tt), 153.94 ns (ss_cold).
 - Comparator: CLKC high for half a cycle (31.2 ns measured); its decision is read on the falling edge,
   so it must resolve within ~31 ns less the kit output and input delays.
 - DAC and reference settling after each step, to the next strobe: 2.5 cycles (156.25 ns) after the
@@ -74,6 +74,7 @@ Phases bench figures (`signoff sim signoff/sar_adc.toml phases --corner C`, sche
 |---|---|---|---|---|---|---|---|
 | tt | 0.665 | 0.772 | 0.665 | 154.67 | 0.804 | 31.24 | 0.123 |
 | ss_cold | 0.947 | 1.144 | 0.947 | 153.94 | 1.178 | 31.22 | 0.196 |
+| ff_hot | 0.544 | 0.602 | 0.544 | 155.00 | 0.635 | 31.24 | 0.090 |
 
 ## Reset
 
