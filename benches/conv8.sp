@@ -1,6 +1,9 @@
 conv8: the whole converter on transistors, eight DC levels from 5 % to 95 % of range
-* Hand-written. Eight conversions back to back at 500 kS/s (16 MHz clock, 32 cycles), the input
-* stepping to the next level 20 ns before each new tracking phase. The reference starts settled (the
+* Hand-written. Eight conversions back to back at 500 kS/s (16 MHz clock, 32 cycles; schedule of
+* rtl/TIMING.md: conversion j tracks from 135 ns + j x 2 us, the first from t = 0, samples at 385 ns +
+* j x 2 us, strobes at cycles 6, 9, ..., 21, 23, ..., 29, DONE at 2072.5 ns + j x 2 us), the input
+* stepping to the next level at 1975 ns + j x 2 us, 160 ns before the next tracking phase (1 kohm and
+* 1 pF of pin: settled in 20 ns) and 1.4 us after this conversion's sampling instant. The reference starts settled (the
 * transient starts from the operating point). Prints:
 *   max_err_lsb  worst |code - ideal| over the eight levels, ideal = floor(Vdiff/LSB) + 512
 *   ref_err_lsb  largest |VREF - VREF at rest| at any comparator strobe (CLKC rising)
@@ -58,7 +61,7 @@ let code0 = codes[0]
 let code7 = codes[7]
 echo "code0 = $&code0"
 echo "code7 = $&code7"
-* ---- reference error at the strobes ----
+* ---- reference error at the strobes: all ten of each conversion (CLKC rising), eight conversions ----
 let vref0 = v(vref)[0]
 let nst = 80
 let refmax = 0

@@ -5,7 +5,7 @@ tmode: mid-scale code with the analog test route on (probe cpad on the pads) aga
 * DONE (2.07 us) and before the second tracking phase (2.135 us). One transient because the RTL view of
 * the logic (d_cosim with Icarus) can neither be run twice nor twice in one process (doc/failures.md 26).
 * Prints code_on, code_off, dcode_lsb, wall_s.
-* The route switched on mid-run (DR-8 recovery) is another bench, not this one.
+* The route switched on mid-run (DR-8 recovery) is benches/tmode_rec.sp. Schedule: rtl/TIMING.md.
 .param cref=20p cpad=1n tconv=0
 .param lsb={1.6/1024}
 * the SAR control as RTL in d_cosim (inc/sar_ctrl_view.sp)
