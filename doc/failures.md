@@ -188,14 +188,14 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     .options are global: the view is one instance line inside .if, the solver an `option` line in the
     .control block (.csparam carries the view into it).
 
-27. **The first wake deck called the reference ready 0.32 us after a fast power-up** (wake, tt, 20 pF)
+29. **The first wake deck called the reference ready 0.32 us after a fast power-up** (wake, tt, 20 pF)
     while it was 3.2 mV (2 LSB) off: it took the final value at the end of its own 40 us window, where
     VREF had settled on a wrong level. Fix: the final values are the operating point with every
     source at its final value (RST_N high, TRK low); a ramp whose end lies outside the band reports
     the window (not ready within the run). Checked against a known answer: an RC step (tau 1 us,
     0 to 0.8 V) gives the last exit from the 0.78 mV band at 7.926 us against 7.933 us computed
     (one 20 ns step early).
-28. **Open: the reference is not ready after power-up** (wake, tt, schematic, buffer as on this branch,
+30. **Open: the reference is not ready after power-up** (wake, tt, schematic, buffer as on this branch,
     RST_N released at the end of the ramp). 20 pF: the 100 us ramp ends at the operating point
     (ready at the release), but after the 1 us ramp VREF stays 3.2 mV high, M10's gate 31 mV below its
     replica's and the buffer's supply current 15.6 % above its operating-point value for the whole
