@@ -14,8 +14,8 @@ cmp_noise: sar_comp input-referred noise (estimate from .noise), decision time a
 *    holding sources' currents); its input-referred density S(f) is weighted by the integrator's
 *    |sinc(pi f t_int)|^2 and integrated from 100 kHz (slower drift acts as offset within a 2 us
 *    conversion) to 100 GHz: vn^2 = integral S(f) sinc^2(pi f t_int) df.
-* VCMT = 0.70 V (make size, DR-5).
-.param vcmt = 0.70
+* VCMT = 0.54 V (sar_refstring: every top plate >= 50 mV inside both rails at 1.08 V).
+.param vcmt = 0.54
 
 Vdd VDD 0 {vdd}
 Vddn VDDN 0 {vdd}

@@ -12,7 +12,11 @@
 * ---- reference: bias, buffer, string, test routes ----
 Xbias  VDDR VSS ibias sar_bias
 Xbuf   VDDR VSS VREF_IN VREF VREF ibias RST_N SMP sar_refbuf   $ TRK = SMP: Cbat refreshed while the converter tracks
-Xstr   VSS VREF VCM VCMT sar_refstring
+Xstr   VSS VREF VCMR VCMTR sar_refstring
+* common-mode buffers (R-4): VCM and VCMT driven by followers of the string's taps, so that the off CM
+* switches' leakage into bottom plates at or below ground (105 C) cannot pull them; the self-test
+* samples the buffered VCM (sar_sampler)
+Xcmb   VDDR VSS VREF VCMR VCMTR VCM VCMT sar_cmbuf
 Xatest VDDA VSS TEST_AMUX VREF VCM ATEST_REF ATEST_CM sar_atest
 * ---- conversion path ----
 Xsmp  VDDA VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_TOP VSP VSN XP XN sar_sampler
@@ -31,6 +35,8 @@ Xctl  VDDD VSS CLKI RST_N OUTP OUTN SMP CMPEN
 Cw_vref  VREF  VSS 100f  $ wire estimate: ~500 um Metal5 from the buffer to the CDAC and the pin
 Cw_vcm   VCM   VSS 30f   $ wire estimate: ~300 um Metal3 string to CDAC and sampler
 Cw_vcmt  VCMT  VSS 20f   $ wire estimate: ~200 um Metal3 string to sampler
+Cw_vcmr  VCMR  VSS 10f   $ wire estimate: ~100 um Metal2 string tap to sar_cmbuf
+Cw_vcmtr VCMTR VSS 10f   $ wire estimate: ~100 um Metal2 string tap to sar_cmbuf
 Cw_ibias ibias VSS 10f   $ wire estimate: ~100 um Metal2 bias line
 Cw_outp  OUTP  VSS 5f    $ wire estimate: comparator to logic
 Cw_outn  OUTN  VSS 5f    $ wire estimate: comparator to logic

@@ -1,9 +1,8 @@
 * sar_comp: NMOS-input StrongARM comparator with a NAND SR latch (IHP SG13G2, sg13_lv).
 * Fires on CLKC rising, resets (all internal nodes to VDD) while CLKC is low. The NAND latch holds
 * the decision until the next one. OUTP = 1 when V(XP) > V(XN).
-* Input common mode VCMT about 0.70 V (make size: shortest input length whose ss_cold threshold
-* with 0.15 V of source-body bias, 0.15 V of gate drive and 0.15 V of tail leaves VCMT <= 0.7 V:
-* L = 0.5 um). Each input sees the CDAC top plate (about 1.2 pF).
+* Input common mode VCMT = 0.54 V (sar_refstring: every top plate >= 50 mV inside both rails at 1.08 V).
+* Each input sees the CDAC top plate (about 1.2 pF).
 * Nodes: TAIL (tail drain), DP/DN (input pair drains, integration nodes), QN/QP (latch outputs,
 * reset high; QN falls first when XP > XN), SNB/RNB (buffered QN/QP, the SR latch's inputs).
 * Junction data on every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u), ng = 1.

@@ -2,6 +2,9 @@
 * Hand-written.
 *   PHI_IN = 1, TEST_CONV = 0: VINP -> VSP, VINN -> VSN (normal tracking)
 *   PHI_IN = 1, TEST_CONV = 1: VCM  -> VSP, VSS  -> VSN (converts +VREF/2: code 764-771, DR-9)
+*   VCM is sar_cmbuf's output (a follower of the string's VREF/2 tap): the leakage of the off CM
+*   switches into the N plates at VSS no longer pulls the node that the self-test samples (R-4).
+*   VSN is grounded by this block's own NMOS (XMN4), never through the CDAC's GND switches (RV2-4).
 *   PHI_TOP = 1: XP, XN -> VCMT (top plates held at the comparator common mode while tracking; PHI_TOP
 *   falling is the sampling instant, DR-3)
 * Lengths from the kit's reverse short-channel effect (DR-5): at ss_cold (1.08 V, -40 C) a 0.13 um TG is
@@ -24,11 +27,11 @@ XMP1 VINP sinb2 VSP VDD sg13_lv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64
 XMN2 VINN sin   VSN VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   $ as XMN1
 XMP2 VINN sinb2 VSN VDD sg13_lv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ as XMP1
 * ---- Self-test: VCM -> VSP (TG at 0.4 V), VSS -> VSN (NMOS) ----
-XMN3 VCM  stc   VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ~7 kohm: settles 1.2 pF in 560 ns
+XMN3 VCM  stc   VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ~7 kohm: 8 ns with 1.2 pF, 30 time constants in 250 ns of tracking
 XMP3 VCM  stcb2 VSP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ PMOS half of the VCM TG
 XMN4 VSS  stc   VSN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ground needs the NMOS only
-* ---- Top-plate switches: XP, XN -> VCMT (0.70 V, near the worst point of a TG at ss_cold) ----
-* 2/4 um at 0.5 um: about 7 kohm, 9 ns with 1.2 pF, 60 time constants in the 560 ns of tracking; kept
+* ---- Top-plate switches: XP, XN -> VCMT (0.54 V, sar_refstring: plates inside the rails) ----
+* 2/4 um at 0.5 um: about 7 kohm, 9 ns with 1.2 pF, 28 time constants in the 250 ns of tracking; kept
 * small for charge injection and hold leakage (DR-6).
 XMN5 VCMT ptopt XP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ top-plate TG, NMOS
 XMP5 VCMT ptopn  XP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ top-plate TG, PMOS
