@@ -57,21 +57,21 @@ shell sh $ROOT/benches/wall.sh start
 * ---- Ctot at mid range ----
 ac lin 1 1meg 1meg
 let ctot = abs(imag(i(Vd))) / (2 * pi * 1e6)
-let ctot_pf = ctot[0] * 1e12
+let ctot_pf = ctot * 1e12
 echo "ctot_pf = $&ctot_pf"
 * ---- Ron over 0-0.8 V ----
 dc Vin 0 0.8 0.01
 let ii = abs(i(Vd))
 let rpath = 1m / ii
-let rtg = (v(VSP) - v(VINP)) / ii
+let rtg = abs(v(VSP) - v(VINP)) / ii
 let ron_path_min = vecmin(rpath)
 let ron_path_max = vecmax(rpath)
 let ron_tg_min = vecmin(rtg)
 let ron_tg_max = vecmax(rtg)
 let dron_path_ohm = ron_path_max - ron_path_min
 let dron_tg_ohm = ron_tg_max - ron_tg_min
-let ctot_dron_ns = dron_path_ohm * ac1.ctot[0] * 1e9
-let ctot_dron_tg_ns = dron_tg_ohm * ac1.ctot[0] * 1e9
+let ctot_dron_ns = dron_path_ohm * ac1.ctot * 1e9
+let ctot_dron_tg_ns = dron_tg_ohm * ac1.ctot * 1e9
 echo "ron_tg_min = $&ron_tg_min"
 echo "ron_tg_max = $&ron_tg_max"
 echo "ron_path_min = $&ron_path_min"

@@ -10,10 +10,13 @@ UNIT_W = UNIT_L = 1.2    # um; cap_cmim unit 1.44 um2 (MIM.f 1.3 um2, MIM.a 1.14
 
 
 def mos(name, d, g, s, b, kind, w, l, why):
-    """One kit MOS with explicit junction data (ng=1: as=ad=W*0.34um, ps=pd=2(W+0.34um))."""
+    """One kit MOS with explicit junction data (as=ad=W*0.34um, ps=pd=2(W+0.34um)). PMOS wider than
+    8 um is drawn in 8 um fingers (ng): the kit's PMOS model loses current in fingers above 12-15 um
+    (doc/failures.md 1), which made the MSB's IN switch a poor conductor at mid range."""
     area = w * 0.34
     perim = 2 * (w + 0.34)
-    return (f"{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:g}u l={l:g}u ng=1 "
+    ng = max(1, round(w / 8)) if kind == "pmos" else 1
+    return (f"{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:g}u l={l:g}u ng={ng} "
             f"as={area:.4g}p ad={area:.4g}p ps={perim:.4g}u pd={perim:.4g}u   $ {why}")
 
 
@@ -21,8 +24,15 @@ def sizes(k):
     """Switch widths (um) of bit k, scaled with its 2^k units so that every bit settles alike."""
     frac = 2 ** k / 256
     return {
-        "in_n": max(0.5, round(8 * frac, 2)),   # IN TG NMOS, L 0.5 um (DR-5 dead band); MSB ~2 kohm
-        "cm_n": max(0.5, round(8 * frac, 2)),   # CM NMOS at 0.4 V, L 0.5 um; MSB ~2 kohm at ss_cold
+        # IN TG NMOS, L 0.5 um (DR-5 dead band); MSB 16 um with a 64 um PMOS: the array's IN switches
+        # in parallel peak near 0.5 kohm at ss_cold, half of what 8/16 um gave (sampler_ron, DR-4)
+        "in_n": max(0.5, round(16 * frac, 2)),
+        # CM NMOS at 0.4 V, L 0.5 um. Off while tracking, it conducts from VCM into plates at or below
+        # ground at 105 C (gate at 0 V): with 8 um at the MSB (18 um a side) 4.4 uA into the N plates at
+        # -0.09 V (ff_hot), which the input's 1 kohm source turns into a 4-5 LSB full-scale error. Its
+        # only duty is to settle the plates on VCM (PHI_CM to the first strobe, >= 160 ns) and after
+        # each DAC step: MSB 1.5 um is ~11 kohm at ss_cold, tau 8 ns on 0.75 pF (20 tau); 4.7x less leak
+        "cm_n": max(0.15, round(1.5 * frac, 2)),
         # REF and GND hold the bottom plates against the comparator's common-mode kick: unequal
         # on-resistances turn it into a differential error (11 mV with REF at 4 um, doc/failures.md),
         # so REF (PMOS at 0.8 V, only 0.8 V of drive) is sized to the GND NMOS's resistance
@@ -60,7 +70,7 @@ def bit_lines(k):
         node = f"b{side}{k}"
         out += [
             mos(f"XMI{side}{k}", bus, "pin", node, "VSS", "nmos", s["in_n"], 0.5, "IN switch, NMOS half"),
-            mos(f"XMJ{side}{k}", bus, "pinb", node, "VDD", "pmos", 2 * s["in_n"], 0.5, "IN switch, PMOS half (2x for mobility)"),
+            mos(f"XMJ{side}{k}", bus, "pinb", node, "VDD", "pmos", 4 * s["in_n"], 0.5, "IN switch, PMOS half (4x: mid-range Ron at ss_cold, sampler_ron)"),
             mos(f"XMC{side}{k}", "VCM", f"scm{k}", node, "VSS", "nmos", s["cm_n"], 0.5, "CM switch"),
             mos(f"XMR{side}{k}", "VREF", rgate, node, "VDD", "pmos", s["ref_p"], 0.13, "REF switch"),
             mos(f"XMG{side}{k}", "VSS", ggate, node, "VSS", "nmos", s["gnd_n"], 0.13, "GND switch"),
@@ -80,7 +90,7 @@ def dummy_lines():
         out += [
             mos(f"XMI{side}d", bus, "pin", node, "VSS", "nmos", 0.5, 0.5, "IN switch, NMOS half, minimum"),
             mos(f"XMJ{side}d", bus, "pinb", node, "VDD", "pmos", 1.0, 0.5, "IN switch, PMOS half"),
-            mos(f"XMC{side}d", "VCM", "pcm", node, "VSS", "nmos", 0.5, 0.5, "CM switch, follows PHI_CM"),
+            mos(f"XMC{side}d", "VCM", "pcm", node, "VSS", "nmos", 0.15, 0.5, "CM switch, follows PHI_CM; minimum width (leak)"),
             f"XC{side}d {top} {node} cap_cmim w={UNIT_W}u l={UNIT_L}u   $ dummy unit",
             f"Cw_{node} {node} VSS 2.5f   $ wire estimate",
         ]
@@ -99,8 +109,8 @@ def netlist():
         f".subckt sar_cdac VDD VSS VREF VCM VSP VSN XP XN PHI_IN PHI_CM {ens} {dps}",
         "* ---- shared drivers ----",
         "XB1 pinn PHI_IN VDD VSS sg13g2_inv_2      $ PHI_IN complement, pre-driver",
-        "XB2 pin pinn VDD VSS sg13g2_inv_8         $ IN NMOS gates: ~0.15 pF",
-        "XB3 pinb pin VDD VSS sg13g2_inv_8         $ IN PMOS gates: ~0.3 pF",
+        "XB2 pin pinn VDD VSS sg13g2_inv_8         $ IN NMOS gates: ~0.3 pF",
+        "XB3 pinb pin VDD VSS sg13g2_inv_16        $ IN PMOS gates: ~1.1 pF (4x PMOS, sampler_ron)",
         "XB4 pcmn PHI_CM VDD VSS sg13g2_inv_2      $ PHI_CM pre-driver",
         "XB5 pcm pcmn VDD VSS sg13g2_inv_4         $ nine NAND inputs + dummy CM gates",
         "Cw_pin  pin  VSS 20f   $ wire estimate: ~200 um Metal2 along the array",

@@ -5,7 +5,8 @@
 * 2 uA string budget. At 105 C the off CM switches (NMOS, gate at 0 V) conduct from VCM into bottom
 * plates that sit at or below ground while tracking: 0.36 uA with a plate at 0 V (self-test: VSN at
 * VSS) and 4.4 uA with a plate at -0.09 V (full scale at the 0.3 V common mode), both at ff_hot with
-* VCM held at 0.40 V (leak run on sar_cdac + sar_sampler). No switch sizing brings 4.4 uA to the 20 nA
+* VCM held at 0.40 V (leak run on sar_cdac + sar_sampler; 1.1 uA since the CM switches were narrowed
+* in gen_cdac.py, doc/failures.md 29). No switch sizing brings that to the 20 nA
 * that 2 mV across 100 kohm allows (the leak rises a decade per 0.1 V of plate below the switch's
 * gate), so VCM needs a low source impedance: <= 2 mV / 4.4 uA = 450 ohm at DC. VCMT carries no DC
 * load, but a change of the input common mode between two conversions moves 2 x Ctot x 0.2 V = 0.47
@@ -14,12 +15,15 @@
 *   stage 1: PMOS pair (long L: low |Vth| from the kit's reverse short-channel effect, so the pair and
 *            its tail fit under 1.08 V at 0.54 V input and -40 C), NMOS mirror load;
 *   stage 2: NMOS common source sinking, PMOS current source sourcing (sized over the 4.4 uA leak);
-*   Miller capacitor (0.5 pF) with a series rppd (20 kohm, zero nulling) from the output to stage 1's
-*   output; the output decap is the load pole.
-* Sizes from the follower runs at tt, ss_cold and ff_hot (leak pulse of 4.4 uA, charge kicks of 0.07 pC
-* on VCM and 0.47 pC on VCMT): a 1 pF Miller capacitor with a 12 pF decap rang for a microsecond (gm1/Cc
-* at the load pole gm_o/CL); 0.5 pF with 10 uA in the output stage and 6 pF brings a 0.07 pC kick on VCM
-* within 3.6 mV after 150 ns and a 0.47 pC kick on VCMT (3 pF) within 2.5 mV after 250 ns at tt and ff_hot.
+*   Miller capacitor (VCM 1 pF, VCMT 0.5 pF) with a series rppd (20 kohm, zero nulling) from the output
+*   to stage 1's output; the output decap (VCM 12 pF, VCMT 3 pF) is the load pole.
+* Sizes from the follower runs at tt, ss_cold and ff_hot (charge kicks of 0.09 pC on VCM, the plates
+* going from a 0.3/0.5 V input common mode to VCM at PHI_CM, and 0.47 pC on VCMT; leak pulses):
+* a 1 pF Miller capacitor on 6 pF rang for a microsecond with 0.5 uA units in the output; VCM's
+* follower with 6 pF and 0.5 pF was still 4.8 mV off 125 ns after the kick (the first strobe, conv_fs);
+* with 12 pF and 1 pF it is within 0.6 mV there at every corner (peak 7-8.5 mV right at the kick).
+* VCMT: 3 pF and 0.5 pF bring the 0.47 pC kick within 2.5 mV in 250 ns (a larger decap slows the load
+* pole more than it lowers the kick).
 * The loop is closed in this block (OUT on M1's gate, the mirror's diode side). The string's taps see
 * gates only, so they stay at their ratios of VREF.
 * Bias: 0.5 uA from VREF through 1 Mohm rppd into a diode NMOS, mirrored. Junction data on every MOS:
@@ -66,10 +70,12 @@ XMPm19 VCM pb VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMPm20 VCM pb VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ source unit 20
 XMNm VCM am VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ output sink: about the mirror's current density at 10 uA (offset 0.1 mV at tt)
 XRZm am zm VSS rppd w=0.5u l=38.4u b=0   $ zero-nulling resistor, 20 kohm (about 3/gm of the output NMOS: zero in the left half plane)
-XCCm zm VCM cap_cmim w=18u l=18u   $ Miller capacitor, 0.5 pF (1 pF rang, see above)
-* output decap: 6 pF takes the CDAC's kick when the plates go to VCM (about 0.07 pC at a 0.3/0.5 V input common mode)
+XCCm zm VCM cap_cmim w=25.8u l=25.8u   $ Miller capacitor, 1 pF (with the 12 pF decap, see above)
+* output decap: 12 pF takes the CDAC's kick when the plates go to VCM (about 0.09 pC at a 0.3/0.5 V input common mode)
 XCDm1 VCM VSS cap_cmim w=40u l=50u   $ VCM decap, 3 pF
 XCDm2 VCM VSS cap_cmim w=40u l=50u   $ VCM decap, 3 pF
+XCDm3 VCM VSS cap_cmim w=40u l=50u   $ VCM decap, 3 pF
+XCDm4 VCM VSS cap_cmim w=40u l=50u   $ VCM decap, 3 pF
 Cw_am am VSS 3f   $ wire estimate: ~30 um Metal1
 Cw_tm tm VSS 2f   $ wire estimate: ~20 um Metal1
 * ======== VCMT follower (input VCMTR) ========
@@ -100,7 +106,7 @@ XMPt15 VCMT pb VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMPt16 VCMT pb VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ source unit 16
 XMNt VCMT at VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ output sink: about the mirror's current density at 8 uA (offset 0.1 mV at tt)
 XRZt at zt VSS rppd w=0.5u l=38.4u b=0   $ zero-nulling resistor, 20 kohm (about 3/gm of the output NMOS: zero in the left half plane)
-XCCt zt VCMT cap_cmim w=18u l=18u   $ Miller capacitor, 0.5 pF (1 pF rang, see above)
+XCCt zt VCMT cap_cmim w=18u l=18u   $ Miller capacitor, 0.5 pF (with the 3 pF decap, see above)
 * output decap: 3 pF: a larger decap slows the load pole and the recovery from the 0.47 pC kick more than it lowers the kick
 XCDt1 VCMT VSS cap_cmim w=40u l=50u   $ VCMT decap, 3 pF
 Cw_at at VSS 3f   $ wire estimate: ~30 um Metal1

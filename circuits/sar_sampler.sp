@@ -14,18 +14,22 @@
 * ---- Control decode (kit cells) ----
 XI1 tcb    TEST_CONV VDD VSS sg13g2_inv_1          $ TEST_CONV complement (static)
 XN1 sinb   PHI_IN tcb VDD VSS sg13g2_nand2_1       $ normal input selected while tracking
-XI2 sin    sinb VDD VSS sg13g2_inv_4               $ drives ~0.2 pF of input-TG NMOS gates
-XI3 sinb2  sin VDD VSS sg13g2_inv_4                $ drives ~0.4 pF of input-TG PMOS gates (own buffer, matched delay)
+XI2 sin    sinb VDD VSS sg13g2_inv_4               $ drives ~0.3 pF of input-TG NMOS gates
+XI3 sinb2  sin VDD VSS sg13g2_inv_8                $ drives ~1.1 pF of input-TG PMOS gates (own buffer)
 XN2 stcb   PHI_IN TEST_CONV VDD VSS sg13g2_nand2_1 $ self-test input selected while tracking
 XI4 stc    stcb VDD VSS sg13g2_inv_1               $ self-test switches are small
 XI5 stcb2  stc VDD VSS sg13g2_inv_1                $ complement for the VCM TG's PMOS
 XI6 ptopn   PHI_TOP VDD VSS sg13g2_inv_1            $ PHI_TOP complement ...
 XI7 ptopt  ptopn VDD VSS sg13g2_inv_1               $ ... and true, both from one chain so the TG halves open together
 * ---- Input TGs: VINP -> VSP, VINN -> VSN ----
-XMN1 VINP sin   VSP VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   $ low half of the range
-XMP1 VINP sinb2 VSP VDD sg13_lv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ high half; 2x for mobility
-XMN2 VINN sin   VSN VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   $ as XMN1
-XMP2 VINN sinb2 VSN VDD sg13_lv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ as XMP1
+XMN1 VINP sin   VSP VSS sg13_lv_nmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u   $ low half of the range; 32 um with the PMOS below (DR-4)
+* PMOS halves in 8 um fingers: the kit's PMOS model loses current in fingers above 12-15 um (doc/failures.md
+* 1); as one 32 um finger the TG peaked at 2.5 kohm at ss_cold (sampler_ron), in 8 um fingers 0.75 kohm.
+* 128 um and the NMOS 32 um (twice 16/64 um, which left the path at 1.48 ns at ss_cold) for
+* Ctot x (Ron_max - Ron_min) <= 1 ns over 0-0.8 V at ss_cold (DR-4; Ctot 1.8 pF with the straps)
+XMP1 VINP sinb2 VSP VDD sg13_lv_pmos w=128u l=0.5u ng=16 as=43.52p ad=43.52p ps=256.68u pd=256.68u $ high half, 16 fingers of 8 um
+XMN2 VINN sin   VSN VSS sg13_lv_nmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u   $ as XMN1
+XMP2 VINN sinb2 VSN VDD sg13_lv_pmos w=128u l=0.5u ng=16 as=43.52p ad=43.52p ps=256.68u pd=256.68u $ as XMP1
 * ---- Self-test: VCM -> VSP (TG at 0.4 V), VSS -> VSN (NMOS) ----
 XMN3 VCM  stc   VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ~7 kohm: 8 ns with 1.2 pF, 30 time constants in 250 ns of tracking
 XMP3 VCM  stcb2 VSP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ PMOS half of the VCM TG
