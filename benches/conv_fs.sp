@@ -35,9 +35,7 @@ VSRCN vsrcn 0 pwl(0 {0.3-vfs/2} 1975n {0.3-vfs/2} 1980n {0.3+vfs/2} 3975n {0.3+v
 * converter runs: reltol 1e-3 (doc/failures.md 20); gear from [spice]; Sparse 1.3 with the RTL view
 * (doc/failures.md 26)
 .options reltol=1e-3 sparse
-* operating-point hint for the common-mode buffers (sar_cmbuf): without it gmin and source stepping
-* failed at ss_cold (tconv, doc/failures.md 27); the transient starts from the solved point
-.nodeset v(xadc.vcm)=0.4 v(xadc.vcmt)=0.54 v(xadc.vcmr)=0.4 v(xadc.vcmtr)=0.54
+* operating-point hint for the common-mode buffers: in inc/adc_rig.sp
 .control
 shell sh $ROOT/benches/wall.sh start
 tran 0.5n 8.15u 0 1n

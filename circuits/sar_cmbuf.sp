@@ -6,7 +6,7 @@
 * plates that sit at or below ground while tracking: 0.36 uA with a plate at 0 V (self-test: VSN at
 * VSS) and 4.4 uA with a plate at -0.09 V (full scale at the 0.3 V common mode), both at ff_hot with
 * VCM held at 0.40 V (leak run on sar_cdac + sar_sampler; 1.1 uA since the CM switches were narrowed
-* in gen_cdac.py, doc/failures.md 29). No switch sizing brings that to the 20 nA
+* in gen_cdac.py, doc/failures.md 32). No switch sizing brings that to the 20 nA
 * that 2 mV across 100 kohm allows (the leak rises a decade per 0.1 V of plate below the switch's
 * gate), so VCM needs a low source impedance: <= 2 mV / 4.4 uA = 450 ohm at DC. VCMT carries no DC
 * load, but a change of the input common mode between two conversions moves 2 x Ctot x 0.2 V = 0.47

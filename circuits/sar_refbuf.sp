@@ -4,14 +4,14 @@
 *
 * Unity-gain follower when INN is tied to OUT (the top ties them; INN is a port of its own so that the
 * loop bench can break the tie with a probe). INP = VREF_IN (0.8 V), OUT = VREF (pin, 20 pF .. 10 nF).
-* IBIAS: sar_bias sources ~1.3 uA (tt; 0.84 ss_cold, 2.05 ff_hot, constant gm) INTO this pin (Mb1, an NMOS diode, takes it to VSS).
+* IBIAS: sar_bias sources ~2.45 uA (tt; 1.55 ss_cold, 3.86 ff_hot, constant gm) INTO this pin (Mb1, an NMOS diode, takes it to VSS).
 * RST_N low shorts MR (and its replica MRb), so Cbat starts at its bias (DR-7).
 * TRK: high while the converter tracks (the top ties it to SMP: 250 ns every 2 us). While TRK is high,
 * Mswt shorts MR and Mswtb shorts MRb, as the reset does: M10's gate is put back on the replica's
 * (diode-connected) node and Cbat is recharged to nb3 - v1 every conversion, so charge lost in a slew
 * or to leakage is restored within one conversion (Revision 2 (b)); VREF carries no reference load
 * then. Loop with TRK high (M10 a current source below ~Cbat's corner, M9 alone as GmL): buf_loop
-* --at trk=1, schematic: 20 pF PM 63.8/80.2/64.5 deg, GM 22.7/22.0/23.4 dB; 10 nF PM 86.6/86.3/88.8
+* --at trk=1, schematic: 20 pF PM 63.6/77.2/56.7 deg, GM 23.9/19.1/24.6 dB; 10 nF PM 85.9/86.5/87.1
 * deg (tt/ss_cold/ff_hot). TRK is inverted by a minimum inverter (Mti) for the PMOS switches.
 *
 * First stage: NMOS pair M1/M2 (tail Mb8) folded into PMOS sources M3/M4 and PMOS cascodes M5/M6,
@@ -23,10 +23,19 @@
 * from v1 through Cbat (top plate on M10's gate), biased from Mb3 through the diode-connected MR
 * (class AB, paper Section III-A).
 *
-* Sizing (tt, chosen from loop-gain sweeps over the three corners): Gm1 ~ 100 uS, Gmb ~ 200 uS (Gmb/Gm1 ~ 2,
-* DR-10), Rb 25 kohm (Gmb*Rb ~ 5), Cb 0.9 pF, A1 ~ 14. At 20 pF the local loop's unity gain nears the
-* multiplier's own poles (eq. (2), (3)); Cp1 is raised by a 1.5 pF MIM on v1, the remedy the paper
-* names in Section II-B, which costs some GBW at the heavy loads, where margin is ample.
+* Sizing (chosen from buf_loop and buf_kick runs at the three corners, doc/failures.md 34): at tt
+* Gm1 163 uS, Gmb 242 uS (Gmb/Gm1 1.5, DR-10), Rb 12.8 kohm (GmbRb 3.1), Cb 0.98 pF, A1 19. The 20 pF
+* recovery (R-2) asks for a fast local loop: few mirror fingers (small Cpb) and twice the first cut's
+* bias; at 20 pF the local loop's unity gain nears the multiplier's own poles (eq. (2), (3)), so Cp1 is
+* raised by a 0.6 pF MIM on v1 (the remedy of Section II-B); more Cp1 or less Cb costs the 100 pF
+* margin (eq. (11)), more Cb or Rb costs the 20 pF gain margin.
+* make size (schematic .op at each corner; nodal equations of this circuit, sizing/loop.py): lowest
+* PM 45.8/42.0/47.6 deg at 100 pF (tt/ss_cold/ff_hot), buf_loop beside it 45.1/41.7/46.6 deg;
+* the reference document's (5)/(8) read 31.8/26.7/31.1 deg at 68 pF and (10)/(11) 27.3/23.1/29.4 deg
+* (asymptotes that meet where this minimum lies, failures 35). DR-11's ratio A1 Cp1/((GmbRb-1)Cb)
+* is 7.8/9.4/7.1 (target <= 2.8): not met, the simulated minimum meets 40 deg. 20 pF decay rate at
+* ss_cold 26 Mrad/s (budget 22). 10 nF bandwidth identity: 118/87/126 kHz. No v1 clamp is in this
+* cell (the three clamp attempts, failures 27, were not kept), so make size carries none.
 * Gate leakage: the kit models gate tunnelling; 1-50 pA flow into M10's 30 um gate from its source.
 * A lone diode-connected MR then lifts M10's gate by 0.04-0.14 V in the DC state (M10 nearly off
 * at ss_cold). Mb3 is therefore a full replica of M10 (same fingers, current, leakage), made
@@ -36,29 +45,34 @@
 * Wide devices are repeated fingers of ng=1: the kit's PMOS model loses its current above about
 * 12 um a finger, and the NMOS current per um grows with finger width, so ratioed devices use the
 * same finger (NMOS sinks 2/2 um, M7/M8/M9 5/2 um, M10/Mb3 5/0.3 um).
-* Currents at tt (IBIAS 1.25 uA): tail 7.5, M3/M4 12.8 each, M7/M8 9 each, M9 ~3, M10 5 (M9 + 2 uA
-* of the reference string), Mb3 5, bias branches 3 x 1.25: 43 uA from VDD measured at tt (budget 90 uA).
+* Currents at tt (IBIAS 2.45 uA, units 2.6 uA; .op of make size): tail 15.7, M3/M4 23 each, M7/M8 15 each, M9 9.4,
+* M10 11.5 (M9 + the string's 2 uA), Mb3 11.5, bias branches 2 x 2.6: 73.7 uA from VDD (42.3 ss_cold,
+* 118 ff_hot; budget 90 uA at tt, RV2-5). Mb3 is M10's 1:1 replica, not RV2-5's 1:4 (the 1:4 replica
+* left the DC state at -40 C undefined, failures 27). The common-mode buffers' 0.5 uA bias from VREF
+* (sar_cmbuf) is not in the buffer benches: a quarter of the string's 2 uA, beside 11.5 uA in M10.
 * Measured (schematic, signoff sim signoff/sar_adc.toml BENCH --corner tt|ss_cold|ff_hot):
-*   buf_loop PM/GM: 20 pF 74.9/14.5, 59.8/23.3, 78.6/11.0 deg/dB; 100 pF 50.6, 43.0, 58.5 deg; 1 nF 61.9,
-*   60.8, 75.2 deg; 10 nF 85.6, 85.6, 93.9 deg; pad 1 nF with 20 pF / 10 nF >= 86 deg, GM >= 22 dB (tt,
-*   ss_cold, ff_hot). buf_step 20 pF 0.27/0.35/0.26 us; 10 nF not settled in 80 us (open, doc/failures.md
-*   6 and 27). buf_sysoff -0.24/-1.90/+0.82 mV. buf_offset sigma 1.36 mV (30 samples, tt). buf_kick:
-*   MSB kick -6.5/-6.7/-6.4 LSB, +0.31/+1.75/+0.04 LSB after 156 ns (failures 28). Supply 42.7 uA at tt.
+*   buf_loop PM/GM: 20 pF 59.9/13.6, 53.7/18.1, 57.9/11.5 deg/dB; 100 pF 45.1, 41.7, 46.6 deg; 1 nF 64.0,
+*   63.4, 68.3 deg; 10 nF 86.4, 86.3, 89.6 deg; pad 1 nF with 20 pF / 10 nF >= 88 deg, GM >= 19 dB (tt,
+*   ss_cold, ff_hot). With TRK high: 100 pF PM 46.1, 73.6, 44.2 deg (20 pF and 10 nF above).
+*   buf_step 20 pF 0.12/0.21/0.13 us; 10 nF not settled in 80 us (open, doc/failures.md 6 and 27;
+*   supply current 183/153/55 % over quiescent after the steps, buf_iq_step).
+*   buf_sysoff +0.05/-1.10/+1.03 mV. buf_offset sigma 1.65 mV (30 samples, tt). buf_kick: MSB kick
+*   -6.6/-6.7/-6.5 LSB, -0.002/-0.058/-0.002 LSB after 156 ns (R-2's budget 0.3 LSB).
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
 .subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N TRK
-* ---- bias distribution: NMOS sinks are 2/2 um units of 1.25 uA ----
-XMb1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ input diode: 1.25 uA from sar_bias (unit of all NMOS sinks)
-XMb8_1 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ tail 7.5 uA (6 units): Gm1 ~ 100 uS, Gmb/Gm1 ~ 2 (DR-10)
+* ---- bias distribution: NMOS sinks are 2/2 um units of IBIAS (2.6 uA at tt) ----
+XMb1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ input diode: IBIAS from sar_bias, 2.6 uA at tt (unit of all NMOS sinks)
+XMb8_1 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ tail 15.7 uA at tt (6 units): Gm1 163 uS, Gmb/Gm1 1.5 (DR-10: <= 2)
 XMb8_2 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 2 of 6)
 XMb8_3 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 3 of 6)
 XMb8_4 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 4 of 6)
 XMb8_5 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 5 of 6)
 XMb8_6 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 6 of 6)
-XMb2 pb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 1.25 uA into Mb4
-XMb4 pb3 pb3 VDD VDD sg13_lv_pmos w=1.25u l=4u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u   $ PMOS diode, gate line of M3/M4 (each 2 x 6.4/4: 10.24x = 12.8 uA)
-XMb5 pcas IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 1.25 uA into Mb6
+XMb2 pb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one unit into Mb4
+XMb4 pb3 pb3 VDD VDD sg13_lv_pmos w=1.25u l=4u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u   $ PMOS diode, gate line of M3/M4 (each 2 x 6.4/4: 10.24x, 23 uA at tt)
+XMb5 pcas IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one unit into Mb6
 XMb6 pcas pcas VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ weak diode: cascode gate low enough that M3/M4 stay saturated
-XMb7_1 nb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 5 uA into Mb3 (4 units): M10's quiescent current = M9's + the string's 2 uA
+XMb7_1 nb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 4 units into Mb3 (11.5 uA at tt): M10's quiescent current = M9's + the string's 2 uA
 XMb7_2 nb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 2 of 4)
 XMb7_3 nb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 3 of 4)
 XMb7_4 nb3 IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 4 of 4)
@@ -82,47 +96,33 @@ XM1_3 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u 
 XM2_1 nf2 INP ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ matched to M1
 XM2_2 nf2 INP ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 2 of 3)
 XM2_3 nf2 INP ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 3 of 3)
-XM3_1 nf1 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ folding source 12.8 uA (10.24x Mb4); L = 4 um, strong inversion: gm3 < Gm1, 51 um2 (offset)
+XM3_1 nf1 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ folding source 23 uA at tt (10.24x Mb4); L = 4 um, strong inversion: gm3 < Gm1, 51 um2 (offset)
 XM3_2 nf1 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ (finger 2 of 2)
 XM4_1 nf2 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ matched to M3
 XM4_2 nf2 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ (finger 2 of 2)
 XM5 vb pcas nf1 VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ cascode; short L: little drain cap on vb
 XM6 v1 pcas nf2 VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ cascode; little drain cap on v1 (Cp1)
-XM7_1 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ folding mirror 9 uA, weak inversion (DR-10); 10 x 5/2 = 100 um2: its offset share ~1.1 mV at Gmb/Gm1 ~ 2
-XM7_2 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 10)
-XM7_3 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 3 of 10)
-XM7_4 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 10)
-XM7_5 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 5 of 10)
-XM7_6 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 10)
-XM7_7 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 7 of 10)
-XM7_8 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 8 of 10)
-XM7_9 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 9 of 10)
-XM7_10 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 10 of 10)
+XM7_1 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ folding mirror 15 uA, weak inversion (DR-10); 4 x 5/2 = 40 um2: few fingers keep Cpb small (fast multiplier poles, recovery)
+XM7_2 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 4)
+XM7_3 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 3 of 4)
+XM7_4 vb g VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 4)
 XM8_1 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ matched to M7; its gate is Cpb (~0.3 pF)
-XM8_2 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 10)
-XM8_3 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 3 of 10)
-XM8_4 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 10)
-XM8_5 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 5 of 10)
-XM8_6 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 10)
-XM8_7 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 7 of 10)
-XM8_8 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 8 of 10)
-XM8_9 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 9 of 10)
-XM8_10 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 10 of 10)
+XM8_2 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 4)
+XM8_3 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 3 of 4)
+XM8_4 v1 vb VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 4)
 * ---- embedded capacitor multiplier ----
-XRb vb g VSS rppd w=0.5u l=50u b=0   $ ~25 kohm: Gmb*Rb ~ 5 (paper III-C: near 4)
-XCb g OUT cap_cmim w=24.4u l=24.4u   $ 0.9 pF (DR-10); top plate on g
+XRb vb g VSS rppd w=0.5u l=25u b=0   $ 12.8 kohm at tt: Gmb*Rb 3.1 (paper III-C: near 4); longer trades 20 pF GM for 100 pF PM (failures 34)
+XCb g OUT cap_cmim w=25.5u l=25.5u   $ 0.98 pF at tt, sub-picofarad (DR-10): larger lifts the 100 pF PM, lowers the 20 pF GM (failures 34); top plate on g
 * ---- class-AB output stage ----
-XM9_1 OUT v1 VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 4 of M7's fingers: ~3 uA near M7's current density, Vgs9 ~ Vgs7 (DR-1)
-XM9_2 OUT v1 VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 4)
-XM9_3 OUT v1 VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 3 of 4)
-XM9_4 OUT v1 VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 4)
-XM10_1 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 1:1 with Mb3, 5 uA; weak inversion for Vsd,sat < 0.12 V, wide for a large peak current (DR-14)
+XM9_1 OUT v1 VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ M7's finger: ~9 uA at tt near M7's current density, Vgs9 ~ Vgs7 (DR-1)
+XM9_2 OUT v1 VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 2)
+XM10_1 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 1:1 with Mb3, 11.5 uA at tt; weak inversion for Vsd,sat < 0.12 V, wide for a large peak current (DR-14)
 XM10_2 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 2 of 6)
 XM10_3 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 3 of 6)
 XM10_4 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 6)
 XM10_5 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 5 of 6)
 XM10_6 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 6)
-XCp1 v1 VSS cap_cmim w=31.6u l=31.6u   $ 1.5 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF)
+XCp1 v1 VSS cap_cmim w=20u l=20u   $ 0.6 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF); more costs the 100 pF PM (eq. (11))
 XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate (10x M10's gate)
 XMR nb3 nb3 ng10 ng10 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ diode-connected MR (gate and drain on nb3): conducts when ng10 rises; sized to hold ng10 within 10 mV of the replica
 XMsw ng10 RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while RST_N is low (DR-7)

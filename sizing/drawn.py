@@ -306,8 +306,29 @@ def figures(pt: Point) -> dict:
                sigma_20p=loop.decay_rate(p, 20e-12),
                i_buf=abs(pt.p.get("i(vddb)", float("nan"))),
                v={k[2:-1]: v for k, v in pt.p.items() if k.startswith("v(xbuf.")})
-    out["pm_curve"] = [loop.pm_at_load(p, cl) for cl in SWEEP_LOADS]
+    out["pm_curve_paper"] = [loop.pm_at_load(p, cl) for cl in SWEEP_LOADS]
+    out["nodal"] = nodal_params(pt, p, cbat, cng10, gm9, gm10)
+    out["pm_curve"] = [loop.pm_at_load_nodal(out["nodal"], cl) for cl in SWEEP_LOADS]
     return out
+
+
+def nodal_params(pt: Point, p: dict, cbat: float, cng10: float, gm9: float, gm10: float) -> dict:
+    """The figures of loop.loop_gain_nodal from the same .op: M7's own gm and its drain node's
+    conductance (M7's gds and M5's cascoded output), the capacitances of g, of v1 without Cbat and
+    of OUT (M9/M10 drains and M1's gates, which the follower ties to OUT), and MR's conductance with
+    its two switches' on ng10 (MR conducts only when ng10 rises above its replica, so it is small)."""
+    cb_name = pt.group("Cb")[0]
+    cbat_name = pt.group("Cbat")[0]
+    go_b = pt.sum("M7", "gds") + pt.sum("M5", "gds") * (pt.sum("M3", "gds") + pt.sum("M1", "gds")) \
+        / (pt.sum("M5", "gm") + pt.sum("M5", "gmb"))
+    g_r = pt.sum("MR", "gm") + pt.sum("MR", "gds") + pt.sum("Msw", "gds") + pt.sum("Mswt", "gds")
+    cout = pt.node_cap("OUT", skip=(cb_name,)) + sum(
+        abs(pt.dev(n, k)) for n in pt.group("M1") for k in ("cgg", "cgsol", "cgdol"))
+    q = dict(p, gm7=pt.sum("M7", "gm"), gm9=gm9, gm10=gm10, go_b=go_b, g_r=g_r,
+             cg=pt.node_cap("g", skip=(cb_name,)),
+             cp1n=pt.node_cap("v1", skip=(cb_name, cbat_name)),
+             cbat=cbat, cng=cng10, cout=cout)
+    return {k: q[k] for k in loop.NODAL_KEYS}
 
 
 # Loads of the prediction curve and of the simulated sweep (make buf-sweep): 14 from 20 pF to 15 nF.

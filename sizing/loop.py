@@ -234,3 +234,49 @@ def decay_rate(p: dict, cl: float) -> float:
     if len(poles) == 0:
         raise ValueError("the closed loop has no pole")
     return float(-max(r.real for r in poles))
+
+
+# ---- the drawn circuit's own small-signal equations ----
+# The paper's (5) and (8) are two asymptotes joined at LG = 1, where they are least accurate (both
+# read 15-20 deg low near 70-100 pF on the drawn buffer). The nodal form below keeps every pole and
+# zero of the drawn circuit's five high-impedance nodes instead. Loop broken at INN (vin = 1 there),
+# KCL at each node, currents leaving the node on the left (M7's gate is g; M8's gate is vb):
+#   vb:   (1/Rb + go_b + s Cpb) vb - g/Rb + gm7 g                  = -Gm1/2 vin   (M1 via M5)
+#   g:    -vb/Rb + (1/Rb + s (Cg + Cb)) g - s Cb out               = 0
+#   v1:   gm8 vb + (go1 + s (Cp1n + Cbat)) v1 - s Cbat ng10        = +Gm1/2 vin   (M2 via M6)
+#   ng10: -s Cbat v1 + (g_r + s (Cbat + Cng)) ng10                 = 0            (MR, its switch)
+#   out:  gm9 v1 + gm10 ng10 - s Cb g + (goL + s (CL + Cout + Cb)) out = 0
+# and the loop gain is T = -out / vin. q holds gm1 gm7 gmb(=gm8) gm9 gm10 go_b go1 gol g_r rb cb
+# cpb cg cp1n cbat cng cout (SI units).
+NODAL_KEYS = ("gm1", "gm7", "gmb", "gm9", "gm10", "go_b", "go1", "gol", "g_r", "rb", "cb", "cpb",
+              "cg", "cp1n", "cbat", "cng", "cout")
+
+
+def loop_gain_nodal(q: dict, cl: float, w: np.ndarray) -> np.ndarray:
+    """T(jw) of the drawn buffer from the five nodal equations above."""
+    missing = [k for k in NODAL_KEYS if k not in q]
+    if missing:
+        raise ValueError(f"nodal model lacks {missing}")
+    out = np.empty(len(w), dtype=complex)
+    gb = 1.0 / q["rb"]
+    for i, wi in enumerate(w):
+        s = 1j * wi
+        y = np.array([
+            [gb + q["go_b"] + s * q["cpb"], -gb + q["gm7"], 0, 0, 0],
+            [-gb, gb + s * (q["cg"] + q["cb"]), 0, 0, -s * q["cb"]],
+            [q["gmb"], 0, q["go1"] + s * (q["cp1n"] + q["cbat"]), -s * q["cbat"], 0],
+            [0, 0, -s * q["cbat"], q["g_r"] + s * (q["cbat"] + q["cng"]), 0],
+            [0, -s * q["cb"], q["gm9"], q["gm10"], q["gol"] + s * (cl + q["cout"] + q["cb"])],
+        ], dtype=complex)
+        rhs = np.array([-q["gm1"] / 2, 0, q["gm1"] / 2, 0, 0], dtype=complex)
+        out[i] = -np.linalg.solve(y, rhs)[4]
+    return out
+
+
+def pm_at_load_nodal(q: dict, cl: float) -> dict:
+    """Phase margin and UGF at one load from loop_gain_nodal (unity feedback)."""
+    w = 2 * math.pi * np.logspace(2, 9.5, 1500)
+    h = loop_gain_nodal(q, cl, w)
+    fu, pm = _pm_from_response(w, h)
+    return {"cl": cl, "case": "nodal", "ugf_hz": fu / (2 * math.pi), "pm_deg": pm,
+            "dc_gain_db": 20 * math.log10(abs(h[0]))}

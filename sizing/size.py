@@ -198,26 +198,30 @@ def report(res) -> str:
     L.append(f"buffer supply current at tt {it * 1e6:.1f} uA (with its bias branches) against "
              f"{TARGETS['i_buf_max'] * 1e6:.0f} uA: " + ("met" if it <= TARGETS["i_buf_max"]
                                                           else "NOT met"))
-    L.append("-- phase margin against load: predicted from (5)/(8) with the .op figures, and "
-             "simulated (buf_loop, schematic, signoff sim)")
+    L.append("-- phase margin against load: predicted from the drawn circuit's nodal equations "
+             "(sizing/loop.py) and from the reference document's (5)/(8), both with the .op figures, "
+             "and simulated (buf_loop, schematic, signoff sim)")
     sim = res.get("simulated")
     for c in corners:
         cur = ev[c]["pm_curve"]
         pmin = predicted_min(cur)
+        ppmin = predicted_min(ev[c]["pm_curve_paper"])
         L.append(f"  {c}: predicted lowest PM {pmin['pm_deg']:.1f} deg at "
-                 f"{drawn.load_label(pmin['cl'])} (analytic (10)/(11): "
+                 f"{drawn.load_label(pmin['cl'])} (nodal; (5)/(8): {ppmin['pm_deg']:.1f} deg at "
+                 f"{drawn.load_label(ppmin['cl'])}; analytic (10)/(11): "
                  f"{ev[c]['pm_min_deg']:.1f} deg at {ev[c]['cl_pm_min'] * 1e12:.0f} pF)")
         loads = sorted(set(LOCKED_LOADS + [pmin["cl"]]))
         parts = []
         for cl in loads:
             lab = drawn.load_label(cl)
-            pr = loop.pm_at_load({k: ev[c][k] for k in ("gm1", "gmb", "gml", "rb", "cb", "cpb",
+            pr = loop.pm_at_load_nodal(ev[c]["nodal"], cl)["pm_deg"]
+            pp = loop.pm_at_load({k: ev[c][k] for k in ("gm1", "gmb", "gml", "rb", "cb", "cpb",
                                                           "cp1", "go1", "gol")}, cl)["pm_deg"]
             if sim is None:
-                parts.append(f"{lab} {pr:.1f}/not simulated")
+                parts.append(f"{lab} {pr:.1f}/{pp:.1f}/not simulated")
             else:
-                parts.append(f"{lab} {pr:.1f}/{sim[c][lab]['pm_deg']:.1f}")
-        L.append("     PM deg predicted/simulated: " + "; ".join(parts))
+                parts.append(f"{lab} {pr:.1f}/{pp:.1f}/{sim[c][lab]['pm_deg']:.1f}")
+        L.append("     PM deg nodal/(5)-(8)/simulated: " + "; ".join(parts))
         if sim is not None:
             s_lo = min(sim[c].items(), key=lambda kv: kv[1]["pm_deg"])
             L.append(f"     simulated lowest of these: {s_lo[1]['pm_deg']:.1f} deg at {s_lo[0]}")

@@ -3,7 +3,7 @@
 Runs buf_loop (schematic, through `signoff sim signoff/sar_adc.toml buf_loop`) at 14 loads from
 20 pF to 15 nF (sizing/drawn.py SWEEP_LOADS) at tt, ss_cold and ff_hot, and the prediction of
 make size ((5)/(8) of Yan et al., TCAS-II 2015, with the .op figures of the drawn buffer) at the
-same loads. Writes doc/buf_pm_vs_load.md (the table, naming the run) and doc/buf_pm_vs_load.png
+same loads, from the drawn circuit's nodal equations and from the paper's (5)/(8). Writes doc/buf_pm_vs_load.md (the table, naming the run) and doc/buf_pm_vs_load.png
 (PM against load, simulated points and predicted lines; the reference document's Fig. 6 has the
 same shape). Usage: python3 -m sizing.sweep [--tables build/sizing] [--doc doc]
 """
@@ -27,10 +27,12 @@ def run(tables: str) -> dict:
         rows = []
         for cl in drawn.SWEEP_LOADS:
             lab = drawn.load_label(cl)
-            pr = loop.pm_at_load(p, cl)
+            pr = loop.pm_at_load_nodal(f["nodal"], cl)
+            pp = loop.pm_at_load(p, cl)
             rows.append({"load": lab, "cl": cl, "pm_sim": sim[lab]["pm_deg"],
                          "gm_sim": sim[lab]["gm_db"], "ugf_sim_mhz": sim[lab]["ugf_mhz"],
-                         "pm_pred": pr["pm_deg"], "ugf_pred_mhz": pr["ugf_hz"] / 1e6})
+                         "pm_pred": pr["pm_deg"], "ugf_pred_mhz": pr["ugf_hz"] / 1e6,
+                         "pm_paper": pp["pm_deg"]})
         out[corner] = {"rows": rows, "pm_min_11": f["pm_min_deg"], "cl_pm_min_10": f["cl_pm_min"]}
     return out
 
@@ -48,17 +50,18 @@ def write_table(res: dict, path: Path, run_name: str) -> None:
     L = ["# Reference buffer: phase margin against load", "",
          f"Run: {run_name}. Simulated: buf_loop on the schematic (Tian's double injection in the "
          "OUT-to-INN tie, sar_bias and the reference string on VREF, 1 nF pad route off). Predicted: "
-         "make size's (5)/(8) with the gm, gds and capacitances of an ngspice .op of the drawn "
+         "make size's nodal equations of the drawn circuit (sizing/loop.py), and the reference "
+         "document's (5)/(8), both with the gm, gds and capacitances of an ngspice .op of the drawn "
          "circuit at the same corner (sizing/drawn.py). Written by sizing/sweep.py.", ""]
     for corner, r in res.items():
         L.append(f"## {corner}")
         L.append("")
         L.append(f"(10)/(11): lowest PM {r['pm_min_11']:.1f} deg at {r['cl_pm_min_10'] * 1e12:.0f} pF")
         L.append("")
-        L.append("| load | PM simulated (deg) | PM predicted (deg) | GM simulated (dB) | UGF simulated (MHz) | UGF predicted (MHz) |")
-        L.append("|---|---|---|---|---|---|")
+        L.append("| load | PM simulated (deg) | PM predicted, nodal (deg) | PM (5)/(8) (deg) | GM simulated (dB) | UGF simulated (MHz) | UGF predicted (MHz) |")
+        L.append("|---|---|---|---|---|---|---|")
         for x in r["rows"]:
-            L.append(f"| {x['load']} | {x['pm_sim']:.1f} | {x['pm_pred']:.1f} | {x['gm_sim']:.1f} | "
+            L.append(f"| {x['load']} | {x['pm_sim']:.1f} | {x['pm_pred']:.1f} | {x['pm_paper']:.1f} | {x['gm_sim']:.1f} | "
                      f"{x['ugf_sim_mhz']:.3g} | {x['ugf_pred_mhz']:.3g} |")
         lo_s = min(r["rows"], key=lambda x: x["pm_sim"])
         lo_p = min(r["rows"], key=lambda x: x["pm_pred"])
@@ -80,6 +83,8 @@ def plot(res: dict, path: Path, run_name: str) -> None:
                     label=f"{corner} simulated")
         ax.semilogx(cl, [x["pm_pred"] for x in r["rows"]], "-", color=COLORS[corner],
                     label=f"{corner} make size")
+        ax.semilogx(cl, [x["pm_paper"] for x in r["rows"]], ":", color=COLORS[corner], lw=0.8,
+                    label=f"{corner} (5)/(8)")
     ax.axhline(40, color="k", lw=0.8, ls="--")
     ax.text(21, 41, "limit 40 deg", fontsize=7)
     ax.set_xlabel("load on VREF (pF)")

@@ -16,6 +16,7 @@ Solved by hand:
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sizing import gmid, loop, size
@@ -152,3 +153,48 @@ def test_switch_worst_over_the_signal_range(order):
     # at v = 0.8: 0.56 + 0.42 = 0.98 V; at v = 0: 0.40 + 0.50 = 0.90 V
     assert sw["rows"][0]["worst_sum_v"] == pytest.approx(0.98, abs=1e-6)
     assert sw["chosen_l_um"] is None
+
+
+# ---- the nodal model of the drawn circuit (sizing/loop.py, loop_gain_nodal) ----
+# Hand-solved case: with Cb and Cpb/Cg/Cng/Cout at zero, Cbat very large (ng10 follows v1), g_r = 0,
+# gm7 = gm8 and go_b = 0, the multiplier drops out: vb = -Gm1/(2 gm7), v1 = Gm1/(go1 + s Cp1) and
+# T = Gm1 GmL / ((go1 + s Cp1)(goL + s CL)) with GmL = gm9 + gm10. Chosen: Gm1 = 100 uS, go1 = 1 uS,
+# Cp1 = 1 pF (pole 1e6 rad/s), gm9 = gm10 = 50 uS, goL = 10 uS, CL = 100 pF (pole 1e5 rad/s).
+# T(0) = 100 * 10 = 1000. Unity at w_u: (1 + 100 x^2)(1 + x^2) = 1e6 with x = w_u / 1e6, a quadratic
+# in x^2: x^2 = (-101 + sqrt(101^2 + 400 (1e6 - 1))) / 200 = 99.49, w_u = 9.975e6 rad/s;
+# PM = 180 - atan(99.75) - atan(9.975) = 180 - 89.43 - 84.28 = 6.30 deg.
+TWO_POLE = {"gm1": 100e-6, "gm7": 100e-6, "gmb": 100e-6, "gm9": 50e-6, "gm10": 50e-6, "go_b": 0.0,
+            "go1": 1e-6, "gol": 10e-6, "g_r": 0.0, "rb": 10e3, "cb": 0.0, "cpb": 0.0, "cg": 0.0,
+            "cp1n": 1e-12, "cbat": 1e-6, "cng": 0.0, "cout": 0.0}
+
+
+def test_nodal_two_pole_case_solved_by_hand():
+    r = loop.pm_at_load_nodal(TWO_POLE, 100e-12)
+    assert r["dc_gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert 2 * math.pi * r["ugf_hz"] == pytest.approx(9.975e6, rel=0.01)
+    assert r["pm_deg"] == pytest.approx(6.30, abs=0.1)
+
+
+def test_nodal_swapped_sign_of_m10_is_caught():
+    # M10 written as sinking (gm10 with the wrong sign) leaves GmL = gm9 - gm10 = 0: no loop gain
+    q = dict(TWO_POLE, gm10=-50e-6)
+    w = 2 * math.pi * np.logspace(2, 6, 50)
+    assert abs(loop.loop_gain_nodal(q, 100e-12, w)[0]) < 1e-6
+
+
+def test_nodal_multiplier_splits_the_poles():
+    # with Cb = 1 pF and GmbRb = 5 an effective (GmbRb - 1) Cb = 4 pF links v1 to OUT: the two poles
+    # of the case above split and the margin at 100 pF rises from 6 deg to about 40 deg
+    q = dict(TWO_POLE, cb=1e-12, rb=50e3, cpb=50e-15, cg=50e-15)
+    assert loop.pm_at_load_nodal(q, 100e-12)["pm_deg"] > 30.0
+    # the same capacitor with Rb shorted (GmbRb - 1 = 0 in the reference document's terms, Cb then
+    # loads g only) gives no splitting
+    q0 = dict(q, rb=1.0)
+    assert loop.pm_at_load_nodal(q0, 100e-12)["pm_deg"] < 15.0
+
+
+def test_nodal_model_missing_figure_fails():
+    q = dict(TWO_POLE)
+    del q["cbat"]
+    with pytest.raises(ValueError, match="cbat"):
+        loop.pm_at_load_nodal(q, 100e-12)

@@ -1,4 +1,5 @@
-* adc_rig: the converter's bench surroundings, shared by conv8, tconv and tmode. Hand-written.
+* adc_rig: the converter's bench surroundings, shared by conv8, conv_dc, conv_fs, tconv, tmode and
+* tmode_rec. Hand-written.
 * The deck that includes it defines .param cref, cpad, tconv (0/1), logic_view (0/1,
 * inc/sar_ctrl_view.sp), the sources VSRCP / VSRCN on nodes vsrcp / vsrcn (the input generator, before
 * its 1 kohm source resistance) and VAMX on node amxs (the TEST_AMUX pin's driver, before 1 kohm).
@@ -49,6 +50,9 @@ CD2 dout2 0 20f
 CD1 dout1 0 20f
 CD0 dout0 0 20f
 CDN done 0 20f
+* operating-point hint for the common-mode buffers (sar_cmbuf): without it gmin and source stepping
+* failed at ss_cold (tconv, doc/failures.md 31); the transient starts from the solved point
+.nodeset v(xadc.vcm)=0.4 v(xadc.vcmt)=0.54 v(xadc.vcmr)=0.4 v(xadc.vcmtr)=0.54
 * ---- the macro ----
 Xadc vddr vdda vddd 0 clk rst_n vinp vinn vref_in vref atest_ref atest_cm test_amux test_conv
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done sar_adc

@@ -65,6 +65,23 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
    +1.27/+2.13/+0.13 LSB (tt/ss_cold/ff_hot); the budget is 0.3 LSB. The 20 pF loop has UGF 3.5/2.3/4.2
    MHz at PM 75/60/79 deg (buf_loop): at ss_cold the decay rate is short of Revision 2's 22 Mrad/s
    (GBW 4.6 MHz at PM 60 deg). Open; no circuit change was tried for it in this round.
+34. **The 20 pF recovery and the 100 pF margin pull Cb opposite ways** (R-2, Revision 2 (d)). Entry 28's
+   cure was speed: IBIAS doubled (sar_bias Rs 140 -> 85 um), M7/M8 10 -> 4 fingers and M9 4 -> 2 (Gmb/Gm1
+   2 -> 1.5, the mirror's density kept), Rb 25 -> 12.8 kohm, the MIM on v1 1.5 -> 0.6 pF (Cp1 31.6 -> 20
+   um): buf_kick after 156 ns -0.001/-0.04/-0.002 LSB (tt/ss_cold/ff_hot), but with Cb 0.9 pF the 100 pF
+   margin at ss_cold fell to 40.4 deg (limit 40). Attempts, buf_loop schematic: Cp1 19 um: PM(100p,
+   ss_cold) 41.8 deg, GM(20p, ff_hot) 11.06 dB; Cb 28 um (1.18 pF): 46.0 deg but 9.87 dB (GM limit 10);
+   Cb 26 um (1.02 pF): 42.5 deg, 11.37 dB, but over the specification's sub-picofarad Cb; Cb 25 um
+   with Rb 13.3 kohm: 42.1 deg, 11.24 dB; Cb 25 um: 41.0 deg, 11.62 dB. Kept: Cb 25.5 um (0.98 pF at
+   tt). Cause: the lightest load's local-loop margin (reference document, eq. (3)) falls with
+   (GmbRb - 1) Cb, while the mid-load minimum (eq. (10)-(11)) rises with it; nothing in between is free.
+35. **make size's PM curve read 15 deg low at 68-100 pF** (tt: 33.0 deg predicted at 68 pF, 47.6
+   simulated; ss_cold 27.7 against 43.4): the reference document's (5) and (8) are asymptotes for
+   loop gains above and below 1 and meet at LG = 1, which is where the drawn buffer's minimum lies. Fix:
+   sizing/loop.py solves the drawn circuit's five nodal equations (vb, g, v1, ng10, OUT) with the .op
+   figures; its lowest PM is within 1.1 deg of buf_loop at every corner (make size). Its 20 pF gain
+   margin reads 4-5 dB high: the cascode nodes and M9/M10's gate-drain paths are not in it, so GM is
+   taken from buf_loop only.
 
 ## Comparator (sar_comp) and sizing
 
@@ -206,3 +223,16 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     long 10 nF slew M10's gate drive lost through MR. Not in the logic's hands; the buffer's Cbat
     refresh (TRK, driven in the bench as the macro drives it) and a start-up slew path are where
     the fix lies. Rows wake_20p (10 us) and wake_10n (100 us) fail at tt.
+31. **The converter's operating point failed at ss_cold once VCM and VCMT had their followers**
+    (tconv, gmin and source stepping both failed). The cause inside the solver was not isolated; the
+    two followers' loops were the only change. Fix: a .nodeset of VCM, VCMT and their string taps in
+    benches/inc/adc_rig.sp (every converter deck); the transient starts from the solved point.
+32. **Full-scale codes 4-5 LSB off at fast devices, 105 C** (conv_fs): the off CM switches (NMOS, gate at
+    0 V) conducted 4.4 uA from VCM into N-side plates at -0.09 V (full scale at the 0.3 V common mode),
+    which the input's 1 kohm source turns into the full-scale error. Fix: the CM
+    switches narrowed to 1.5 um at the MSB (gen_cdac.py; 11 kohm at ss_cold, 20 tau in the CM phase):
+    1.1 uA; VCM then comes from a follower (sar_cmbuf) that holds it against that current.
+33. **The VCM follower rang, then was slow**: a 1 pF Miller capacitor on a 6 pF decap rang for a
+    microsecond; 0.5 pF on 6 pF was still 4.8 mV off 125 ns after the plates' kick (the first strobe,
+    conv_fs). Fix: 1 pF with a 12 pF decap: within 0.6 mV there at every corner (peak 7-8.5 mV at the
+    kick). VCMT keeps 0.5 pF on 3 pF: a larger decap slows its load pole more than it lowers the kick.
