@@ -1,7 +1,8 @@
 buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) and falling (0.9 -> 0.7 V)
 * Real bias from sar_bias; VREF_IN from a bench source with 20 ns edges through 100 ohm; RST_N held
 * low for the first microsecond (the reset of DR-7: MR shorted, Cbat at its bias) and released
-* through 1 kohm; VREF loaded by cref and the reference string. Each step gets a window long enough
+* through 1 kohm; TRK driven as the macro drives it while it converts (250 ns high every 2 us: the
+* Cbat refresh, doc/failures.md 36); VREF loaded by cref and the reference string. Each step gets a window long enough
 * for the load (5 us at 20 pF, 80 us above 1 nF); the settling time is from the start of the step
 * to the last time VREF leaves a 2 mV band (1% of 200 mV) around its target: the rising step's
 * value at the window's end, and for the falling step VREF's settled value before the first step
@@ -16,7 +17,7 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 * shoot-through) and iq_change_pct the same in per cent of iq0; m10_iq_ua = M10's quiescent current
 * after the steps = its bias (4 x IBIAS, the Mb7 units) + iq_change_ua; isrc_pk_ua and
 * isnk_pk_ua = the peak currents into and out of cref (class-AB peaks). Hand-written.
-.param cref=20p
+.param cref=20p trk_train=1
 .param tw={cref > 1.1n ? 80u : 5u}
 .option gmin=1e-15
 
@@ -29,8 +30,10 @@ Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 pwl(0 0 1u 0 {1u+20n} {vdd})
 Rrst nrst rst 1k                      $ RST_N through a pin resistance
 Xbuf vddb 0 inp out out ibias rst trk sar_refbuf
-Vtrk ntrk 0 0
-Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
+* TRK as the macro drives it at 500 kS/s (the top ties it to SMP): 250 ns high every 2 us, 1 ns edges,
+* through a pin resistance; trk_train = 0 holds it low (no Cbat refresh)
+Vtrk ntrk 0 pulse(0 {trk_train*vdd} 0.5u 1n 1n 249n 2u)
+Rtrk ntrk trk 1k
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF
 Vcl out ncl 0                         $ ammeter: the load capacitor's current
 Cref ncl 0 {cref}

@@ -9,25 +9,29 @@ wake: power-up of the reference (sar_bias, sar_refbuf, sar_refstring) from VDD =
 * (1 ns edges, through 1 kohm), so the Cbat refresh of Revision 2 gets the pulses it has in the macro.
 * trk_train = 0 holds TRK low after the first conversion's tracking instead (no refresh pulses).
 * The converter's CDAC is absent: VREF carries the string and cref only.
-* Final values: the operating point with every source at its final value (RST_N high, TRK low), the
-* steady state the power-up must reach; a transient that ends elsewhere (Cbat left with a wrong
-* charge, DR-7) has not reached it.
+* Final values: the periodic steady state of the running macro, the state the power-up must reach:
+* from the operating point with every source at its final value (RST_N high, TRK low), 30
+* conversions of the TRK train; means over the last conversion period (doc/failures.md 36). A
+* transient that ends elsewhere (Cbat left with a wrong charge, DR-7) has not reached it.
 * Figures, from the end of the ramp (RST_N release), each ramp (X = fast or slow):
 *   t_vref_X_us   until VREF stays within 0.5 LSB (0.78 mV) of its final value
 *   t_iq_X_us     until the buffer's supply current (M10's branch and the rest of the buffer, through
-*                 a 0 V ammeter) stays within 10 % of its final value
+*                 a 0 V ammeter), averaged over each 2 us conversion period after the release, stays
+*                 within 10 % of its final value (the end of the last period outside the band). The
+*                 average, because the TRK inverter inside the buffer draws a 30 uA spike of a few ns
+*                 at each tracking edge, in the steady state as well (doc/failures.md 36)
 *   t_ready_X_us  the later of the two; when either is still outside its band at the window's end,
 *                 the window length (not ready within the run)
 *   dvref_X_mv, diq_X_pct  VREF's and the current's deviation from the final value at the window's
 *                 end (mean over its last 2 us, one conversion period)
 *   m10_shift_X_mv  V(ng10) - V(nb3g) at the window's end (M10's gate against its replica Mb3's,
 *                 DR-7: near 0 when M10 carries Mb3's current)
-* t_ready_us = worse of both ramps; vref_v, iq_ua, m10_shift_mv = the final (operating-point) values;
+* t_ready_us = worse of both ramps; vref_v, iq_ua, m10_shift_mv = the final (periodic steady state) values;
 * wall_s.
 * Window after the release: 40 us with 20 pF, 300 us with more than 1.1 nF.
 .param cref=20p trk_train=1
-* dcop = 1 sets every source to its final value at t = 0 (RST_N high, TRK low): the operating point
-* that gives the final values (the steady state the power-up must reach)
+* dcop = 1 sets every source to its final value at t = 0 (RST_N high, TRK low): the start of the run
+* that gives the final values (the periodic steady state the power-up must reach)
 .param dcop=0
 .param tramp=1u
 .param twin={cref > 1.1n ? 300u : 40u}
@@ -63,13 +67,22 @@ Cref out 0 {cref}
 
 .control
 shell sh $ROOT/benches/wall.sh start
-* ---- final values: the operating point with the sources at their final values ----
+* ---- final values: the periodic steady state of the running macro. From the operating point with
+* every source at its final value (RST_N high, TRK low) the TRK train runs for 30 conversions (the
+* Cbat refresh converges within about 10); the final values are VREF's and the supply current's
+* means over the last conversion period and M10's gate shift at its end (TRK low) ----
 alterparam dcop = 1
 reset
-op
-let vdc = v(out)
-let idc = i(vddb)
-let shdc = (v(xbuf.ng10) - v(xbuf.nb3g))*1000
+let tps = 1u + 1u + 61.125u
+let tpa = tps - 2u
+let tpz = tps - 1n
+let tmxp = 20n
+tran $&tmxp $&tps 0 $&tmxp
+meas tran vdc avg v(out) from=$&tpa to=$&tps
+meas tran idc avg i(vddb) from=$&tpa to=$&tps
+meas tran ng10p find v(xbuf.ng10) at=$&tpz
+meas tran nb3gp find v(xbuf.nb3g) at=$&tpz
+let shdc = (ng10p - nb3gp)*1000
 let idcu = abs(idc)*1e6
 set vdcs = "$&vdc"
 set idcs = "$&idc"
@@ -97,9 +110,20 @@ foreach tr 1u 100u
   * last sample out of band after the release (0 when none): no search that could fail
   let after = time ge trl
   let outv = abs(v(out) - vfin) gt 0.78e-3
-  let outi = abs(i(vddb) - ifin) gt 0.1*abs(ifin)
   let tlv = vecmax(outv * after * time)
-  let tli = vecmax(outi * after * time)
+  * the supply current per conversion period: windows of 2 us from the release (one TRK pulse each)
+  let nwin = floor(twv/2u + 0.5)
+  let kw = 0
+  let tli = 0
+  while kw < nwin
+    let wa = trl + kw*2u
+    let wb = wa + 2u
+    meas tran iwin avg i(vddb) from=$&wa to=$&wb
+    if abs(iwin - ifin) > 0.1*abs(ifin)
+      let tli = wb
+    end
+    let kw = kw + 1
+  end
   let tvs = max(tlv - trl, 0)*1e6
   let tis = max(tli - trl, 0)*1e6
   let dvm = (vend - vfin)*1000

@@ -6,13 +6,18 @@
 * loop bench can break the tie with a probe). INP = VREF_IN (0.8 V), OUT = VREF (pin, 20 pF .. 10 nF).
 * IBIAS: sar_bias sources ~2.45 uA (tt; 1.55 ss_cold, 3.86 ff_hot, constant gm) INTO this pin (Mb1, an NMOS diode, takes it to VSS).
 * RST_N low shorts MR (and its replica MRb), so Cbat starts at its bias (DR-7).
-* TRK: high while the converter tracks (the top ties it to SMP: 250 ns every 2 us). While TRK is high,
-* Mswt shorts MR and Mswtb shorts MRb, as the reset does: M10's gate is put back on the replica's
-* (diode-connected) node and Cbat is recharged to nb3 - v1 every conversion, so charge lost in a slew
-* or to leakage is restored within one conversion (Revision 2 (b)); VREF carries no reference load
-* then. Loop with TRK high (M10 a current source below ~Cbat's corner, M9 alone as GmL): buf_loop
-* --at trk=1, schematic: 20 pF PM 63.6/77.2/56.7 deg, GM 23.9/19.1/24.6 dB; 10 nF PM 85.9/86.5/87.1
-* deg (tt/ss_cold/ff_hot). TRK is inverted by a minimum inverter (Mti) for the PMOS switches.
+* TRK: high while the converter tracks (the top ties it to SMP: 250 ns every 2 us). It runs the Cbat
+* refresh of Revision 2 (b), a flying capacitor: while TRK is high, Cfly is charged between nb3g (the
+* replica's gate, tied to nb3 by Mswtb then) and vq (v1's quiescent level, a diode of M9's finger);
+* while TRK is low, Cfly sits across Cbat (M10's gate to v1). Each conversion moves Cbat's voltage
+* half-way to nb3g - vq, whatever v1 is doing then, so charge lost through MR in a falling slew or
+* to leakage is restored within a few conversions, and M10 keeps its class-AB drive through a long
+* rising slew (a refresh that shorted M10's gate to nb3 re-biased Cbat at v1's slewing level and
+* left M10 at its quiescent current: doc/failures.md 36). VREF carries no reference load while TRK
+* is high. With TRK held high and RST_N high (clock stopped while tracking) Cbat floats and M10's
+* gate rides on leakage: at ss_cold the .op then has VREF at 0.25 V (buf_loop --at trk=1 finds no
+* unity crossing); tt and ff_hot keep 20 pF PM 58.0/57.7 deg, GM 15.2/11.6 dB. The macro's reset
+* (RST_N low, Msw) or a running clock defines the state. TRK is inverted by a minimum inverter (Mti).
 *
 * First stage: NMOS pair M1/M2 (tail Mb8) folded into PMOS sources M3/M4 and PMOS cascodes M5/M6,
 * NMOS folding mirror M7/M8. Embedded capacitor multiplier: Rb between M7's drain (vb, also M8's
@@ -30,12 +35,14 @@
 * raised by a 0.6 pF MIM on v1 (the remedy of Section II-B); more Cp1 or less Cb costs the 100 pF
 * margin (eq. (11)), more Cb or Rb costs the 20 pF gain margin.
 * make size (schematic .op at each corner; nodal equations of this circuit, sizing/loop.py): lowest
-* PM 45.8/42.0/47.6 deg at 100 pF (tt/ss_cold/ff_hot), buf_loop beside it 45.1/41.7/46.6 deg;
-* the reference document's (5)/(8) read 31.8/26.7/31.1 deg at 68 pF and (10)/(11) 27.3/23.1/29.4 deg
+* PM 45.6/41.8/47.4 deg near 100-220 pF (tt/ss_cold/ff_hot), buf_loop beside it 44.5/40.9/46.0 deg;
+* the reference document's (5)/(8) read 28.6/29.1/31.3 deg and (10)/(11) 26.9/22.8/29.2 deg
 * (asymptotes that meet where this minimum lies, failures 35). DR-11's ratio A1 Cp1/((GmbRb-1)Cb)
-* is 7.8/9.4/7.1 (target <= 2.8): not met, the simulated minimum meets 40 deg. 20 pF decay rate at
-* ss_cold 26 Mrad/s (budget 22). 10 nF bandwidth identity: 118/87/126 kHz. No v1 clamp is in this
-* cell (the three clamp attempts, failures 27, were not kept), so make size carries none.
+* is 7.9/9.5/7.2 (target <= 2.8): not met, the simulated minimum meets 40 deg. 20 pF decay rate at
+* ss_cold 33 Mrad/s (budget 22). 10 nF bandwidth identity: 140/105/129 kHz; the 10 nF step rides on
+* the class-AB peak (buf_step: 316/458/233 uA sourced, 622/612/547 uA sunk). No v1 clamp is in
+* this cell (the three clamp attempts, failures 27, were not kept): the refresh restores Cbat
+* after MR has discharged it, so make size carries none.
 * Gate leakage: the kit models gate tunnelling; 1-50 pA flow into M10's 30 um gate from its source.
 * A lone diode-connected MR then lifts M10's gate by 0.04-0.14 V in the DC state (M10 nearly off
 * at ss_cold). Mb3 is therefore a full replica of M10 (same fingers, current, leakage), made
@@ -45,19 +52,22 @@
 * Wide devices are repeated fingers of ng=1: the kit's PMOS model loses its current above about
 * 12 um a finger, and the NMOS current per um grows with finger width, so ratioed devices use the
 * same finger (NMOS sinks 2/2 um, M7/M8/M9 5/2 um, M10/Mb3 5/0.3 um).
-* Currents at tt (IBIAS 2.45 uA, units 2.6 uA; .op of make size): tail 15.7, M3/M4 23 each, M7/M8 15 each, M9 9.4,
-* M10 11.5 (M9 + the string's 2 uA), Mb3 11.5, bias branches 2 x 2.6: 73.7 uA from VDD (42.3 ss_cold,
-* 118 ff_hot; budget 90 uA at tt, RV2-5). Mb3 is M10's 1:1 replica, not RV2-5's 1:4 (the 1:4 replica
-* left the DC state at -40 C undefined, failures 27). The common-mode buffers' 0.5 uA bias from VREF
-* (sar_cmbuf) is not in the buffer benches: a quarter of the string's 2 uA, beside 11.5 uA in M10.
+* Currents at tt (IBIAS 2.45 uA, units 2.6 uA; .op of make size, TRK low): tail 15.7, M3/M4 23
+* each, M7/M8 15 each, M9 ~12 and M10 ~14 (M9 + the string's 2 uA; M10's gate a few mV below its
+* replica's, the refresh's vq and the leakage of its switches), Mb3 11.5, vq branch 5, bias branches
+* 2 x 2.6: 81 uA from VDD (46 ss_cold, 126 ff_hot; budget 90 uA at tt, RV2-5). With the TRK train
+* (wake's steady state) 80 uA. Mb3 is M10's 1:1 replica, not RV2-5's 1:4 (the 1:4 replica left the
+* DC state at -40 C undefined, failures 27). The common-mode buffers' 0.5 uA bias from VREF
+* (sar_cmbuf) is not in the buffer benches: a quarter of the string's 2 uA.
 * Measured (schematic, signoff sim signoff/sar_adc.toml BENCH --corner tt|ss_cold|ff_hot):
-*   buf_loop PM/GM: 20 pF 59.9/13.6, 53.7/18.1, 57.9/11.5 deg/dB; 100 pF 45.1, 41.7, 46.6 deg; 1 nF 64.0,
-*   63.4, 68.3 deg; 10 nF 86.4, 86.3, 89.6 deg; pad 1 nF with 20 pF / 10 nF >= 88 deg, GM >= 19 dB (tt,
-*   ss_cold, ff_hot). With TRK high: 100 pF PM 46.1, 73.6, 44.2 deg (20 pF and 10 nF above).
-*   buf_step 20 pF 0.12/0.21/0.13 us; 10 nF not settled in 80 us (open, doc/failures.md 6 and 27;
-*   supply current 183/153/55 % over quiescent after the steps, buf_iq_step).
-*   buf_sysoff +0.05/-1.10/+1.03 mV. buf_offset sigma 1.65 mV (30 samples, tt). buf_kick: MSB kick
-*   -6.6/-6.7/-6.5 LSB, -0.002/-0.058/-0.002 LSB after 156 ns (R-2's budget 0.3 LSB).
+*   buf_loop PM/GM: 20 pF 61.1/12.2, 55.2/16.5, 57.4/11.5 deg/dB; 100 pF 44.5, 40.9, 46.0 deg (ss_cold
+*   68/150/220/330 pF: 42.3/40.9/42.3/45.1); 1 nF 60.4, 59.4, 67.4 deg; 10 nF 85.4, 85.3, 88.2 deg;
+*   pad 1 nF with 20 pF / 10 nF >= 87 deg, GM >= 18 dB. TRK held high: see above.
+*   buf_step (TRK train as in the macro) 20 pF 0.12/0.23/0.09 us; 10 nF 9.5/8.2/14.0 us; supply
+*   current after the steps within 1.4 % of quiescent (buf_iq_step). buf_sysoff +0.93/-0.54/+1.11 mV.
+*   buf_offset sigma 1.65 mV (30 samples, tt). buf_kick: MSB kick -6.6/-6.7/-6.5 LSB,
+*   +0.001/+0.024/-0.001 LSB after 156 ns. wake: ready 4.4/6.4/2.4 us after power-up with 20 pF,
+*   30/14/43 us with 10 nF.
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
 .subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N TRK
 * ---- bias distribution: NMOS sinks are 2/2 um units of IBIAS (2.6 uA at tt) ----
@@ -85,9 +95,9 @@ XMb3_5 nb3 nb3g VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XMb3_6 nb3 nb3g VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 6)
 XMRb nb3 nb3 nb3g nb3g sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ replica of MR
 XMswb nb3g RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ replica of Msw: shorts MRb while RST_N is low
-XMswtb nb3g trkb nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ replica of Mswt: shorts MRb while TRK is high (same leakage as Mswt on ng10)
+XMswtb nb3g trkb nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MRb while TRK is high: nb3g low-impedance while Cfly charges from it
 * ---- TRK inverter: trkb low while the converter tracks ----
-XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum inverter: drives only two 1 um switch gates (~5 fF)
+XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum inverter: drives the refresh switches' and Mswtb's gates (~10 fF)
 XMti_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter, NMOS half
 * ---- first stage: folded cascode ----
 XM1_1 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ input pair, 3 x 8/2 = 48 um2 (offset), weak inversion
@@ -123,10 +133,25 @@ XM10_4 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XM10_5 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 5 of 6)
 XM10_6 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 6)
 XCp1 v1 VSS cap_cmim w=20u l=20u   $ 0.6 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF); more costs the 100 pF PM (eq. (11))
-XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate (10x M10's gate)
+XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate (10x M10's gate; with Cfly 4 pF while TRK is low)
 XMR nb3 nb3 ng10 ng10 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ diode-connected MR (gate and drain on nb3): conducts when ng10 rises; sized to hold ng10 within 10 mV of the replica
 XMsw ng10 RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while RST_N is low (DR-7)
-XMswt ng10 trkb nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while TRK is high: Cbat refresh, 2 pF x (~10 kohm + 1/gm of Mb3) ~ 40 ns << 250 ns of tracking
+* ---- Cbat refresh by a flying capacitor (Revision 2 (b)) ----
+* TRK high: Cfly between nb3g and vq; TRK low: Cfly across Cbat (see the header). Switch widths:
+* 0.5/1 um TGs took more than 250 ns to charge 2 pF at ss_cold (nb3g near 0.6 V); 2/4 um put a
+* 1 mV VREF glitch on 20 pF at every TRK edge and moved the .op's Cbat through their leakage.
+XMq vq pb3 VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ 2 units of Mb4 into the vq diode (~M9's finger current at tt)
+XMqd vq vq VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ M9's finger, diode: vq = V_GS9
+XCfly cft cfb cap_cmim w=36.5u l=36.5u   $ 2 pF, as Cbat: half of the error each conversion (1 pF: 12 us to converge after power-up, ss_cold)
+XMs1n cft TRK nb3g VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly top to nb3g while TRK is high (TG: 0.5-1.0 V over corners)
+XMs1p cft trkb nb3g VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (PMOS half)
+XMs3n cft trkb ng10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly top to M10's gate while TRK is low (TG)
+XMs3p cft TRK ng10 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (PMOS half)
+XMs2 cfb TRK vq VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to vq while TRK is high (0.3 V: NMOS alone)
+XMs4 cfb trkb v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to v1 while TRK is low
+Cw_cft cft VSS 2f   $ wire estimate: ~20 um Metal2
+Cw_cfb cfb VSS 2f   $ wire estimate: ~20 um Metal2
+Cw_vq vq VSS 1f     $ wire estimate: local
 * ---- estimated wire loads ----
 Cw_v1 v1 VSS 4f        $ wire estimate: ~40 um Metal2, M8/M6 drains to M9 gate and Cbat
 Cw_vb vb VSS 3f        $ wire estimate: ~30 um Metal2, M7/M5 drains to M8 gates and Rb

@@ -270,6 +270,9 @@ def figures(pt: Point) -> dict:
     rb = pt.passive("Rb")
     cb = pt.passive("Cb")
     cbat = pt.passive("Cbat")
+    if any(role(n) == "Cfly" for n in pt.el):
+        # the refresh's flying capacitor sits across Cbat while TRK is low, the .op's state
+        cbat += pt.passive("Cfly")
     cb_name = pt.group("Cb")[0]
     cng10 = pt.node_cap("ng10", skip=(pt.group("Cbat")[0],))
     share = cbat / (cbat + cng10)
@@ -316,12 +319,13 @@ def nodal_params(pt: Point, p: dict, cbat: float, cng10: float, gm9: float, gm10
     """The figures of loop.loop_gain_nodal from the same .op: M7's own gm and its drain node's
     conductance (M7's gds and M5's cascoded output), the capacitances of g, of v1 without Cbat and
     of OUT (M9/M10 drains and M1's gates, which the follower ties to OUT), and MR's conductance with
-    its two switches' on ng10 (MR conducts only when ng10 rises above its replica, so it is small)."""
+    its reset switch's on ng10 (MR conducts only when ng10 rises above its replica, so it is small).
+    cbat is Cbat with the refresh's Cfly beside it (TRK low)."""
     cb_name = pt.group("Cb")[0]
     cbat_name = pt.group("Cbat")[0]
     go_b = pt.sum("M7", "gds") + pt.sum("M5", "gds") * (pt.sum("M3", "gds") + pt.sum("M1", "gds")) \
         / (pt.sum("M5", "gm") + pt.sum("M5", "gmb"))
-    g_r = pt.sum("MR", "gm") + pt.sum("MR", "gds") + pt.sum("Msw", "gds") + pt.sum("Mswt", "gds")
+    g_r = pt.sum("MR", "gm") + pt.sum("MR", "gds") + pt.sum("Msw", "gds")
     cout = pt.node_cap("OUT", skip=(cb_name,)) + sum(
         abs(pt.dev(n, k)) for n in pt.group("M1") for k in ("cgg", "cgsol", "cgdol"))
     q = dict(p, gm7=pt.sum("M7", "gm"), gm9=gm9, gm10=gm10, go_b=go_b, g_r=g_r,

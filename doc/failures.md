@@ -24,7 +24,7 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
    II-B), 5 uA output stage.
 5. **Cascode bias too weak**: Mb6 1/2 um left M3/M4 0.11 V and in triode (10.7 uA instead of 17). Fix: Mb6
    0.5/4 um; M3 has 0.21-0.43 V over the corners.
-6. **Open: 10 nF step settling (buf_settle_10n).** On the falling 0.9 -> 0.7 V step at 10 nF the first
+6. **10 nF step settling (buf_settle_10n).** On the falling 0.9 -> 0.7 V step at 10 nF the first
    stage drives v1 up to sink the slew current; M10's gate follows through Cbat above VDD, MR and the
    reset switch discharge Cbat, and afterwards M10 sits 0.1-0.2 V over-driven and VREF 15-20 mV off for
    more than 80 us (DR-7). At ff_hot the rising step is short of drive too: M10's gate can fall only by
@@ -34,12 +34,14 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
    loop at ff_hot (PM -21.8 deg); others closed tt and ss_cold only. The cell kept is the first cut (all
    other rows met); the row stays pending with 80 us (not settled in the 80 us window). What is left is
    structural: a slew boost on both sides that is off at rest, or a level shift for M10's drive.
+   Closed by entry 36: with the flying-capacitor refresh and the TRK train of the macro in buf_step,
+   10 nF settles in 9.5/8.2/14.0 us (tt/ss_cold/ff_hot).
 7. **A weak or stacked MR leaves the DC state ambiguous at -40 C**: two 4/0.3 um in series, or one
    0.15/10 um, cannot carry the replica's gate leakage; the loop bench's operating point landed with nb3 at
    0.08-0.38 V and VREF at 0.93 V. Fix so far: MR stays 4/0.3 um; a weaker MR needs a bias that does not
    rest on pA leakage.
 
-27. **Open: v1 clamp and larger class-AB stage for the 10 nF step (R-1, Revision 2 (a)).** Three attempts,
+27. **v1 clamp and larger class-AB stage for the 10 nF step (R-1, Revision 2 (a)).** Three attempts,
    each on the cell with the Cbat refresh, figures from buf_step at cref=10n and buf_loop (schematic):
    (1) M9 25 x 5/2 um, M10 24 x 5/0.3 (1:4 replica, Mb3 6 fingers at 5 units), Cbat 3 pF, NMOS diode clamp
    2/2 um on v1 with a matched one on vb: 10 nF settles in 8.3 us at tt (iq +11 %), but the 20 pF loop
@@ -60,6 +62,7 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
    4/0.3 (rise 47-51 us). Kept: the first cut with the Cbat refresh only (entry 6's figures); the row
    stays pending. What is left: a DC definition of ng10 and nb3g that does not rest on pA at -40 C (the
    refresh defines it in the converter, not in a DC bench), then the clamp of attempt (3).
+   Closed by entry 36 (no clamp: the refresh restores what MR takes).
 28. **buf_kick reproduces the 20 pF recovery miss**: MSB move with the CDAC's switches at 20 pF, schematic
    (signoff sim buf_kick): kick -6.5/-6.7/-6.4 LSB, 156 ns later +0.31/+1.75/+0.04 LSB, 94 ns later
    +1.27/+2.13/+0.13 LSB (tt/ss_cold/ff_hot); the budget is 0.3 LSB. The 20 pF loop has UGF 3.5/2.3/4.2
@@ -82,6 +85,26 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
    figures; its lowest PM is within 1.1 deg of buf_loop at every corner (make size). Its 20 pF gain
    margin reads 4-5 dB high: the cascode nodes and M9/M10's gate-drain paths are not in it, so GM is
    taken from buf_loop only.
+36. **The Cbat refresh held M10 at its quiescent current through a long slew** (wake, 10 nF: VREF at
+   0.38 V (1 us ramp) and 0.73 V (100 us ramp) 300 us after power-up at tt; buf_step with the TRK
+   train gave 23 us at 10 nF). The refresh shorted M10's gate to nb3 while TRK was high, which sets
+   Cbat to nb3 - v1 with v1 wherever the slew had put it (at its floor), so after each tracking phase
+   M10 had no drive left. Fix: a flying capacitor (Cfly) charged between the replica's gate and vq, a
+   diode at M9's finger current, while TRK is high and put across Cbat while TRK is low: Cbat goes
+   to nb3g - vq whatever v1 does. Tried on the way (wake and buf_step, schematic): Cfly 0.5 pF with
+   0.5/1 um switches: 10 nF step 23.4/18.5/25.2 us (tt/ss_cold/ff_hot); 1 pF: 13.7/12.1/15.7 us, but
+   12 us to converge after a fast power-up with 20 pF at ss_cold (the 0.5/1 um TGs at nb3g near 0.6
+   V do not charge 2 pF in 250 ns); 2 pF with 2/4 um switches: 6.4 us there, but a 1 mV VREF glitch
+   at every TRK edge with 20 pF (tt, ff_hot) and, through the switches' leakage to nb3, the TRK-low
+   .op moved M10's gate 20 mV (buf_sysoff +1.92 mV at tt, GM 10.6 dB at 20 pF). Kept: 2 pF, 1/2 um
+   TGs, the top switch on nb3g (its leakage then pulls M10's gate toward the replica's). The wake
+   bench met two faults of its own on the way: its supply-current band caught the TRK inverter's
+   30 uA spike at every tracking edge (now the mean over each 2 us conversion period), and its final
+   values were the TRK-low operating point, which the refresh no longer reaches in operation (now
+   the periodic steady state: 30 conversions of the TRK train from that point). Open side effect:
+   with TRK held high and RST_N high (clock stopped while tracking) Cbat floats and at ss_cold the
+   .op puts M10's gate 72 mV above nb3 and VREF at 0.25 V (buf_loop --at trk=1 finds no unity
+   crossing); the reset or a running clock defines the state.
 
 ## Comparator (sar_comp) and sizing
 
@@ -212,7 +235,7 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     the window (not ready within the run). Checked against a known answer: an RC step (tau 1 us,
     0 to 0.8 V) gives the last exit from the 0.78 mV band at 7.926 us against 7.933 us computed
     (one 20 ns step early).
-30. **Open: the reference is not ready after power-up** (wake, tt, schematic, buffer as on this branch,
+30. **The reference was not ready after power-up** (wake, tt, schematic, buffer as on this branch,
     RST_N released at the end of the ramp). 20 pF: the 100 us ramp ends at the operating point
     (ready at the release), but after the 1 us ramp VREF stays 3.2 mV high, M10's gate 31 mV below its
     replica's and the buffer's supply current 15.6 % above its operating-point value for the whole
@@ -222,7 +245,8 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     the MR short before the bias and VREF had settled, restored by MR one way only, and during the
     long 10 nF slew M10's gate drive lost through MR. Not in the logic's hands; the buffer's Cbat
     refresh (TRK, driven in the bench as the macro drives it) and a start-up slew path are where
-    the fix lies. Rows wake_20p (10 us) and wake_10n (100 us) fail at tt.
+    the fix lies. Rows wake_20p (10 us) and wake_10n (100 us) fail at tt. Closed by entry 36: ready
+    after 4.4/6.4/2.4 us with 20 pF and 30/14/43 us with 10 nF (tt/ss_cold/ff_hot).
 31. **The converter's operating point failed at ss_cold once VCM and VCMT had their followers**
     (tconv, gmin and source stepping both failed). The cause inside the solver was not isolated; the
     two followers' loops were the only change. Fix: a .nodeset of VCM, VCMT and their string taps in
