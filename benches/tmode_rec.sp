@@ -7,9 +7,10 @@ tmode_rec: recovery after the analog test route is switched on mid-run, 1 nF pro
 * 1 kohm), after the first DONE (2.0725 us) and before the second tracking phase (2.135 us), so
 * conversion 1 is the route-off reference and conversions 2..nconv run with the route on. One transient
 * (the RTL view of the logic in d_cosim runs once per ngspice process, doc/failures.md 26).
-* Each conversion's code is read 20 ns after DONE rises (inc/read_codes.sp) and VREF 55 ns after it
-* (cycle 31, the latest quiet point before the next tracking phase; the same code draws the same
-* charge, so the same point of every conversion compares like with like).
+* Each conversion's code and VREF are read 20 ns after DONE rises (inc/read_codes.sp): conversion 1's
+* at 2.0925 us, before the route switches on at 2.1 us (a read 55 ns after DONE fell after the switching
+* and took a collapsing VREF for the route-off value: doc/failures.md 38); the same point of every
+* conversion compares like with like.
 * Prints code_off (conversion 1), vref_off_v, code_first (conversion 2), code_last, dcode_max_lsb and
 * dvref_max_lsb (largest deviations over conversions 2..nconv), t_rec_us, wall_s.
 * t_rec_us: from the switching (2.1 us) to the DONE of the first conversion from which on every code is
@@ -41,15 +42,15 @@ shell sh $ROOT/benches/wall.sh start
 * the run ends 150 ns after the last conversion's DONE
 let tstop = ncvp*2u + 0.15u
 tran 0.5n $&tstop 0 1n
-let ncv = ncvp[0]
+let ncv = ncvp
 .include inc/read_codes.sp
-* VREF 55 ns after each DONE
+* VREF 20 ns after each DONE
 let vrefs = vector(ncv) * 0
 let kv = 0
 while kv < ncv
   let kk = kv + 1
   meas tran tdv when v(done)=$&vhalf rise=$&kk
-  let trd = tdv + 55e-9
+  let trd = tdv + 20e-9
   meas tran vrd find v(vref) at=$&trd
   let vrefs[kv] = vrd
   let kv = kv + 1

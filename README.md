@@ -4,9 +4,10 @@ A hard macro for the monitor channel of an optical-link transceiver: a different
 Vcm-switched SAR ADC (input ±0.8 V around a 0.8 V bench reference, 1.08-1.32 V, -40 to 105 C) with its own
 reference buffer. The buffer is a two-stage amplifier with embedded capacitor-multiplier compensation (after
 "A 0.0045-mm2 32.4-uW Two-Stage Amplifier for pF-to-nF Load Using CM Frequency Compensation", IEEE TCAS-II,
-2015): an NMOS-input folded cascode, Rb and a 0.9 pF Cb around the folding mirror, and a class-AB output with a
-battery capacitor and a diode-connected PMOS, so that the reference pin stays stable from 20 pF to 10 nF and
-with a 1 nF tester probe on the analog test pad. Everything here is schematic-level: hand-written SPICE on the
+2015): an NMOS-input folded cascode, Rb and a 0.98 pF Cb around the folding mirror, and a class-AB output with a
+battery capacitor and a diode-connected PMOS, the battery refreshed by a flying capacitor while the converter
+tracks, so that the reference pin stays stable from 20 pF to 10 nF and with a 1 nF tester probe on the analog
+test pad. Everything here is schematic-level: hand-written SPICE on the
 kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control in SystemVerilog, synthesised onto the kit's cells.
 
 ## Block diagram
@@ -15,7 +16,7 @@ kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control in SystemVerilog, synt
  VREF_IN ──►┌──────────┐ VREF (pin: 20 pF..10 nF)     TEST_AMUX ─► TG ──────────► ATEST_REF (pad)
  (0.8 V)    │sar_refbuf│◄─┐ INN tied to OUT here           └──► TG + 2 Mohm ──► ATEST_CM  (pad)
  sar_bias ─►│ (CM comp)├──┴──┬─────────────┐
-            └──────────┘     │ sar_refstring: VCM = VREF/2, VCMT = 0.70 V (rppd + MIM)
+            └──────────┘     │ sar_refstring taps (VREF/2, 27/40 VREF) ─► sar_cmbuf ─► VCM 0.40 V, VCMT 0.54 V
  VINP/VINN ─► sar_sampler ─► VSP/VSN ─► sar_cdac (9 bits + dummy a side, 4-way switches) ─► XP/XN ─► sar_comp
  (TEST_CONV: VCM / VSS)        (TGs, top-plate switches)                                    (StrongARM + SR)
  CLK 16 MHz ─► buf_8 ─► sar_phases (kit cells: PHI_TOP↓ → PHI_IN↓ → PHI_CM↑, CLKC)              │
@@ -99,10 +100,15 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
                                 # prints code, ideal code and error: about 3 minutes
     make conv8       # the eight levels (5-95 %) at tt with 20 pF, logic on kit-cell transistors: 35-40 minutes
     make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers
+    make size        # the buffer's design figures from an .op of circuits/sar_refbuf.sp at each corner, the
+                     # reference document's equations, the circuit's nodal PM prediction beside buf_loop
+    make buf-sweep   # outside CI: buf_loop at 14 loads, 20 pF-15 nF, three corners, against make size's
+                     # prediction: doc/buf_pm_vs_load.md and .png
+    make crossings   # outside CI: each block's shortest bench at the four crossings: doc/crossings.md
+    make results     # rewrites the table above from the last sign-off report
 
-`make size` prints the buffer sizing procedure's result; `make signoff` runs the whole sign-off;
-`bash .ci/run` is what CI runs (installs pytest, builds from source, `make test`, `signoff run`, prints
-signoff/pending).
+`make signoff` runs the whole sign-off; `bash .ci/run` is what CI runs (installs pytest, matplotlib and numpy,
+builds from source, `make size`, `make test`, `signoff run`, prints signoff/pending).
 
 ## Sign-off
 
@@ -116,11 +122,11 @@ signoff/pending, the list of rows not met and parts not built yet.
 
 | folder | content |
 |---|---|
-| circuits/ | one block a file (hand-written SPICE; sar_cdac.sp is typed out by gen_cdac.py) |
+| circuits/ | one block a file (hand-written SPICE; sar_cdac.sp is typed out by gen_cdac.py, committed beside it) |
 | rtl/ | sar_ctrl.sv, synthesis script, gate-netlist-to-SPICE script, TIMING.md |
-| benches/ | plain ngspice decks, one per locked bench, and shared pieces in benches/inc/ |
-| sizing/ | gm/ID and gate-delay tables, the local-loop design procedure (`make size`) |
+| benches/ | plain ngspice decks, one per bench, and shared pieces in benches/inc/ |
+| sizing/ | gm/ID and gate-delay tables, the buffer's figures and PM prediction (`make size`, `make buf-sweep`) |
+| crossings/ | the four crossings as extra corners, and their runner (`make crossings`) |
 | signoff/ | sar_adc.toml, the lock's copy, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches) |
-| docs/ | failures.md (design failures met), review.md (design-review table), results_table.py (writes the table above) |
-| doc/ | design_review.rst (the cases of the plan's second review that held) |
+| doc/ | design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, results_table.py (writes the table above) |

@@ -260,3 +260,13 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     microsecond; 0.5 pF on 6 pF was still 4.8 mV off 125 ns after the plates' kick (the first strobe,
     conv_fs). Fix: 1 pF with a 12 pF decap: within 0.6 mV there at every corner (peak 7-8.5 mV at the
     kick). VCMT keeps 0.5 pF on 3 pF: a larger decap slows its load pole more than it lowers the kick.
+38. **tmode_rec never printed a figure**: its first full run (tt, 12 conversions, 2,063 s) stopped after the
+    transient at `let ncv = ncvp[0]` ("indexing a scalar": a .csparam is a scalar), and a two-conversion
+    run after that fix read conversion 1's VREF 55 ns after DONE, at 2.1275 us, after the route had
+    switched on at 2.1 us: the route-off reference was 0.051 V (pad at 0 V) or 1.099 V (pad at VDD).
+    Fix: `let ncv = ncvp`; VREF read with the code, 20 ns after DONE (2.0925 us for conversion 1). The
+    two-conversion run (--at nconv=2) is the quick check of the deck's arithmetic.
+39. **The planted fault's patch no longer applied** after the buffer was resized (its context lines
+    named the ten-finger mirror and Cb 24.4 um), so the fault check would have failed on a patch error,
+    not on the fault. Fix: the patch regenerated on the current circuit; buf_loop on the patched copy at
+    tt: PM -19.2 deg at 20 pF (spec:buf_pm missed, as the fault requires).
