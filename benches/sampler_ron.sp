@@ -33,7 +33,7 @@ Rlow lows low 1k
 * input, the N side at the common mode
 Vin VINP 0 {vin}
 Vinn VINN 0 0.4
-Xsmp VDD 0 VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_TOP VSP VSN XP XN sar_sampler
+Xsmp VDD 0 VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN sar_sampler
 Xdac VDD 0 VREF VCM VSP VSN XP XN PHI_IN PHI_CM low low low low low low low low low
 + low low low low low low low low low sar_cdac
 * comparator load on the top plates (its input pair's gates), as in the top

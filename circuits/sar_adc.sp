@@ -19,7 +19,7 @@ Xstr   VSS VREF VCMR VCMTR sar_refstring
 Xcmb   VDDR VSS VREF VCMR VCMTR VCM VCMT sar_cmbuf
 Xatest VDDA VSS TEST_AMUX VREF VCM ATEST_REF ATEST_CM sar_atest
 * ---- conversion path ----
-Xsmp  VDDA VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_TOP VSP VSN XP XN sar_sampler
+Xsmp  VDDA VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN sar_sampler
 Xdac  VDDD VSS VREF VCM VSP VSN XP XN PHI_IN PHI_CM
 + EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 sar_cdac
 Xcmp  VDDA VSS XP XN CLKC OUTP OUTN sar_comp

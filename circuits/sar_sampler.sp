@@ -5,12 +5,23 @@
 *   VCM is sar_cmbuf's output (a follower of the string's VREF/2 tap): the leakage of the off CM
 *   switches into the N plates at VSS no longer pulls the node that the self-test samples (R-4).
 *   VSN is grounded by this block's own NMOS (XMN4), never through the CDAC's GND switches (RV2-4).
+*   PHI_CM = 1 (the conversion): VSP, VSN held at about 0.2 V by an NMOS follower of VCMT from VDD
+*   (doc/failures.md 40). Left floating after PHI_IN fell, a line sat 60 mV below ground at the 0.3 V
+*   input common mode (pulled there by the off input TG towards VINN = -0.09 V), and every off IN
+*   switch of the CDAC (gate at 0 V) then conducted from the plates on VCM into it: VCM 6.1 mV low at
+*   the first strobe (conv_fs, ff_hot). Grounded, the lines still drew about 1.8 uA from VCM through
+*   the IN switches at Vgs = 0 (VCM -1.7..-2.6 mV at the first strobes, ff_hot, 1.08 V). At 0.2 V
+*   their gates sit 0.2 V below their sources (a hundredth of that current), and the input TG's leak
+*   towards an input below ground comes from VDD through the follower. The follower only sources: a
+*   line left high by the 0.5 V common mode stays there (the IN switches are off either way).
+*   PHI_CM rises after PHI_IN has fallen and falls before it rises (sar_phases): the follower never
+*   drives a line that the input drives.
 *   PHI_TOP = 1: XP, XN -> VCMT (top plates held at the comparator common mode while tracking; PHI_TOP
 *   falling is the sampling instant, DR-3)
 * Lengths from the kit's reverse short-channel effect (DR-5): at ss_cold (1.08 V, -40 C) a 0.13 um TG is
 * dead near 0.55-0.65 V (about 19 kohm at 4/8 um); at 0.5 um the same TG peaks at 3.7 kohm, so 16/32 um
 * at 0.5 um peaks near 0.9 kohm over 0-0.8 V (swept on the first schematic, tg Ron run, ss_cold).
-.subckt sar_sampler VDD VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_TOP VSP VSN XP XN
+.subckt sar_sampler VDD VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN
 * ---- Control decode (kit cells) ----
 XI1 tcb    TEST_CONV VDD VSS sg13g2_inv_1          $ TEST_CONV complement (static)
 XN1 sinb   PHI_IN tcb VDD VSS sg13g2_nand2_1       $ normal input selected while tracking
@@ -34,6 +45,13 @@ XMP2 VINN sinb2 VSN VDD sg13_lv_pmos w=128u l=0.5u ng=16 as=43.52p ad=43.52p ps=
 XMN3 VCM  stc   VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ~7 kohm: 8 ns with 1.2 pF, 30 time constants in 250 ns of tracking
 XMP3 VCM  stcb2 VSP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ PMOS half of the VCM TG
 XMN4 VSS  stc   VSN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ground needs the NMOS only
+* ---- Line hold during the conversion (PHI_CM): VCMT - Vgs, about 0.2 V ----
+XMF1 VDD  VCMT  fp1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ follower: sources the input TG's leak (~3.4 uA at ff_hot, an input at -0.09 V) at Vgs 0.3-0.4 V; gate only on VCMT
+XMN7 fp1  PHI_CM VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ on during the conversion only
+XMF2 VDD  VCMT  fp2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ as XMF1, N line
+XMN8 fp2  PHI_CM VSN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as XMN7
+Cw_fp1  fp1  VSS 2f   $ wire estimate: ~20 um Metal1
+Cw_fp2  fp2  VSS 2f   $ wire estimate: ~20 um Metal1
 * ---- Top-plate switches: XP, XN -> VCMT (0.54 V, sar_refstring: plates inside the rails) ----
 * 2/4 um at 0.5 um: about 7 kohm, 9 ns with 1.2 pF, 28 time constants in the 250 ns of tracking; kept
 * small for charge injection and hold leakage (DR-6).

@@ -31,6 +31,7 @@ BENCHES = [
     ("sar_comp", "cmp_noise", None),
     ("sar_phases", "phases", None),
     ("sar_sampler", "sampler_ron", None),
+    ("sar_cmbuf", "cmbuf_kick", None),
     ("whole converter", "tconv", None),
 ]
 

@@ -51,8 +51,12 @@ CD1 dout1 0 20f
 CD0 dout0 0 20f
 CDN done 0 20f
 * operating-point hint for the common-mode buffers (sar_cmbuf): without it gmin and source stepping
-* failed at ss_cold (tconv, doc/failures.md 31); the transient starts from the solved point
+* failed at ss_cold (tconv, doc/failures.md 31); the transient starts from the solved point. The
+* followers' stage-1 outputs (am, at) at their ss_cold values (ngspice finds no node for the mirror
+* diodes dm, dt, so they carry no hint): without them
+* the op failed again at ss_cold with VCM's 18 uA output stage (doc/failures.md 37)
 .nodeset v(xadc.vcm)=0.4 v(xadc.vcmt)=0.54 v(xadc.vcmr)=0.4 v(xadc.vcmtr)=0.54
+.nodeset v(xadc.xcmb.am)=0.40 v(xadc.xcmb.at)=0.354
 * ---- the macro ----
 Xadc vddr vdda vddd 0 clk rst_n vinp vinn vref_in vref atest_ref atest_cm test_amux test_conv
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done sar_adc

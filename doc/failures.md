@@ -260,6 +260,20 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     microsecond; 0.5 pF on 6 pF was still 4.8 mV off 125 ns after the plates' kick (the first strobe,
     conv_fs). Fix: 1 pF with a 12 pF decap: within 0.6 mV there at every corner (peak 7-8.5 mV at the
     kick). VCMT keeps 0.5 pF on 3 pF: a larger decap slows its load pole more than it lowers the kick.
+37. **VCM 4.2 mV off at the second strobe** (conv_fs, tt: vcm_dev_mv 4.16, 4.40 at 1.08 V; codes exact).
+    At the 0.5 V input common mode the plates' move to VCM (PHI_CM) kicks VCM by +20 mV (about
+    0.24 pC into the 12 pF decap; -1 mV at 0.3 V), and each strobe by -2.6 mV. The follower of entry 33
+    (10 uA output, sink 8/2 um, Miller 1 pF + 20 kohm) rang: its integrator (gm1/Cc, about 15 Mrad/s)
+    was as fast as its output stage on the decap (gm_o/12 pF), so VCM crossed zero 110 ns after the
+    kick, reached -5 mV 100 ns later and read -4.1 mV at the second strobe. Entry 33's runs had taken a
+    0.09 pC kick and looked only at the first strobe. Fix (sar_cmbuf): 18 uA in the output (36 source
+    units, +8 uA), the sink 7.5/0.5 um (near weak inversion: about twice the gm of 8/2 um at the same
+    current; its width sets the systematic offset, +0.24/+0.57/-0.25 mV at tt/ss_cold/ff_hot), Miller
+    2 pF with 100 kohm: at the kick's frequencies Cc makes the output stage a diode that takes the
+    charge back in about 50 ns, and the slower integrator follows without undershoot. A larger decap
+    (18-24 pF) or a smaller Cc made it worse (ringing); a faster integrator (2 uA tail) too. The
+    converter's operating point then failed at ss_cold again (entry 31): the followers' stage-1 nodes
+    were added to the .nodeset in benches/inc/adc_rig.sp. Block bench: benches/cmbuf_kick.sp.
 38. **tmode_rec never printed a figure**: its first full run (tt, 12 conversions, 2,063 s) stopped after the
     transient at `let ncv = ncvp[0]` ("indexing a scalar": a .csparam is a scalar), and a two-conversion
     run after that fix read conversion 1's VREF 55 ns after DONE, at 2.1275 us, after the route had
@@ -270,3 +284,21 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     named the ten-finger mirror and Cb 24.4 um), so the fault check would have failed on a patch error,
     not on the fault. Fix: the patch regenerated on the current circuit; buf_loop on the patched copy at
     tt: PM -19.2 deg at 20 pF (spec:buf_pm missed, as the fault requires).
+40. **VCM 6.1-6.6 mV low at fast devices, 105 C, and VCMT 5.6 mV off at ss_cold** (conv_fs with the
+    followers of entry 37, schematic, signoff sim; vcm_dev_mv 6.15 ff_hot, 6.63 ff_hot at 1.08 V;
+    vcmt_dev_mv 5.57 ss_cold, 2.93 tt at 1.08 V; codes within 4 LSB). Two causes. (a) VCM: at the
+    0.3 V input common mode an input sits at -0.09 V; after PHI_IN fell its line (VSP or VSN) floated
+    and the off input TG pulled it to -0.06 V, so the CDAC's off IN switches (gates at 0 V) conducted
+    from every plate on VCM into it, a DC load of several uA through the whole conversion: VCM -6 mV
+    from PHI_CM to the first decision, where the follower's slow integrator had not yet caught up. A
+    switch grounding the lines during PHI_CM halved it (3.06 mV at ff_hot, 1.08 V): at Vgs = 0 the IN
+    switches still drew about 1.8 uA from VCM. Fix (sar_sampler): during PHI_CM each line is held by an
+    NMOS follower of VCMT from VDD (about 0.2 V), so the IN switches' gates sit 0.2 V below their
+    sources, and the input TG's leak towards an input below ground comes from VDD. (b) VCMT: at the
+    start of tracking the top plates return with their bottoms on the new input; after the 0.2 V rise
+    of the common mode that is +0.36 pC, and the VCMT follower (8 uA, 0.5 pF, 20 kohm) rang as VCM's
+    had: -15 mV 150 ns later, -5.6 mV at the sampling instant. Fix (sar_cmbuf): entry 37's remedy,
+    12 uA with a 5/0.5 um sink, 3 pF with 150 kohm (cmbuf_kick, which now carries the top plates:
+    -5.55 mV before, -0.48 mV after, ss_cold). conv_fs after both fixes (signoff sim, ff_hot):
+    vcm_dev_mv 1.24, 1.25 at 1.08 V; vcmt_dev_mv 0.82, 0.51. With (b) and the grounding switch of (a),
+    tt and ss_cold: vcmt_dev_mv 0.63 and 1.37, vcm_dev_mv 0.81 and 1.15.
