@@ -26,7 +26,7 @@ CROSSINGS = ["ss_cold_hv", "ff_hot_lv", "ss_cold_bcs", "ff_hot_wcs"]
 BENCHES = [
     ("sar_refbuf", "buf_loop", None),
     ("sar_refbuf", "buf_sysoff", None),
-    ("sar_refbuf", "buf_step", "cref=20p,10n"),
+    ("sar_refbuf", "buf_step", None),  # the rows' own cref values (an --at would apply to every row)
     ("sar_bias", "bias_start", None),
     ("sar_comp", "cmp_noise", None),
     ("sar_phases", "phases", None),

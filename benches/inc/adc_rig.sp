@@ -57,6 +57,12 @@ CDN done 0 20f
 * the op failed again at ss_cold with VCM's 18 uA output stage (doc/failures.md 37)
 .nodeset v(xadc.vcm)=0.4 v(xadc.vcmt)=0.54 v(xadc.vcmr)=0.4 v(xadc.vcmtr)=0.54
 .nodeset v(xadc.xcmb.am)=0.40 v(xadc.xcmb.at)=0.354
+* rshunt: ngspice puts 1 Tohm from every node to ground (a convergence aid of the simulator, not a part
+* of the macro: 1 pA per volt, against nA of switch leakage at 105 C and 1 uV of droop on a 1 pF top
+* plate over a conversion). With VCMT's 3 pF/150 kohm follower the operating point went to NaN in
+* gmin and source stepping at ss_cold (tmode, 1 nF pad) and at the slow crossings (tconv); which node
+* led there was not found; with rshunt alone the same decks converge (doc/failures.md 41)
+.options rshunt=1e12
 * ---- the macro ----
 Xadc vddr vdda vddd 0 clk rst_n vinp vinn vref_in vref atest_ref atest_cm test_amux test_conv
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done sar_adc

@@ -302,3 +302,13 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     -5.55 mV before, -0.48 mV after, ss_cold). conv_fs after both fixes (signoff sim, ff_hot):
     vcm_dev_mv 1.24, 1.25 at 1.08 V; vcmt_dev_mv 0.82, 0.51. With (b) and the grounding switch of (a),
     tt and ss_cold: vcmt_dev_mv 0.63 and 1.37, vcm_dev_mv 0.81 and 1.15.
+41. **Operating point NaN at ss_cold, and a transient stop, after the VCMT change** (sign-off run of
+    911787f, schematic): tmode at ss_cold with the 1 nF pad gave no value (gmin and source stepping
+    ended in NaN on every node), tconv failed the same way at the slow crossings (1.32 V, and best-case
+    passives), and tmode_rec at tt with the pad at VDD stopped at 2.9475 us ("timestep too small",
+    node xadc.xstr.n26). The old VCMT output stage converged, yet no single one of its four changes
+    (source units, sink, Rz, Cc) restored convergence alone; nodesets from the block's own .op (at,
+    tt, tm) and more gmin/source steps did not help. Fix (benches/inc/adc_rig.sp): `.options
+    rshunt=1e12`, 1 Tohm from every node to ground, a simulator aid (1 pA per volt). The failing
+    tmode deck's .op then converged, and tmode_rec (tt, pad at VDD) ran past 2.9475 us (cut at 3.3 us,
+    VREF 0.8108 V at 3.2 us and recovering). Which node led the iteration to NaN was not found.
