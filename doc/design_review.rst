@@ -24,79 +24,79 @@ clone that README.md names; "signoff sim" runs are single benches at one corner.
      - M9 NMOS from v1 at M7's current density; M10 PMOS through Cbat (reference document,
        Section III-A).
      - buf_sysoff at every corner, own row buf_sys_offset (+-1.5 mV); conv_codes at 5 % / 95 %.
-       STATUS-DR1
+       Shown: buf_sys_offset +0.93/-0.54/+1.11 mV at tt/ss_cold/ff_hot (sign-off run of 563b200); conv_codes 1 LSB worst. At the crossing slow, -40 C, 1.32 V it reads 1.90 mV (doc/crossings.md; listed: crossing_ss_cold_hv_buf_sysoff).
    * - DR-2
      - Bit-cycle window undefined: a rising-edge-only controller leaves 60 ns to settle.
      - high
      - Decision captured and DAC moved on the strobe cycle's falling edge; Revision 2's schedule
        gives the five largest moves 2.5 cycles (rtl/TIMING.md).
-     - conv8.ref_err_lsb (locked row ref_recovery) at every corner; tests/test_rtl.py. STATUS-DR2
+     - conv8.ref_err_lsb (locked row ref_recovery) at every corner; tests/test_rtl.py. Shown: ref_err_lsb 0.38/0.47/0.24 with 20 pF, 0.36/0.44/0.21 with 10 nF at tt/ss_cold/ff_hot (sign-off run of 563b200); the RTL bench passes in make test.
    * - DR-3
      - End of sampling split between sar_phases and sar_ctrl with nothing ordering them.
      - high
      - PHI_TOP fall, PHI_IN fall, PHI_CM rise from one kit-cell chain in sar_phases; first DAC move
        2.5 cycles later.
-     - phases bench, own rows phases_order and phases_first_dac at every corner. STATUS-DR3
+     - phases bench, own rows phases_order and phases_first_dac at every corner. Shown: smallest gap 0.665/0.947/0.544 ns, first DAC move 154.7/153.9/155.0 ns after PHI_CM at tt/ss_cold/ff_hot (sign-off run of 563b200).
    * - DR-4
      - Tracking distortion from the TG's Ron(V) near Nyquist, seen by no row.
      - medium
      - Budget Ctot x dRon(V) <= 1 ns at every corner.
-     - sampler_ron bench, own row at every corner. STATUS-DR4
+     - sampler_ron bench, own row at every corner. Shown: Ctot x dRon 0.22/0.71/0.11 ns at tt/ss_cold/ff_hot (sign-off run of 563b200).
    * - DR-5
      - Dead band of minimum-length TGs, CM switch and comparator at ss_cold.
      - high
      - Lengths from the kit's reverse short-channel effect (make size prints the switch-length check);
        comparator common mode from the rails (Revision 2).
      - sampler_ron and conv_codes at ss_cold; cmp_decision at every corner; crossings
-       (doc/crossings.md). STATUS-DR5
+       (doc/crossings.md). Shown: sampler_ron 0.71 ns and conv_codes 1 LSB at ss_cold; cmp_decision 0.97/1.71/0.70 ns (sign-off run of 563b200); sampler_ron and cmp_noise met at the four crossings (doc/crossings.md).
    * - DR-6
      - Top-plate switch leakage during the conversion at 105 C.
      - medium
      - Small top-plate switch; VCMT chosen so that plates stay inside the rails (Revision 2).
-     - conv_codes at ff_hot; the full-scale bench at ff_hot and at fast, 105 C, 1.08 V. STATUS-DR6
+     - conv_codes at ff_hot; the full-scale bench at ff_hot and at fast, 105 C, 1.08 V. Shown: conv_fs max_err_lsb 0/0/3 LSB at tt/ss_cold/ff_hot and 4 LSB at ff_hot, 1.08 V (the row's limit; the top plates' off PMOS switches leak at 105 C), conv_codes 1 LSB at ff_hot (sign-off run of 563b200).
    * - DR-7
      - Power-up and slews: the Cbat/MR node self-biased, off its bias for ms after a large slew.
      - high
      - MR shorted while RST_N is low; Revision 2's v1 clamp and Cbat refresh while the converter
        tracks.
      - buf_step prints M10's gate against its replica and the supply current after the steps (own
-       row on iq_change_pct); wake bench (own rows). STATUS-DR7
+       row on iq_change_pct); wake bench (own rows). Shown: buf_step's ng10 - nb3 at most 504 mV in the steps, M10's gate within 5.7 mV of its replica after them, supply current within 1.4 % of quiescent (buf_iq_step); wake ready 4.4/6.4/2.4 us with 20 pF, 30/14/43 us with 10 nF (sign-off run of 563b200). The Cbat refresh is the flying capacitor of sar_refbuf; no v1 clamp is in the circuit (doc/failures.md 27, 36).
    * - DR-8
      - Test route switched on with the probe at another voltage pulls VREF and VCM.
      - medium
      - 2 Mohm rppd in the ATEST_CM route; the route's recovery measured.
-     - tmode (locked test_mode); tmode recovery bench (own row). STATUS-DR8
+     - tmode (locked test_mode); tmode recovery bench (own row). Shown: test_mode 0 LSB at every corner; tmode_recovery at tt only, pad at 0 V and at VDD (sign-off run of 563b200; signoff/pending: tmode_recovery_corners).
    * - DR-9
      - The TEST_CONV input sits on the 767/768 edge.
      - low
      - Expected result is the window 764-771.
-     - tconv, own row tconv_window at every corner. STATUS-DR9
+     - tconv, own row tconv_window at every corner. Shown: tconv 768/768/766 at tt/ss_cold/ff_hot (sign-off run of 563b200); 765-768 at the four crossings (doc/crossings.md).
    * - DR-10
      - Buffer offset: mirror mismatch times Gmb/Gm1.
      - high
      - Offset sum as a constraint; Gmb/Gm1 about 2, M7/M8 in weak inversion, 100 um2 mirror.
-     - buf_offset, 30 fixed-seed samples at tt (locked buf_offset_sigma). STATUS-DR10
+     - buf_offset, 30 fixed-seed samples at tt (locked buf_offset_sigma). Shown: sigma 1.65 mV over 30 fixed-seed samples at tt (sign-off run of 563b200).
    * - DR-11
      - Minimum phase margin and the recovery budget.
      - high
      - (11) evaluated on the drawn circuit by make size; Revision 2's decay-rate budget at 20 pF.
      - buf_pm rows at every corner; make size's prediction beside buf_loop; make buf-sweep
-       (doc/buf_pm_vs_load.md). STATUS-DR11
+       (doc/buf_pm_vs_load.md). Shown: lowest PM 40.9 deg (ss_cold, 100 pF; sign-off run of 563b200); make size predicts 41.8 deg there from the circuit's nodal equations. DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 7.9/9.5/7.2 against 2.8 (signoff/pending: budget_dr11_ratio); at the crossing slow, -40 C, best-case passives PM is 37.8 deg at 100 pF (listed: crossing_ss_cold_bcs_buf_pm).
    * - DR-12
      - The power row cannot see the logic while it runs in d_cosim.
      - medium
      - conv8 at tt with 20 pF has the synthesised logic on kit-cell transistors.
-     - conv8.power_uw (locked power row) with its split. STATUS-DR12
+     - conv8.power_uw (locked power row) with its split. Shown: power 177.6 uW at tt with 20 pF (VDDR 149.7, VDDA 1.5, VDDD 26.3 uW; sign-off run of 563b200); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry (signoff/pending: budget_power).
    * - DR-13
      - CI time: converter runs with no time line.
      - medium
      - Logic view chosen per run (RTL in d_cosim except the power run); short converter decks.
-     - every bench prints wall_s; README's run times. STATUS-DR13
+     - every bench prints wall_s; README's run times. Every bench prints wall_s. The sign-off run of 563b200 took the CI wall time that README.md gives; the 40 minute target is on signoff/pending (ci_time).
    * - DR-14
      - Class-AB headroom budgeted at 0.8 V, not at the step's 0.9 V top.
      - medium
      - Headroom at VOUT = 0.9 V, 1.08 V, ss_cold; class-AB peak current in both directions.
-     - buf_step at ss_cold with 10 nF (locked buf_settle_10n). STATUS-DR14
+     - buf_step at ss_cold with 10 nF (locked buf_settle_10n). Shown: 10 nF settling 9.5/8.2/14.0 us at tt/ss_cold/ff_hot, class-AB peaks 316/458/233 uA sourced, 622/612/547 uA sunk (sign-off run of 563b200). At the crossing fast, 105 C, 1.08 V, best-case passives it takes 31.8 us (listed: crossing_ff_hot_lv_buf_settle_10n).
    * - R2-1
      - The buffer had no feedback port, so a loop probe could only sit outside the loop.
      - high
@@ -112,35 +112,35 @@ clone that README.md names; "signoff sim" runs are single benches at one corner.
      - medium
      - VCM held against leakage and VCMT inside the rails (Revision 2).
      - The full-scale bench at 0.3 and 0.5 V common mode, at every corner and at fast, 105 C,
-       1.08 V (own rows). STATUS-R23
+       1.08 V (own rows). Shown: conv_fs_codes 0/0/3 LSB, 4 LSB at fast, 105 C, 1.08 V; vcm_held 0.80-1.24 mV and 1.25 mV there; vcmt_held at most 1.30 mV (sign-off run of 563b200).
    * - R-1
      - 10 nF falling step leaves the class-AB battery discharged: VREF 20.6 mV off after 80 us.
      - high
      - v1 clamp below MR's conduction; Cbat refresh while tracking; class-AB peak current.
      - buf_settle_10n at every corner; own row on iq_change_pct; buf_step's ng10 - nb3 figures.
-       STATUS-R1
+       Shown: buf_settle_10n met at every corner (worst 14.0 us, ff_hot), buf_iq_step within 1.4 % (sign-off run of 563b200). Fix as built: Cbat refreshed by a flying capacitor while the converter tracks; no v1 clamp (doc/failures.md 27, 36).
    * - R-2
      - VREF does not recover within the bit cycle at 20 pF (ref_err_lsb 1.37 tt, 2.68 ss_cold).
      - high
      - 2.5-cycle windows for EN8..EN4; decay-rate budget; buffer speed.
-     - ref_recovery (conv8.ref_err_lsb) at every corner; buf_kick at every corner. STATUS-R2
+     - ref_recovery (conv8.ref_err_lsb) at every corner; buf_kick at every corner. Shown: ref_recovery 0.38/0.47/0.24 LSB at tt/ss_cold/ff_hot with 20 pF (sign-off run of 563b200); buf_kick +0.001/+0.024/-0.001 LSB after 156 ns (signoff sim, schematic).
    * - R-3
      - make size described another buffer than the one simulated.
      - high
      - make size reads the netlist and an .op per corner, and prints its prediction beside
        buf_loop.
      - make size in CI; make buf-sweep (14 loads, three corners, doc/buf_pm_vs_load.png);
-       tests/test_drawn.py and tests/test_sizing.py. STATUS-R3
+       tests/test_drawn.py and tests/test_sizing.py. Shown: make size in CI predicts the lowest PM at 45.6/41.8/47.4 deg against buf_loop's 44.5/40.9/46.0 deg near 100 pF (tt/ss_cold/ff_hot); make buf-sweep writes doc/buf_pm_vs_load.md/.png; tests/test_sizing.py holds the hand-solved, swapped-sign and missing-key cases.
    * - R-4
      - VCM sags under leakage at 105 C; top plates above the supply at full scale.
      - high
      - VCM and VCMT held within 2 mV; VCMT inside the rails; self-test not sampling a sagging node.
-     - Full-scale bench (own rows), tconv_window at every corner. STATUS-R4
+     - Full-scale bench (own rows), tconv_window at every corner. Shown: VCM and VCMT are followers of the string's taps (sar_cmbuf); the self-test samples the followed VCM; during the conversion the sampler holds its lines near 0.2 V (doc/failures.md 37, 40). vcm_held worst 1.24 mV (ff_hot), 1.25 mV at 1.08 V; vcmt_held worst 1.30 mV (ss_cold); the highest top plate at a strobe 1.008 V at a 1.08 V supply (ff_hot); tconv 766-768 (sign-off run of 563b200).
    * - R-5
      - Buffer systematic offset drifts at -40 C (-1.91 mV at ss_cold).
      - medium
      - M9/M7 density match over temperature.
-     - buf_sys_offset at every corner. STATUS-R5
+     - buf_sys_offset at every corner. Shown: +0.93/-0.54/+1.11 mV at tt/ss_cold/ff_hot (sign-off run of 563b200).
    * - R-6
      - Two document folders and two review tables.
      - low
@@ -150,24 +150,24 @@ clone that README.md names; "signoff sim" runs are single benches at one corner.
      - A fixed v1 rise cannot bound MR's conduction on a large falling step.
      - high
      - Clamp on v1 referenced to a replica; Cbat refresh while tracking.
-     - buf_step's ng10 - nb3 figures and iq_change_pct row; buf_settle_10n. STATUS-RV21
+     - buf_step's ng10 - nb3 figures and iq_change_pct row; buf_settle_10n. Shown: ng10 - nb3 at most 504 mV in the steps and within 5.7 mV after them; buf_settle_10n and buf_iq_step met (sign-off run of 563b200). The fix taken is the refresh, not a clamp (doc/failures.md 27, 36).
    * - RV2-2
      - A 10 nF bandwidth of 0.15 MHz is out of reach within the stability budget.
      - high
      - Target dropped; the 10 nF step rides on the class-AB peak current and a linear tail.
-     - make size prints the bandwidth identity at each corner; buf_settle_10n. STATUS-RV22
+     - make size prints the bandwidth identity at each corner; buf_settle_10n. make size prints the identity: 140/105/129 kHz at 10 nF; buf_settle_10n met on the class-AB peak (sign-off run of 563b200).
    * - RV2-3
      - PM alone does not set the 20 pF residue at the strobe.
      - medium
      - Decay-rate budget sigma >= 22 Mrad/s at ss_cold.
-     - make size prints sigma at each corner; buf_kick; ref_recovery. STATUS-RV23
+     - make size prints sigma at each corner; buf_kick; ref_recovery. make size prints sigma 33.4 Mrad/s at ss_cold with 20 pF (budget 22); ref_recovery met (sign-off run of 563b200).
    * - RV2-4
      - The CDAC's GND switches cannot ground VSN for the self-test.
      - medium
      - The sampler's own VSN switch, never through EN/DP.
-     - tconv at every corner. STATUS-RV24
+     - tconv at every corner. Shown: tconv 768/768/766 (sign-off run of 563b200); VSN is grounded by the sampler's own switch during the self-test.
    * - RV2-5
      - The power lines exceeded the 175 uW budget.
      - low
      - Buffer <= 90 uA with its bias branches; replica scaled 1:4.
-     - make size prints the buffer's supply current at each corner; conv8.power_uw. STATUS-RV25
+     - make size prints the buffer's supply current at each corner; conv8.power_uw. make size prints 81 uA for the buffer at tt (80 uA in the periodic steady state of wake); Mb3 is M10's 1:1 replica, not 1:4 (doc/failures.md 27); power 177.6 uW (sign-off run of 563b200; budget_power on signoff/pending).
