@@ -12,8 +12,8 @@ cmbuf_kick: the common-mode followers' recovery from the CDAC's charge kicks (bl
 *               (1.1 uA, the ff_hot figure, unless the deck is run --at ileak=...)
 *   step        +2 mV on VCMR at 4.5 us (a series bench source): the closed loop's step response
 *   VCMT        the top plates (1.8 pF a side, Ctot with the straps, behind the top-plate TGs' 7 kohm)
-*               on VCMT while the converter tracks; at 1 us their bottom plates move as at the start of tracking after a
-*               0.2 V rise of the input common mode (conv_fs, conversion 2: P side +0.49 V, N side -0.29 V,
+*               on VCMT while the converter tracks; at 1 us their bottom plates move as at the start
+*               of tracking after a 0.2 V rise of the input common mode (conv_fs, conversion 2: P side +0.49 V, N side -0.29 V,
 *               5 ns), about +0.36 pC net into VCMT; the sampling instant is 245 ns later. With the
 *               follower before doc/failures.md 40 this read -5.55 mV at ss_cold, conv_fs -5.57 mV
 * Prints, in mV against VCM before the kicks (vcm_off_mv is VCM - 0.4 V there):

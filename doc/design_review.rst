@@ -135,7 +135,7 @@ clone that README.md names; "signoff sim" runs are single benches at one corner.
      - VCM sags under leakage at 105 C; top plates above the supply at full scale.
      - high
      - VCM and VCMT held within 2 mV; VCMT inside the rails; self-test not sampling a sagging node.
-     - Full-scale bench (own rows), tconv_window at every corner. Shown: VCM and VCMT are followers of the string's taps (sar_cmbuf); the self-test samples the followed VCM; during the conversion the sampler holds its lines near 0.2 V (doc/failures.md 37, 40). vcm_held worst 1.24 mV (ff_hot), 1.25 mV at 1.08 V; vcmt_held worst 1.30 mV (ss_cold); the highest top plate at a strobe 1.008 V at a 1.08 V supply (ff_hot); tconv 766-768 (sign-off run of 563b200).
+     - Full-scale bench (own rows), tconv_window at every corner. Shown: VCM and VCMT are followers of the string's taps (sar_cmbuf); the self-test samples the followed VCM; during the conversion the sampler holds a line whose input is below ground at 0.19-0.28 V (doc/failures.md 37, 40). vcm_held worst 1.24 mV (ff_hot), 1.25 mV at 1.08 V; vcmt_held worst 1.30 mV (ss_cold); the highest top plate at a strobe 1.008 V at a 1.08 V supply (ff_hot); tconv 766-768 (sign-off run of 563b200).
    * - R-5
      - Buffer systematic offset drifts at -40 C (-1.91 mV at ss_cold).
      - medium

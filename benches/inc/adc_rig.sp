@@ -52,9 +52,10 @@ CD0 dout0 0 20f
 CDN done 0 20f
 * operating-point hint for the common-mode buffers (sar_cmbuf): without it gmin and source stepping
 * failed at ss_cold (tconv, doc/failures.md 31); the transient starts from the solved point. The
-* followers' stage-1 outputs (am, at) at their ss_cold values (ngspice finds no node for the mirror
-* diodes dm, dt, so they carry no hint): without them
-* the op failed again at ss_cold with VCM's 18 uA output stage (doc/failures.md 37)
+* followers' stage-1 outputs: am at its ss_cold value; at at the former VCMT follower's (0.354 V;
+* the present one's block .op has 0.408 V at slow devices, -40 C, 1.32 V). Without them the op failed
+* again at ss_cold with VCM's 18 uA output stage (doc/failures.md 37); with rshunt below, the op
+* converges with these hints at every corner of the sign-off run of 563b200.
 .nodeset v(xadc.vcm)=0.4 v(xadc.vcmt)=0.54 v(xadc.vcmr)=0.4 v(xadc.vcmtr)=0.54
 .nodeset v(xadc.xcmb.am)=0.40 v(xadc.xcmb.at)=0.354
 * rshunt: ngspice puts 1 Tohm from every node to ground (a convergence aid of the simulator, not a part

@@ -293,8 +293,8 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     from PHI_CM to the first decision, where the follower's slow integrator had not yet caught up. A
     switch grounding the lines during PHI_CM halved it (3.06 mV at ff_hot, 1.08 V): at Vgs = 0 the IN
     switches still drew about 1.8 uA from VCM. Fix (sar_sampler): during PHI_CM each line is held by an
-    NMOS follower of VCMT from VDD (about 0.2 V), so the IN switches' gates sit 0.2 V below their
-    sources, and the input TG's leak towards an input below ground comes from VDD. (b) VCMT: at the
+    NMOS follower of VCMT from VDD (0.19-0.28 V over the corners, conv_fs cut at 2.7 us), so the
+    IN switches' gates sit 0.19 V or more below their sources, and the input TG's leak towards an input below ground comes from VDD. (b) VCMT: at the
     start of tracking the top plates return with their bottoms on the new input; after the 0.2 V rise
     of the common mode that is +0.36 pC, and the VCMT follower (8 uA, 0.5 pF, 20 kohm) rang as VCM's
     had: -15 mV 150 ns later, -5.6 mV at the sampling instant. Fix (sar_cmbuf): entry 37's remedy,
@@ -312,3 +312,10 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     rshunt=1e12`, 1 Tohm from every node to ground, a simulator aid (1 pA per volt). The failing
     tmode deck's .op then converged, and tmode_rec (tt, pad at VDD) ran past 2.9475 us (cut at 3.3 us,
     VREF 0.8108 V at 3.2 us and recovering). Which node led the iteration to NaN was not found.
+42. **Four buffer rows missed at the crossings** (make crossings on 563b200, schematic, doc/crossings.md):
+    GM 8.2 dB at 20 pF (slow, -40 C, 1.32 V, worst-case passives), PM 37.8 deg at 100 pF (slow, -40 C,
+    1.08 V, best-case passives), systematic offset 1.90 mV (slow, -40 C, 1.32 V), 10 nF settling 31.8 us
+    (fast, 105 C, 1.08 V, best-case passives). The first two are the two ends of the Cb trade of entry
+    34, which leaves 0.9 deg and 1.5 dB at the locked corners; the other two were not analysed. Not
+    mended in this issue: each is listed on signoff/pending (crossing_*). The same crossings also showed
+    the converter's operating point failing at slow devices, -40 C (tconv), fixed by entry 41.
