@@ -319,3 +319,14 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     34, which leaves 0.9 deg and 1.5 dB at the locked corners; the other two were not analysed. Not
     mended in this issue: each is listed on signoff/pending (crossing_*). The same crossings also showed
     the converter's operating point failing at slow devices, -40 C (tconv), fixed by entry 41.
+43. **CI past its time** (fresh-clone `.ci/run` of 563b200, e38fbaa and 8905379: 2783, 2460 and 2505 s):
+    conv8 at tt with 20 pF, the one run with the logic on kit-cell transistors (about 2,000 of its
+    2,750 MOS), took 2731, 2445 and 2464 s of it, and no other run ends later. Rusage of its first
+    2.2 us (tt, six such runs side by side): 90 % of the time is the devices' load, 21,271 Newton
+    iterations over 5,706 time points with at most 1 ns a step and trtol 7. Maximum step 2/4/8 ns:
+    19,144/18,382/18,222 iterations; trtol 10 with 4 ns: 17,030; trtol 14 (1 ns) changed the first
+    code by 1 LSB, and with 2 ns stalled at 2.01 us; trapezoidal integration (4 ns): 14,528, but the
+    code moved by 1 LSB and VDDD's current by 6 %; looser abstol/vntol: 3 % fewer. Fix
+    (benches/conv8.sp, logic-on-transistors run only): at most 4 ns a step and trtol 10. The whole
+    run (signoff sim, tt, 20 pF, alone on the machine): 2029 s; max_err_lsb 0, ref_err_lsb 0.385
+    (0.383 before), power_uw 177.56 (177.61). The RTL-view runs keep 1 ns and trtol 7.
