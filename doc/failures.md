@@ -321,7 +321,7 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     the converter's operating point failing at slow devices, -40 C (tconv), fixed by entry 41.
 43. **CI past its time** (fresh-clone `.ci/run` of 563b200, e38fbaa and 8905379: 2783, 2460 and 2505 s):
     conv8 at tt with 20 pF, the one run with the logic on kit-cell transistors (about 2,000 of its
-    2,750 MOS), took 2731, 2445 and 2464 s of it, and no other run ends later. Rusage of its first
+    2,750 MOS), took 2731, 2415 and 2464 s of it, and no other run ends later. Rusage of its first
     2.2 us (tt, six such runs side by side): 90 % of the time is the devices' load, 21,271 Newton
     iterations over 5,706 time points with at most 1 ns a step and trtol 7. Maximum step 2/4/8 ns:
     19,144/18,382/18,222 iterations; trtol 10 with 4 ns: 17,030; trtol 14 (1 ns) changed the first
