@@ -29,7 +29,7 @@ conv: rtl
 	  i=$$((i+1)); done; exit $$bad
 
 # Convert the eight levels (conv8) at CORNER with 20 pF and print the codes. At tt this is the run with
-# the logic on kit-cell transistors (the power row's): 35-40 minutes.
+# the logic on kit-cell transistors (the power row's): about 32 minutes (1914 s in the fresh-clone CI of ec87b37).
 conv8: rtl
 	signoff sim $(SIGNOFF_CFG) conv8 --corner $(CORNER) --at cref=20p
 

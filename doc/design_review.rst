@@ -91,7 +91,7 @@ clone that README.md names; "signoff sim" runs are single benches at one corner.
      - CI time: converter runs with no time line.
      - medium
      - Logic view chosen per run (RTL in d_cosim except the power run); short converter decks.
-     - every bench prints wall_s; README's run times. Every bench prints wall_s. The sign-off run of 563b200 took the CI wall time that README.md gives; the 40 minute target is on signoff/pending (ci_time).
+     - every bench prints wall_s; README's run times. The fresh-clone CI of ec87b37 took 2036 s, conv8 at tt with the logic on transistors 1914 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the plan's 30 minutes is missed and is on signoff/pending (ci_time).
    * - DR-14
      - Class-AB headroom budgeted at 0.8 V, not at the step's 0.9 V top.
      - medium

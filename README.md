@@ -52,7 +52,7 @@ Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run sig
 | conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 0 LSB (at most 4) at tt cref=20p | pass | schematic |
 | conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt cref=10n; 6 values from 0 to 1 | pass | schematic |
 | ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.469187 LSB (at most 0.5) at ss_cold cref=20p; 3 values from 0.24237 to 0.46919 | pass | schematic |
-| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.607 uW (at most 200) at tt cref=20p | pass | schematic |
+| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.556 uW (at most 200) at tt cref=20p | pass | schematic |
 | test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | schematic |
 | model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 6 of 6 runs gave no value: at tt cref=20p, no line 'model_err_lsb = number' was printed (only: logic_view, tdone, b9, b8, b7, b6, b5, b4 and 18 more); see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | fail | schematic |
 | sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | there is no [[bench]] named model yet | fail | schematic |
@@ -62,6 +62,7 @@ Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run sig
 | flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | there is no [[bench]] named flow yet | fail | schematic |
 | flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | schematic |
 | flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | schematic |
+| tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | schematic |
 | tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | schematic |
 | phases_order (own row) | end-of-sampling sequence PHI_TOP fall, PHI_IN fall, PHI_CM rise: smallest gap between successive edges | >= 0.1 ns | 0.544 ns (at least 0.1) at ff_hot; 3 values from 0.544 to 0.947 | pass | schematic |
 | phases_first_dac (own row) | PHI_CM rise to the first DAC step (EN8): at least one clock (DR-3) | >= 62.5 ns | 153.943 ns (at least 62.5) at ss_cold; 3 values from 153.94 to 155 | pass | schematic |
@@ -71,7 +72,6 @@ Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run sig
 | cmp_power (own row) | comparator power at 16 MHz strobes | <= 8 uW | 4.34482 uW (at most 8) at ff_hot; 3 values from 2.6947 to 4.3448 | pass | schematic |
 | wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.37683 us (at most 10) at ss_cold cref=20p; 3 values from 2.3764 to 6.3768 | pass | schematic |
 | wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 43.0944 us (at most 100) at ff_hot cref=10n; 3 values from 14.384 to 43.094 | pass | schematic |
-| tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | schematic |
 | conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 3 LSB (at most 4) at ff_hot; 3 values from 0 to 3 | pass | schematic |
 | conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 4 LSB (at most 4) at ff_hot vdd=1.08 | pass | schematic |
 | vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.24025 mV (at most 2) at ff_hot; 3 values from 0.79893 to 1.2403 | pass | schematic |
@@ -84,18 +84,18 @@ Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run sig
 <!-- results:end -->
 
 The table above is the report of the last whole sign-off run, `.ci/run` on a fresh clone of commit
-563b200 with an empty HOME (CI wall time 2783 s on this 8-core machine; verdict SIGNOFF OPEN: every item
+ec87b37 with an empty HOME (CI wall time 2036 s on this 8-core machine; verdict SIGNOFF OPEN: every item
 that fails is on signoff/pending). Schematic figures from that run's logs
 (build/signoff/sar_adc/spec/*/*/run.log): conv8 max_err_lsb <= 1 at every corner with 20 pF and 10 nF;
-ref_err_lsb 0.38/0.47/0.24 with 20 pF and 0.36/0.44/0.21 with 10 nF (tt/ss_cold/ff_hot); power_uw 177.6 at tt (p_ref 149.7, p_ana 1.5, p_dig 26.3, the logic on kit-cell transistors); tconv 768 at tt and ss_cold, 766 at ff_hot;
+ref_err_lsb 0.385/0.47/0.24 with 20 pF and 0.36/0.44/0.21 with 10 nF (tt/ss_cold/ff_hot); power_uw 177.6 at tt (p_ref 149.7, p_ana 1.5, p_dig 26.3, the logic on kit-cell transistors); tconv 768 at tt and ss_cold, 766 at ff_hot;
 tmode code_on = code_off = 512 at every corner; tmode_rec (tt) recovered (code within 1 LSB, VREF within 0.5 LSB, for good) 5.97 us after the route switched on with the pad at 0 V, 11.97 us with it at VDD; buf_sysoff +0.93 mV (tt), -0.54 mV (ss_cold), +1.11 mV (ff_hot); conv_fs (full scale at the 0.3 and 0.5 V common mode) worst code error 0/0/3 LSB, 4 LSB at ff_hot with 1.08 V; VCM within 0.80/1.15/1.24 mV and 1.25 mV of VREF/2 at every sampling instant and strobe, VCMT within 0.60/1.30/0.83 mV and 0.51 mV.
 The crossings of the specification's ranges (`make crossings`, outside CI) are in doc/crossings.md; the
 four runs that miss a row there are listed on signoff/pending (keys crossing_*).
 
 ## Run times (DR-13)
 
-Every bench prints wall_s. In the sign-off run above (up to eight ngspice runs at once): conv8 (eight conversions, 16.15 us simulated) 2731 s at tt with 20 pF (logic on kit-cell transistors, KLU), 1346-1389 s in the five RTL-view runs; tmode_rec (twelve conversions with the 1 nF pad) 1520 and 1535 s; conv_fs (four conversions) 522-553 s; tmode 342-391 s; tconv (one conversion) 167-189 s. conv8 at tt with 20 pF is the long pole. The whole
-CI misses the 40 minute target of the plan (signoff/pending, ci_time). doc/failures.md 26 has the counts
+Every bench prints wall_s. In the sign-off run above (up to eight ngspice runs at once): conv8 (eight conversions, 16.15 us simulated) 1914 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and trtol 10: doc/failures.md 43), 1011-1034 s in the five RTL-view runs; tmode_rec (twelve conversions with the 1 nF pad) 1415 and 1424 s; conv_fs (four conversions) 482-505 s; tmode 242-279 s; tconv (one conversion) 125-130 s. conv8 at tt with 20 pF is the long pole; tmode_rec's row comes first among the own rows so that its runs start within the first ten minutes (the sign-off starts runs in the order in which rows first name their benches). The whole
+CI takes 34 minutes and misses the plan's 30 (DR-13; signoff/pending, ci_time). doc/failures.md 26 has the counts
 behind the choice of logic view and solver.
 
 ## Set-up
@@ -106,7 +106,7 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
     make conv VIN="0.1 -0.45"   # builds the logic, converts each DC input (differential volts at the 0.4 V
                                 # common mode) once at tt with 20 pF, RTL view, two runs side by side, and
                                 # prints code, ideal code and error: about 3 minutes
-    make conv8       # the eight levels (5-95 %) at tt with 20 pF, logic on kit-cell transistors: 35-40 minutes
+    make conv8       # the eight levels (5-95 %) at tt with 20 pF, logic on kit-cell transistors: about 32 minutes
     make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers
     make size        # the buffer's design figures from an .op of circuits/sar_refbuf.sp at each corner, the
                      # reference document's equations, the circuit's nodal PM prediction beside buf_loop
