@@ -38,10 +38,11 @@ VSRCN vsrcn 0 pwl(0 {0.4-vd0/2} 1975n {0.4-vd0/2} 1980n {0.4-vd1/2} 3975n {0.4-v
 * 26): KLU with the logic on transistors (9,213 equations; 256 s against Sparse 1.3's 421 s for the first
 * 2.2 us at tt); Sparse 1.3 with the RTL view (3,046 equations).
 * Time step with the logic on transistors (the CI's longest run, doc/failures.md 43): at most 4 ns and
-* trtol 10 (default 7), 20 % fewer Newton iterations than 1 ns and trtol 7 (16,801-17,030 against
-* 21,271 for the first 2.2 us at tt, 90 % of the time in the devices' load); the first conversion's code,
+* trtol 10 (default 7), 20 % fewer Newton iterations than 1 ns and trtol 7 (17,030 against 21,271
+* for the first 2.2 us at tt, 90 % of the time in the devices' load); the first conversion's code,
 * VREF at its ten strobes (within 2.3 uV) and the supply currents (within 0.1 %) agree with the 1 ns run.
-* trtol 14 changed that code by 1 LSB, trapezoidal integration by 1 LSB and VDDD's current by 6 %.
+* trtol 14 (1 ns) changed that code by 1 LSB; trapezoidal integration (4 ns) changed it by 1 LSB and
+* VDDD's current by 6 %.
 .options reltol=1e-3
 .control
 shell sh $ROOT/benches/wall.sh start

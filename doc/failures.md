@@ -329,4 +329,9 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     code moved by 1 LSB and VDDD's current by 6 %; looser abstol/vntol: 3 % fewer. Fix
     (benches/conv8.sp, logic-on-transistors run only): at most 4 ns a step and trtol 10. The whole
     run (signoff sim, tt, 20 pF, alone on the machine): 2029 s; max_err_lsb 0, ref_err_lsb 0.385
-    (0.383 before), power_uw 177.56 (177.61). The RTL-view runs keep 1 ns and trtol 7.
+    (0.383 before), power_uw 177.56 (177.61). The RTL-view runs keep 1 ns and trtol 7. In the
+    fresh-clone CI of d804cf1 that run took 2121 s, but the CI took 2500 s: the sign-off starts its
+    runs eight at a time in the order in which rows first name their benches, and tmode_rec's two
+    25-minute runs, named by an own row after the wake rows, started 15 minutes in. Fix
+    (signoff/sar_adc.toml): tmode_recovery first among the own rows; the fresh-clone CI of ec87b37
+    took 2036 s (conv8 at tt 1914 s, tmode_rec's runs from 6 and 10 minutes, 1415 and 1424 s).
