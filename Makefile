@@ -3,8 +3,18 @@ PYTHON ?= python3
 SIGNOFF_CFG = signoff/sar_adc.toml
 CORNER ?= tt
 
-.PHONY: all test signoff conv conv8 pending clean results
-all: rtl
+.PHONY: all test signoff conv conv8 pending clean results layout layout-png
+all: rtl layout
+
+# The reference buffer's core drawn from the kit's PCells (layout/sar_refbuf.py, a few seconds):
+# build/layout/sar_refbuf.gds, never committed. layout-png redraws doc/sar_refbuf_layout.png from it.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/layout/sar_refbuf.gds
+build/layout/sar_refbuf.gds: layout/sar_refbuf.py
+	$(KLAYOUT) -r layout/sar_refbuf.py
+layout-png:
+	$(KLAYOUT) -rd png=doc/sar_refbuf_layout.png -r layout/sar_refbuf.py
 
 -include sizing/sizing.mk
 -include rtl/rtl.mk
@@ -33,11 +43,12 @@ conv: rtl
 conv8: rtl
 	signoff sim $(SIGNOFF_CFG) conv8 --corner $(CORNER) --at cref=20p
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(SIGNOFF_CFG)
+	signoff run signoff/sar_refbuf.toml
 
 pending:
 	@cat signoff/pending

@@ -100,12 +100,14 @@ XMswtb nb3g trkb nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum inverter: drives the refresh switches' and Mswtb's gates (~10 fF)
 XMti_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter, NMOS half
 * ---- first stage: folded cascode ----
-XM1_1 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ input pair, 3 x 8/2 = 48 um2 (offset), weak inversion
-XM1_2 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 2 of 3)
-XM1_3 nf1 INN ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 3 of 3)
-XM2_1 nf2 INP ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ matched to M1
-XM2_2 nf2 INP ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 2 of 3)
-XM2_3 nf2 INP ntail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ (finger 3 of 3)
+XM1_1 nf1 INN ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ input pair, 4 x 6/2 = 48 um2 (offset), weak inversion; four fingers a side for the common-centroid row (layout/sar_refbuf.py)
+XM1_2 nf1 INN ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ (finger 2 of 4)
+XM1_3 nf1 INN ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ (finger 3 of 4)
+XM1_4 nf1 INN ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ (finger 4 of 4)
+XM2_1 nf2 INP ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ matched to M1
+XM2_2 nf2 INP ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ (finger 2 of 4)
+XM2_3 nf2 INP ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ (finger 3 of 4)
+XM2_4 nf2 INP ntail VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ (finger 4 of 4)
 XM3_1 nf1 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ folding source 23 uA at tt (10.24x Mb4); L = 4 um, strong inversion: gm3 < Gm1, 51 um2 (offset)
 XM3_2 nf1 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ (finger 2 of 2)
 XM4_1 nf2 pb3 VDD VDD sg13_lv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u   $ matched to M3
@@ -132,7 +134,7 @@ XM10_3 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XM10_4 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 6)
 XM10_5 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 5 of 6)
 XM10_6 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 6)
-XCp1 v1 VSS cap_cmim w=20u l=20u   $ 0.6 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF); more costs the 100 pF PM (eq. (11))
+XCp1 v1 VSS cap_cmim w=18u l=18u   $ 0.6 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF); more costs the 100 pF PM (eq. (11))
 XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate (10x M10's gate; with Cfly 4 pF while TRK is low)
 XMR nb3 nb3 ng10 ng10 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ diode-connected MR (gate and drain on nb3): conducts when ng10 rises; sized to hold ng10 within 10 mV of the replica
 XMsw ng10 RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while RST_N is low (DR-7)
@@ -149,18 +151,4 @@ XMs3n cft trkb ng10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMs3p cft TRK ng10 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (PMOS half)
 XMs2 cfb TRK vq VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to vq while TRK is high (0.3 V: NMOS alone)
 XMs4 cfb trkb v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to v1 while TRK is low
-Cw_cft cft VSS 2f   $ wire estimate: ~20 um Metal2
-Cw_cfb cfb VSS 2f   $ wire estimate: ~20 um Metal2
-Cw_vq vq VSS 1f     $ wire estimate: local
-* ---- estimated wire loads ----
-Cw_v1 v1 VSS 4f        $ wire estimate: ~40 um Metal2, M8/M6 drains to M9 gate and Cbat
-Cw_vb vb VSS 3f        $ wire estimate: ~30 um Metal2, M7/M5 drains to M8 gates and Rb
-Cw_g g VSS 3f          $ wire estimate: ~30 um Metal2, Rb to Cb and M7 gates
-Cw_ng10 ng10 VSS 2f    $ wire estimate: ~20 um Metal2, Cbat top plate to M10 gate
-Cw_nb3 nb3 VSS 2f      $ wire estimate: ~20 um Metal2, Mb3/Mb7 to MR
-Cw_out OUT VSS 5f      $ wire estimate: ~50 um Metal3 to the output pin
-Cw_nf1 nf1 VSS 1f      $ wire estimate: local
-Cw_nf2 nf2 VSS 1f      $ wire estimate: local
-Cw_tail ntail VSS 1f   $ wire estimate: local
-Cw_trkb trkb VSS 2f    $ wire estimate: ~20 um Metal1, inverter to the two switch gates
 .ends sar_refbuf

@@ -121,10 +121,11 @@ def load_tables(folder) -> dict:
 
 
 def simulate_loop(corner: str, loads: list, config="signoff/sar_adc.toml") -> dict:
-    """buf_loop through `signoff sim` at one corner and the given loads (cpad = 0 cases):
+    """buf_loop on the schematic (`signoff sim --schematic`: the nodal equations read the schematic
+    too) at one corner and the given loads (cpad = 0 cases):
     {load label: {"pm_deg", "gm_db", "ugf_mhz"}}. A run that printed no margin fails."""
     labels = [drawn.load_label(cl) for cl in loads]
-    cmd = ["signoff", "sim", config, "buf_loop", "--corner", corner, "--at",
+    cmd = ["signoff", "sim", config, "buf_loop", "--schematic", "--corner", corner, "--at",
            "cref=" + ",".join(labels)]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
     if proc.returncode != 0:
