@@ -32,7 +32,8 @@
 * Gm1 163 uS, Gmb 242 uS (Gmb/Gm1 1.5, DR-10), Rb 12.8 kohm (GmbRb 3.1), Cb 0.98 pF, A1 19. The 20 pF
 * recovery (R-2) asks for a fast local loop: few mirror fingers (small Cpb) and twice the first cut's
 * bias; at 20 pF the local loop's unity gain nears the multiplier's own poles (eq. (2), (3)), so Cp1 is
-* raised by a 0.6 pF MIM on v1 (the remedy of Section II-B); more Cp1 or less Cb costs the 100 pF
+* raised by a MIM on v1 (the remedy of Section II-B: 0.32 pF, plus the drawn core's 0.13 pF of v1 wiring
+* to VSS, where the schematic had 0.6 pF and no wiring); more Cp1 or less Cb costs the 100 pF
 * margin (eq. (11)), more Cb or Rb costs the 20 pF gain margin.
 * make size (schematic .op at each corner; nodal equations of this circuit, sizing/loop.py): lowest
 * PM 45.6/41.8/47.4 deg near 100-220 pF (tt/ss_cold/ff_hot), buf_loop beside it 44.5/40.9/46.0 deg;
@@ -59,15 +60,21 @@
 * (wake's steady state) 80 uA. Mb3 is M10's 1:1 replica, not RV2-5's 1:4 (the 1:4 replica left the
 * DC state at -40 C undefined, failures 27). The common-mode buffers' 0.5 uA bias from VREF
 * (sar_cmbuf) is not in the buffer benches: a quarter of the string's 2 uA.
-* Measured (schematic, signoff sim signoff/sar_adc.toml BENCH --corner tt|ss_cold|ff_hot):
-*   buf_loop PM/GM: 20 pF 61.1/12.2, 55.2/16.5, 57.4/11.5 deg/dB; 100 pF 44.5, 40.9, 46.0 deg (ss_cold
-*   68/150/220/330 pF: 42.3/40.9/42.3/45.1); 1 nF 60.4, 59.4, 67.4 deg; 10 nF 85.4, 85.3, 88.2 deg;
-*   pad 1 nF with 20 pF / 10 nF >= 87 deg, GM >= 18 dB. TRK held high: see above.
-*   buf_step (TRK train as in the macro) 20 pF 0.12/0.23/0.09 us; 10 nF 9.5/8.2/14.0 us; supply
-*   current after the steps within 1.4 % of quiescent (buf_iq_step). buf_sysoff +0.93/-0.54/+1.11 mV.
-*   buf_offset sigma 1.65 mV (30 samples, tt). buf_kick: MSB kick -6.6/-6.7/-6.5 LSB,
-*   +0.001/+0.024/-0.001 LSB after 156 ns. wake: ready 4.4/6.4/2.4 us after power-up with 20 pF,
-*   30/14/43 us with 10 nF.
+* Drawn: layout/sar_refbuf.py (the kit's PCells; placement, matching and wiring there). The benches
+* simulate the extracted core (signoff's extraction: devices and wiring capacitance, 0.86 pF in all),
+* so this file carries no estimated wire loads. The drawn core's wiring puts about 0.13 pF on v1 to VSS
+* (Cbat's bottom plate over its Metal4 shield), which is part of Cp1's work: Cp1 was 20 um a side
+* before the layout (doc/failures.md 46).
+* Measured on the extracted core (signoff sim signoff/sar_adc.toml BENCH --corner tt|ss_cold|ff_hot,
+* layout/sar_refbuf.py as in this commit; the bias, string and neighbours are their schematics):
+*   buf_loop PM/GM: 20 pF 59.7/11.8, 55.5/15.4, 55.6/11.4 deg/dB; 100 pF 44.1, 41.1, 45.0 deg (ss_cold
+*   68/150/220 pF: 42.5/41.1/42.4); 1 nF 60.6, 59.3, 66.8 deg; 10 nF 85.5, 85.2, 88.1 deg;
+*   pad 1 nF with 20 pF / 10 nF >= 87 deg, GM >= 18 dB. TRK held high: see above (schematic).
+*   buf_step (TRK train as in the macro) 20 pF 0.11/0.21/0.13 us; 10 nF 10.1/9.5/14.5 us; supply
+*   current after the steps within 1.6 % of quiescent (buf_iq_step). buf_sysoff +0.84/-0.44/+1.08 mV.
+*   buf_offset sigma 1.90 mV (30 samples, tt). buf_kick: MSB kick -6.5/-6.6/-6.4 LSB,
+*   +0.002/+0.035/-0.000 LSB after 156 ns. wake: ready 4.4/6.4/2.4 us after power-up with 20 pF,
+*   30/16/45 us with 10 nF.
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
 .subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N TRK
 * ---- bias distribution: NMOS sinks are 2/2 um units of IBIAS (2.6 uA at tt) ----
@@ -134,7 +141,7 @@ XM10_3 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u 
 XM10_4 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 4 of 6)
 XM10_5 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 5 of 6)
 XM10_6 OUT ng10 VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ (finger 6 of 6)
-XCp1 v1 VSS cap_cmim w=18u l=18u   $ 0.6 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF); more costs the 100 pF PM (eq. (11))
+XCp1 v1 VSS cap_cmim w=14.5u l=14.5u   $ 0.32 pF shunt on v1 (paper II-B, eq. (3): raises Cp1 so the local loop keeps its margin at 20 pF); with v1's drawn wiring to VSS (Cbat's bottom plate over its shield, 0.13 pF) about the 0.5 pF that this sizing needs; more costs the 100 pF PM (eq. (11)); sized on the extracted core (doc/failures.md 46)
 XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate (10x M10's gate; with Cfly 4 pF while TRK is low)
 XMR nb3 nb3 ng10 ng10 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ diode-connected MR (gate and drain on nb3): conducts when ng10 rises; sized to hold ng10 within 10 mV of the replica
 XMsw ng10 RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while RST_N is low (DR-7)

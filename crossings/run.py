@@ -5,7 +5,9 @@ Outside CI. The crossings (corners of crossings/crossings.toml, beside the three
   ff_hot_lv    fast devices, 105 C, 1.08 V        (fast and hot at low supply)
   ss_cold_bcs  slow devices, -40 C, 1.08 V, best-case rppd and MIM   (passives against transistors)
   ff_hot_wcs   fast devices, 105 C, 1.32 V, worst-case rppd and MIM  (passives against transistors)
-Each bench runs through `signoff sim crossings/crossings.toml BENCH --corner C` (schematic); the
+Each bench runs through `signoff sim crossings/crossings.toml BENCH --corner C` (the buffer's extracted
+core, through the layout key that crossings.toml takes from signoff/sar_adc.toml; every other block its
+schematic); the
 rows that signoff prints for that run give the verdict (signoff sim exits 1 on a missed row; a run
 that printed no figure, or exited non-zero with no row, is a failed run). Writes doc/crossings.md (bench, crossing,
 figures, verdict), naming the run. One process a bench (a bench's run folder is shared by its
@@ -91,6 +93,7 @@ def main(argv=None) -> int:
                          text=True).stdout.strip()
     L = ["# Crossings of the specification's ranges", "",
          f"Run: `make crossings` on {datetime.date.today().isoformat()}, tree {rev or 'unknown'}; "
+         "the reference buffer's extracted core in every bench that holds it, every other block its "
          "schematic; every figure and verdict below is that run's `signoff sim "
          "crossings/crossings.toml BENCH --corner C` (written by crossings/run.py).", "",
          "| crossing | devices | supply | temperature | rppd, MIM |", "|---|---|---|---|---|",

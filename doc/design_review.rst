@@ -5,9 +5,11 @@ The project's one review table: every finding of the plan's review (DR-1 .. DR-1
 review of the plan (R2-1 .. R2-3), of the review of the first landed circuit (R-1 .. R-6) and of the
 review of the plan's Revision 2 (RV2-1 .. RV2-5). Each row gives the failing case, its severity, the
 fix (or the reason there is none yet) and the test, row or run that covers it, with its status.
-"Shown" means that the named run printed the figure at the named corner(s); figures are schematic
-(nothing is drawn or extracted yet). Runs named "sign-off run" are the whole `.ci/run` on a fresh
-clone that README.md names; "signoff sim" runs are single benches at one corner.
+"Shown" means that the named run printed the figure at the named corner(s). Figures of runs before
+the buffer's core was drawn are schematic; since then every bench that holds the buffer simulates its
+extracted layout (the other blocks stay schematic), and a cell says which it is. Runs named "sign-off
+run" are the whole `.ci/run` on a fresh clone that README.md names; "signoff sim" runs are single
+benches at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +107,12 @@ clone that README.md names; "signoff sim" runs are single benches at one corner.
    * - R2-2
      - No sign-off configuration of kind analog for the drawn buffer.
      - high
-     - signoff/sar_refbuf.toml of kind analog comes with the layout.
-     - Not built yet (signoff/pending: analog_config).
+     - signoff/sar_refbuf.toml of kind analog with the drawn core (layout/sar_refbuf.py): the kit's DRC
+       deck, LVS, extraction and the locked buf_pm_drawn on the extracted core alone
+       (benches/buf_loop_core.sp); the layout key in signoff/sar_adc.toml puts the extracted core in
+       every bench that holds the buffer.
+     - signoff/sar_refbuf.toml. Fixed. Shown (signoff sim, extracted core, before the sign-off run):
+       buf_pm_drawn lowest 41.2 deg at ss_cold 100 pF; DRC zero markers, LVS matched.
    * - R2-3
      - Top-plate leakage is worst at fast devices, 105 C and 1.08 V with the common mode at its ends.
      - medium

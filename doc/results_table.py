@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a sign-off report (build/signoff/sar_adc/report.json):
 each [[spec]] row of signoff/sar_adc.toml and its included locked file, with its limit, the worst figure
-and where it fell, the status and the source of the figure. The text between the README's
-'results:begin' and 'results:end' markers is replaced; nothing is measured here.
+and where it fell, the status and the source of the figure; then the drawn core's table from
+build/signoff/sar_refbuf/report.json (signoff/sar_refbuf.toml). The source of a figure follows its bench:
+a deck that holds the reference buffer (it names sar_refbuf, or the top circuits/sar_adc.sp, itself or
+in a file of benches/inc/ that it includes) simulates the buffer's extracted layout, since the cell has a
+layout key; every other block is a schematic. The text between the README's 'results:begin' and
+'results:end' markers is replaced; nothing is measured here.
 Run: python3 doc/results_table.py [report.json] (or `make results`)."""
 import json
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -18,6 +23,37 @@ def spec_rows():
     return [(row, True) for row in locked.get("spec", [])] + [(row, False) for row in config.get("spec", [])]
 
 
+def bench_decks():
+    config = tomllib.loads((ROOT / "signoff/sar_adc.toml").read_text())
+    return {b["name"]: ROOT / b["deck"] for b in config.get("bench", []) if "deck" in b}
+
+
+def holds_buffer(deck, seen=None):
+    """True if the deck's netlist, its .include files resolved (relative to the file or $ROOT), has an
+    instance line whose subcircuit is sar_refbuf."""
+    seen = set() if seen is None else seen
+    if deck in seen or not deck.is_file():
+        return False
+    seen.add(deck)
+    for line in deck.read_text().splitlines():
+        inc = re.match(r"^\.include\s+(\S+)", line, flags=re.I)
+        if inc:
+            target = inc.group(1).strip("'\"")
+            path = ROOT / target[len("$ROOT/"):] if target.startswith("$ROOT/") else deck.parent / target
+            if holds_buffer(path.resolve(), seen):
+                return True
+        elif re.match(r"^X\S*\s", line, flags=re.I) and line.split("$")[0].split()[-1] == "sar_refbuf":
+            return True
+    return False
+
+
+def source(row, decks):
+    bench = row["figure"].split(".")[0]
+    if bench not in decks:
+        return "no bench yet"
+    return "extracted buffer, other blocks schematic" if holds_buffer(decks[bench]) else "schematic"
+
+
 def limit_text(row):
     parts = ([f">= {row['min']:g}"] if "min" in row else []) + ([f"<= {row['max']:g}"] if "max" in row else [])
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
@@ -28,15 +64,18 @@ def table(report):
     notes = report["checks"]["spec"].get("notes", [])
     lines = [
         f"Sign-off verdict of the run that made this table: SIGNOFF {report['verdict']} "
-        "(`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). Every figure "
-        "comes from the schematic (hand-written SPICE with junction areas and estimated wire loads; the "
-        "converter rows with the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the "
-        "RTL in d_cosim behind kit gates in the other converter runs); nothing is extracted and no "
-        "model figure exists yet. 'open' rows are on signoff/pending.",
+        "(`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a "
+        "bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, "
+        "extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic "
+        "(hand-written SPICE with junction areas and estimated wire loads); the other figures come from "
+        "schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt "
+        "with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. No model figure "
+        "exists yet. 'open' rows are on signoff/pending.",
         "",
         "| row | what | limit | worst figure, where | status | source |",
         "|---|---|---|---|---|---|",
     ]
+    decks = bench_decks()
     for row, locked in spec_rows():
         name = row["name"]
         if row.get("stretch"):
@@ -48,7 +87,28 @@ def table(report):
             status, figure = "not in the report", ""
         own = "" if locked else " (own row)"
         lines.append(f"| {name}{own} | {row.get('about', '')} | {limit_text(row)} | {figure.replace('|', '/')} | "
-                     f"{status} | schematic |")
+                     f"{status} | {source(row, decks)} |")
+    return "\n".join(lines)
+
+
+def core_table(report):
+    """The drawn core's configuration (signoff/sar_refbuf.toml): its checks and figures."""
+    checks = report["checks"]
+    figs = report.get("figures", {})
+    lines = ["", f"The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report "
+             f"build/signoff/sar_refbuf/report.json): SIGNOFF {report['verdict']}.", "",
+             "| check or row | result | source |", "|---|---|---|"]
+    for name in ("drc", "lvs", "pex", "faults"):
+        if name in checks:
+            c = checks[name]
+            items = c.get("items", [])
+            passed = sum(1 for i in items if i.get("status") == "pass")
+            lines.append(f"| {name} | {c.get('status', '?')}, {passed} of {len(items)} items passed | layout |")
+    for item in checks.get("spec", {}).get("items", []):
+        lines.append(f"| {item['name']} | {item['status']}: {item['text'].replace('|', '/')} | extracted core |")
+    for key in ("sar_refbuf.area_um2", "sar_refbuf.wiring_fF"):
+        if key in figs:
+            lines.append(f"| {key} | {figs[key]:.1f} | layout |")
     return "\n".join(lines)
 
 
@@ -66,7 +126,12 @@ def main(argv):
         sys.exit("results_table: README.md lacks the results markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    readme.write_text(f"{head}{begin}\n{table(report)}\n{end}{tail}")
+    body = table(report)
+    core = ROOT / "build/signoff/sar_refbuf/report.json"
+    if not core.is_file():
+        sys.exit(f"results_table: no report at {core}: run `signoff run signoff/sar_refbuf.toml` first")
+    body += "\n" + core_table(json.loads(core.read_text()))
+    readme.write_text(f"{head}{begin}\n{body}\n{end}{tail}")
     print(f"README.md table written from {path}")
 
 

@@ -4,18 +4,23 @@
 # klayout -zz -r layout/sar_refbuf.py); -rd png=PATH also writes a picture of the drawn core.
 #
 # The plan, in the order it is drawn:
-# - Five device rows, each a placement table (left to right): R0 the NMOS bias units and the refresh
-#   switches, R1 the input pair, R2 the folding mirror with M9 and Rb, R3 the PMOS folding sources and
-#   cascodes, R4 M10 with its replica Mb3, the PMOS switches, and MR beside MRb in wells of their own.
-#   Every MOS is one ng=1 finger with its gate contacted below the active area.
+# - Five device rows, each a placement table (left to right): R0 the NMOS bias units, R1 the input pair
+#   and the refresh switches, R2 M9's replica Mqd and the folding mirror with M9, R3 the PMOS folding
+#   sources, cascodes and bias diodes, R4 M10 with its replica Mb3, the PMOS switches, and MR beside
+#   MRb in wells of their own. Every MOS is one ng=1 finger with its gate contacted below the active
+#   area. Rb stands upright right of the rows, its foot at the mirror row.
 # - Between rows a routing channel of horizontal Metal3 tracks, one a net: its lower half takes the
-#   sources and drains of the row below (vertical Metal2 going up), its upper half the gates of the
-#   row above (vertical Metal2 going down), so no two verticals meet.
-# - Right of the rows one vertical Metal4 trunk a net that needs more than one track, a MIM or a
-#   port; the tracks end on it with a Via3.
-# - Right of the trunks the four MIM capacitors in one column, each plate brought to its trunk on a
-#   Metal5 stub (bottom plate directly, top plate through TopMetal1 and TopVia1).
-# No router: the placement tables, the track order (first use) and straight wires.
+#   drains and sources of the row below (vertical Metal2 going up), its upper half the gates of the
+#   row above (vertical Metal2 going down), so no two verticals meet. The track order in each half:
+#   the logic lines first, behind a rail, then the loop's sensitive nets each between quiet ones.
+# - One vertical Metal4 trunk a net that needs more than one track, a port or a probe label: the logic
+#   lines' left of the rows, the others right of Rb; the tracks end on them with a Via3.
+# - The four MIMs over the rows in two columns; each plate is brought into the gap between the columns
+#   (bottom plate: a Metal5 tab; top plate: TopMetal1, TopVia1, a Metal5 island) and down a Metal4
+#   drop to a track of its net in the nearest channel. A Metal4 shield on VSS lies under every bottom
+#   plate that is not VSS.
+# No router: the placement tables, the track order and straight wires. Each design choice below names
+# the kit rule or the failure note (doc/failures.md) behind it.
 import os
 import pya
 
@@ -34,10 +39,10 @@ VIA = 0.19        # V1.a..V4.a: via size
 ENC = 0.05        # metal end enclosure of a via (V*.c1), taken on every side
 PAD = VIA + 2 * ENC + 0.02   # 0.31: landing pad of a via (also above M1.d's minimum area)
 WM2 = 0.26        # vertical Metal2 width (M2.a 0.2)
-WM3 = 0.30        # Metal3 track width (M3.a 0.2; below the 0.39 um of M3.e)
-TRACK = 1.20      # track pitch: 0.90 um space (M3.b 0.21), wide for little coupling
-WM4 = 0.30        # Metal4 trunk width
-TRUNK = 2.00      # trunk pitch: 1.70 um space
+WM3 = 0.31        # Metal3 track width: as wide as a via landing (no 5 nm notches; M3.a 0.2, below M3.e's 0.39)
+TRACK = 1.00      # track pitch: 0.70 um space (M3.b 0.21), wide for little coupling
+WM4 = 0.31        # Metal4 trunk and drop width, as a via landing
+TRUNK = 1.20      # trunk pitch: 0.89 um space
 GATE_Y = -0.42    # centre of the gate contact below each MOS (Cnt.e: 0.14 from Activ)
 GAP = 0.70        # space between neighbouring devices in a row (Act.b 0.21; pSD.b 0.31 between the
                   # PCells' own pSD, which reaches 0.18 past each PMOS)
@@ -68,7 +73,7 @@ M34 = (6.4, 4)
 OUTF = (5, 0.3)        # M10 and Mb3 finger
 
 ROWS = [
-    # R0: NMOS units of IBIAS (Mb1 in the middle of the tail's six), then the refresh switches
+    # R0: NMOS units of IBIAS (Mb1 in the middle of the tail's six)
     ("n", [ptap(), nd(*UNIT),
            n("XMb8_1", *UNIT, "ntail", "IBIAS", "VSS"), n("XMb8_2", *UNIT, "ntail", "IBIAS", "VSS"),
            n("XMb8_3", *UNIT, "ntail", "IBIAS", "VSS"), n("XMb1", *UNIT, "IBIAS", "IBIAS", "VSS"),
@@ -77,10 +82,7 @@ ROWS = [
            n("XMb5", *UNIT, "pcas", "IBIAS", "VSS"), ptap(),
            n("XMb7_1", *UNIT, "nb3", "IBIAS", "VSS"), n("XMb7_2", *UNIT, "nb3", "IBIAS", "VSS"),
            n("XMb7_3", *UNIT, "nb3", "IBIAS", "VSS"), n("XMb7_4", *UNIT, "nb3", "IBIAS", "VSS"),
-           nd(*UNIT), ptap(),
-           n("XMti_n", 0.5, 0.13, "trkb", "TRK", "VSS"), n("XMs1n", 1, 0.13, "cft", "TRK", "nb3g"),
-           n("XMs3n", 1, 0.13, "cft", "trkb", "ng10"), n("XMs2", 1, 0.13, "cfb", "TRK", "vq"),
-           n("XMs4", 1, 0.13, "cfb", "trkb", "v1"), ptap()]),
+           nd(*UNIT), ptap()]),
     # R1: input pair, common centroid A B B A | B A A B (M1 = A on INN, M2 = B on INP) between dummies,
     # with a substrate tie in the middle (LU.b: no N+ over 20 um from a tie; the centroids stay on it)
     ("n", [ptap(), nd(*PAIR),
@@ -88,19 +90,21 @@ ROWS = [
            n("XM2_2", *PAIR, "nf2", "INP", "ntail"), n("XM1_2", *PAIR, "nf1", "INN", "ntail"), ptap(),
            n("XM2_3", *PAIR, "nf2", "INP", "ntail"), n("XM1_3", *PAIR, "nf1", "INN", "ntail"),
            n("XM1_4", *PAIR, "nf1", "INN", "ntail"), n("XM2_4", *PAIR, "nf2", "INP", "ntail"),
-           nd(*PAIR), ptap()]),
+           nd(*PAIR), ptap(),
+           # the refresh switches and the TRK inverter's NMOS
+           n("XMti_n", 0.5, 0.13, "trkb", "TRK", "VSS"), n("XMs1n", 1, 0.13, "cft", "TRK", "nb3g"),
+           n("XMs3n", 1, 0.13, "cft", "trkb", "ng10"), n("XMs2", 1, 0.13, "cfb", "TRK", "vq"),
+           n("XMs4", 1, 0.13, "cfb", "trkb", "v1"), ptap()]),
     # R2: M9's diode replica Mqd, then the folding mirror interdigitated with M9 at both ends (M9 C,
     # M7 A, M8 B: C A B A B | B A B A C, a substrate tie in the middle (LU.b); each centroid on it)
-    # between dummies, and Rb beside it
-    # (vb's head next to the mirror, g's towards the trunks and Cb)
+    # between dummies. Rb stands upright at the row's right end (RB below).
     ("n", [ptap(), n("XMqd", *MIR, "vq", "vq", "VSS"), ptap(), nd(*MIR),
            n("XM9_1", *MIR, "OUT", "v1", "VSS"),
            n("XM7_1", *MIR, "vb", "g", "VSS"), n("XM8_1", *MIR, "v1", "vb", "VSS"),
            n("XM7_2", *MIR, "vb", "g", "VSS"), n("XM8_2", *MIR, "v1", "vb", "VSS"), ptap(),
            n("XM8_3", *MIR, "v1", "vb", "VSS"), n("XM7_3", *MIR, "vb", "g", "VSS"),
            n("XM8_4", *MIR, "v1", "vb", "VSS"), n("XM7_4", *MIR, "vb", "g", "VSS"),
-           n("XM9_2", *MIR, "OUT", "v1", "VSS"), nd(*MIR), ptap(),
-           ("XRb", "rppd", 0.5, 25, "vb", None, "g"), ptap()]),
+           n("XM9_2", *MIR, "OUT", "v1", "VSS"), nd(*MIR), ptap()]),
     # R3: PMOS folding sources M3/M4 (A B B A between dummies), cascodes M5/M6 side by side, bias diodes
     ("p", [ntap(), p("XMb4", 1.25, 4, "pb3", "pb3", "VDD"), p("XMb6", 0.5, 4, "pcas", "pcas", "VDD"),
            p("XMq", 2.5, 4, "vq", "pb3", "VDD"), ntap(), pd(*M34),
@@ -126,9 +130,21 @@ ROWS = [
              ("well", "nb3g"), p("XMRb", 4, 0.3, "nb3", "nb3", "nb3g"), ntap("nb3g")]),
 ]
 
-# MIM column, bottom to top: (instance, side in um, top-plate net, bottom-plate net)
-MIMS = [("XCp1", 18.0, "v1", "VSS"), ("XCb", 25.5, "g", "OUT"),
-        ("XCbat", 36.5, "ng10", "v1"), ("XCfly", 36.5, "cft", "cfb")]
+# Rb: the poly resistor upright just right of the rows, its foot (vb) at the mirror row's bottom and
+# its head (g) 25 um above, each taken by Metal2 to the nearest channel: (instance, w, l, foot, head)
+RB = ("XRb", 0.5, 25.0, "vb", "g")
+
+# The MIMs lie over the rows, in two columns with a gap between them (MIM_GAP): (instance, side in um,
+# top-plate net, bottom-plate net, column, row). Column 0 is right-aligned to the gap, column 1
+# left-aligned; row 1 is the upper one, so Cbat lies over the M10 row. Each plate is brought into the
+# gap (bottom plate: a Metal5 tab; top plate: a TopMetal1 tab, TopVia1, a Metal5 island) and down a
+# Metal4 drop to its net's track in the nearest channel. Under every bottom plate that is not VSS lies
+# a Metal4 shield on VSS (shield_strips), so that the plates (v1, cfb, OUT) couple into no track below;
+# column 1 reaches over the trunks, where no shield can lie: Cp1's bottom plate is VSS, and Cb's is OUT
+# (20 pF and more). Cb sits there rather than over the mirror (doc/failures.md 48).
+MIMS = [("XCfly", 36.5, "cft", "cfb", 0, 0), ("XCp1", 14.5, "v1", "VSS", 1, 0),
+        ("XCbat", 36.5, "ng10", "v1", 0, 1), ("XCb", 25.5, "g", "OUT", 1, 1)]
+MIM_GAP = 10.5     # room for eight drops 0.9 um apart, four from each column
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "RST_N", "TRK"]
 PROBED = ["nb3", "nb3g", "ng10", "v1", "vb", "g"]   # inner nets the benches read, labelled as text
@@ -167,7 +183,7 @@ class Drawer:
         self.top = self.ly.create_cell("sar_refbuf")
         self.lib = pya.Library.library_by_name("SG13_dev")
         if self.lib is None:
-            raise SystemExit("sar_refbuf.py: the kit's PCell library SG13_dev is not loaded "
+            raise RuntimeError("sar_refbuf.py: the kit's PCell library SG13_dev is not loaded "
                              "(set KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
         self.li = {k: self.ly.layer(*v) for k, v in L.items()}
         self.cache = {}
@@ -196,18 +212,17 @@ def um(v):
     return f"{v:g}u"
 
 
-def build(png=None):
-    d = Drawer()
-    # ---- pass 1: x positions and terminals in each row ----
+def place_rows():
+    """Pass 1: x positions in each row (the placement tables) and each row's terminals."""
     rows = []
     for kind, devs in ROWS:
         x = 0.0
         items = []
-        wells = []          # (net, x_start); the VDD well starts at 0
+        wells = []          # (net, x_start, x_end); the VDD well starts left of the first device
         cur_well = ["VDD" if kind == "p" else None, -1.2]
         for dev in devs:
             if dev[0] == "well":            # a new NWell on another net starts here
-                wells.append((cur_well[0], cur_well[1], x))   # x: 0.6 past the last device
+                wells.append((cur_well[0], cur_well[1], x))   # x: 0.7 past the last device
                 x += 4.0                    # NW.b1 1.8, NBL.c/NBL.d (the taps' nBuLay) 3.2/2.2
                 cur_well = [dev[1], x - 1.2]
                 continue
@@ -219,17 +234,13 @@ def build(png=None):
                 x += 0.78 + GAP
             elif dk == "ntap":
                 x += 1.0 + GAP + 0.4        # NBL.f: the tap's nBuLay 0.5 um from P+ Activ
-            elif dk == "rppd":
-                x += l_ + 1.42 + GAP        # rotated: body along x, contact heads and pSD at both ends
         if kind == "p":
             wells.append((cur_well[0], cur_well[1], x - GAP + 0.6))
         hmax = max(it["w"] if it["kind"] in ("nmos", "pmos") else 1.0 for it in items)
-        rows.append({"kind": kind, "items": items, "wells": wells, "h": hmax, "width": x})
-
-    # terminals: (net, x, y_start, direction) with y relative to the row's bottom
-    for r in rows:
-        r["up"], r["down"] = [], []
-        for it in r["items"]:
+        r = {"kind": kind, "items": items, "wells": wells, "h": hmax, "width": x, "up": [], "down": []}
+        # terminals: (net, x, y) with y relative to the row's bottom; drains and sources go up to the
+        # channel above, gates down to the channel below
+        for it in items:
             x0, w, l_ = it["x"], it["w"], it["l"]
             if it["kind"] in ("nmos", "pmos"):
                 r["up"].append((it["d"], x0 + 0.15, w - PAD / 2))
@@ -239,38 +250,131 @@ def build(png=None):
                 r["up"].append((it["d"], x0 + 0.39, 0.39))
             elif it["kind"] == "ntap":
                 r["up"].append((it["d"], x0 + 0.5, 0.5))
-            elif it["kind"] == "rppd":
-                # rotated by 90 deg (pass 3): the two Metal1 heads, 0.30 x 0.46 um, centred at y 0.25
-                r["up"].append((it["d"], x0 + 0.53, 0.25))
-                r["up"].append((it["s"], x0 + l_ + 1.09, 0.25))
+        rows.append(r)
+    return rows
 
-    # ---- pass 2: channels and row heights ----
-    def order(terms):
-        seen = []
-        for t in terms:
-            if t[0] not in seen:
-                seen.append(t[0])
-        return interleave(seen)
 
+def first_use(terms):
+    seen = []
+    for t in terms:
+        if t[0] not in seen:
+            seen.append(t[0])
+    return seen
+
+
+def stack_channels(rows, extras):
+    """Pass 2: the y of every channel half and row. Channel i lies below row i (the last one above the
+    top row); its lower half takes the terminals of row i - 1, its upper half the gates of row i, and
+    either half the extra terminals given to it (Rb's heads, the MIM drops)."""
     y = 0.0
-    chans = []   # each: {"nets_lo": [...], "y_lo": base, "nets_hi": [...], "y_hi": base}
-    for i, r in enumerate(rows):
-        below = rows[i - 1]["up"] if i > 0 else []
-        lo, hi = order(below), order(r["down"])
-        ch = {"lo": lo, "hi": hi, "y_lo": y + 0.6}
-        y = ch["y_lo"] + len(lo) * TRACK + 0.4
+    chans = []
+    for i in range(len(rows) + 1):
+        lo = first_use(rows[i - 1]["up"]) if i > 0 else []
+        hi = first_use(rows[i]["down"]) if i < len(rows) else []
+        for net, *_ in extras.get((i, "lo"), []):
+            if net not in lo:
+                lo.append(net)
+        for net, *_ in extras.get((i, "hi"), []):
+            if net not in hi:
+                hi.append(net)
+        ch = {"lo": interleave(lo), "hi": interleave(hi), "y_lo": y + 0.6}
+        y = ch["y_lo"] + len(ch["lo"]) * TRACK + 0.4
         ch["y_hi"] = y
-        y += len(hi) * TRACK + 0.6
+        y += len(ch["hi"]) * TRACK + 0.6
+        ch["mid"] = (ch["y_lo"] + y) / 2
         chans.append(ch)
-        r["y"] = y + 0.8           # gate contact pads reach 0.57 below the row
-        y = r["y"] + r["h"] + 0.5
-    last = {"lo": order(rows[-1]["up"]), "hi": [], "y_lo": y + 0.6}
-    last["y_hi"] = last["y_lo"] + len(last["lo"]) * TRACK + 0.4
-    chans.append(last)
-    height = last["y_hi"] + 0.6
+        if i < len(rows):
+            rows[i]["y"] = y + 0.8          # gate contact pads reach 0.57 below the row
+            y = rows[i]["y"] + rows[i]["h"] + 0.5
+    return chans, y
 
-    def track_y(ch, half, net):
-        return ch["y_" + half] + ch[half].index(net) * TRACK + TRACK / 2
+
+def track_y(ch, half, net):
+    return ch["y_" + half] + ch[half].index(net) * TRACK + TRACK / 2
+
+
+def nearest_channel(chans, y):
+    return min(range(len(chans)), key=lambda i: abs(chans[i]["mid"] - y))
+
+
+def half_for(ch, net):
+    return "hi" if net in ch["hi"] or net not in ch["lo"] else "lo"
+
+
+def shield_strips(x, side, x_t0):
+    """The Metal4 shield under a MIM as strips at most 20 um wide, 0.6 um apart (Slt.c.M4: no Metal4
+    over 30 um wide without slits), from 0.9 um left of the MIM to 0.9 um right of it or 1.5 um short
+    of the first trunk."""
+    x0, x1 = x - 0.9, min(x + side + 0.9, x_t0 - 1.5)
+    n = max(1, int((x1 - x0 + 0.6) // 20.6) + (1 if (x1 - x0 + 0.6) % 20.6 > 1e-9 else 0))
+    w = (x1 - x0 - 0.6 * (n - 1)) / n
+    return [(x0 + k * (w + 0.6), x0 + k * (w + 0.6) + w) for k in range(n)]
+
+
+def mim_bottom(name):
+    return [m for m in MIMS if m[0] == name][0][3]
+
+
+def mim_plan(x_gap, y_top):
+    """The MIMs' places and their plates' landing points in the gap: {name: (x_left, y_bottom, side,
+    [(net, x_slot, y_landing, plate)])}. Column 0 ends at x_gap, column 1 starts MIM_GAP further right;
+    each MIM has a slot for its top plate (nearest its side) and one for its bottom plate."""
+    plan = {}
+    rows_of = {0: [m for m in MIMS if m[5] == 0], 1: [m for m in MIMS if m[5] == 1]}
+    upper_bottom = y_top - max(m[1] for m in rows_of[1])
+    lower_top = upper_bottom - 4.4          # TopMetal1 0.8 past each MIM, 1.64 apart (TM1.b); MIM.b
+    for name, side, tnet, bnet, col, row in MIMS:
+        yb = (y_top - side) if row == 1 else (lower_top - side)
+        x = x_gap - side if col == 0 else x_gap + MIM_GAP
+        edge = x_gap if col == 0 else x_gap + MIM_GAP          # the MIM's side towards the gap
+        sgn = 1 if col == 0 else -1
+        k_top, k_bot = (0, 2) if row == 1 else (1, 3)
+        slot_top = edge + sgn * (1.8 + 0.9 * k_top)
+        slot_bot = edge + sgn * (1.8 + 0.9 * k_bot)
+        plan[name] = (x, yb, side, [(tnet, slot_top, yb + side + 0.8 - 0.82, "top"),
+                                    (bnet, slot_bot, yb + 1.0, "bottom")])
+    return plan
+
+
+def build(png=None):
+    d = Drawer()
+    rows = place_rows()
+    x_rows = max(r["width"] for r in rows)
+    x_rb = x_rows + 1.5                     # Rb's body (0.5 um wide), clear of the wells and taps
+    x_gap = 1.0 + 0.8 + max(m[1] for m in MIMS if m[4] == 0)
+    x_t0 = x_rb + 0.5 + 1.2                 # the first trunk right of the rows
+
+    # ---- pass 2: channels, twice: first to find where the extra terminals go, then with them ----
+    chans, height = stack_channels(rows, {})
+    foot_y = rows[2]["y"] - 0.28
+    head_y = rows[2]["y"] + RB[2] + 0.28
+    extras = {}
+
+    def add_extra(y, net, x, kind, y_src):
+        ci = nearest_channel(chans, y)
+        key = (ci, half_for(chans[ci], net))
+        extras.setdefault(key, []).append((net, x, kind, y_src))
+
+    add_extra(foot_y, RB[3], x_rb + 0.25, "m2", "foot")
+    add_extra(head_y, RB[4], x_rb + 0.25, "m2", "head")
+    plan = mim_plan(x_gap, height - 1.0)
+    for name, (x, yb, side, lands) in plan.items():
+        for net, xs, yl, plate in lands:
+            add_extra(yl, net, xs, "m4", name + ":" + plate)
+        if mim_bottom(name) != "VSS":       # each shield strip's tie: a VSS track under its middle
+            for sx0, sx1 in shield_strips(x, side, x_t0):
+                add_extra(yb + side / 2, "VSS", sx0 + 0.3, "tie", None)
+    chans, height = stack_channels(rows, extras)
+    plan = mim_plan(x_gap, height - 1.0)
+    for i, r in enumerate(rows):
+        print(f"row {i}: x 0-{r['width']:.1f}, y {r['y']:.1f}-{r['y'] + r['h']:.1f} um; channel below "
+              f"{chans[i]['y_lo']:.1f}-{chans[i]['y_hi'] + len(chans[i]['hi']) * TRACK:.1f}")
+    for name, (x, yb, side, lands) in plan.items():
+        print(f"{name}: x {x:.1f}-{x + side:.1f}, y {yb:.1f}-{yb + side:.1f} um")
+    land_y = {name + ":" + plate: yl for name, (x, yb, side, lands) in plan.items()
+              for net, xs, yl, plate in lands}
+    land_y["foot"] = rows[2]["y"] - 0.28
+    land_y["head"] = rows[2]["y"] + RB[2] + 0.28
 
     # ---- pass 3: devices ----
     for r in rows:
@@ -289,16 +393,13 @@ def build(png=None):
                 d.pcell("ptap1", {}, x0, y0)
             elif k == "ntap":
                 d.pcell("ntap1", {"w": "1u", "l": "1u"}, x0, y0)
-            elif k == "rppd":
-                # R90 maps the body (0..0.5, 0..l) to (-l..0, 0..0.5) and its pSD to -l-0.61 .. 0.61:
-                # shifted so that the pSD starts 0.2 um right of x0
-                d.pcell("rppd", {"w": um(it["w"]), "l": um(it["l"]), "b": "0"}, x0 + it["l"] + 0.81, y0, rot=1)
         for net, x0w, x1w in r["wells"]:
             d.box("NWell", x0w, y0 - 1.0, x1w, y0 + r["h"] + 0.35)
+    # Rb upright: the PCell's body runs from its origin up l um, Metal1 heads 0.13-0.43 um past each end
+    d.pcell("rppd", {"w": um(RB[1]), "l": um(RB[2]), "b": "0"}, x_rb, rows[2]["y"])
 
-    # ---- pass 4: verticals, tracks, trunks ----
+    # ---- pass 4: verticals and tracks ----
     spans = {}      # (channel, half, net) -> [xs]
-
     for i, r in enumerate(rows):
         y0 = r["y"]
         for net, x, yt in r["up"]:
@@ -313,18 +414,64 @@ def build(png=None):
             d.box("Metal2", x - WM2 / 2, ty - PAD / 2, x + WM2 / 2, y0 + yt + PAD / 2)
             d.via("Via2", "Metal2", "Metal3", x, ty, wlo=WM2)
             spans.setdefault((i, "hi", net), []).append(x)
+    for (ci, half), lst in extras.items():
+        for net, x, kind, src in lst:
+            ty = track_y(chans[ci], half, net)
+            ys = land_y.get(src)
+            if kind == "tie":       # a shield's tie: Via3 from the VSS track up to the shield
+                d.via("Via3", "Metal3", "Metal4", x, ty)
+            elif kind == "m2":      # Rb's head: Via1 on its Metal1, Metal2 to the track
+                d.via("Via1", "Metal1", "Metal2", x, ys, whi=WM2)
+                d.box("Metal2", x - WM2 / 2, min(ys, ty) - PAD / 2, x + WM2 / 2, max(ys, ty) + PAD / 2)
+                d.via("Via2", "Metal2", "Metal3", x, ty, wlo=WM2)
+            else:                   # a MIM plate: Via4 under its landing, Metal4 drop to the track
+                d.via("Via4", "Metal4", "Metal5", x, ys)
+                top = max(ys, ty, min(ys, ty) + 0.4)   # at least 0.4 um long (M4.d: 0.144 um2)
+                d.box("Metal4", x - WM4 / 2, min(ys, ty) - PAD / 2, x + WM4 / 2, top + PAD / 2)
+                d.via("Via3", "Metal3", "Metal4", x, ty)
+            spans.setdefault((ci, half, net), []).append(x)
 
-    # which nets need a trunk: more than one track, a MIM plate, a port or a probe label
+    # ---- pass 5: the MIMs over the rows, their plates brought into the gap ----
+    for name, (x, yb, side, lands) in plan.items():
+        d.pcell("cmim", {"w": um(side), "l": um(side)}, x, yb)
+        # TopMetal1 widened to 0.8 um past the MIM (MIM.e: no TopMetal1 edge within 0.6 um of the MIM
+        # outside it); tabs run along its top edge (top plate) or near its bottom (bottom plate)
+        d.box("TopMetal1", x - 0.8, yb - 0.8, x + side + 0.8, yb + side + 0.8)
+        for net, xs, yl, plate in lands:
+            edge = x + side + 0.8 if xs > x else x - 0.8
+            if plate == "top":      # TopMetal1 tab, TopVia1 onto a Metal5 island (2 um from the plate)
+                d.box("TopMetal1", edge, yl - 0.82, xs + (0.63 if xs > x else -0.63), yl + 0.82)
+                d.box("TopVia1", xs - 0.21, yl - 0.21, xs + 0.21, yl + 0.21)
+                d.box("Metal5", xs - 0.35, yl - 0.35, xs + 0.35, yl + 0.35)
+            else:                   # Metal5 tab from the bottom plate's margin
+                e5 = x + side + 0.6 if xs > x else x - 0.6
+                d.box("Metal5", e5, yl - 0.25, xs + (0.25 if xs > x else -0.25), yl + 0.25)
+
+    # ---- the Metal4 shields on VSS under the bottom plates that are not VSS, clear of the gap's drops
+    # and of the trunks; each tied by a Via3 to a VSS track below its middle (the "tie" extras) ----
+    for name, (x, yb, side, lands) in plan.items():
+        if mim_bottom(name) == "VSS":
+            continue
+        for sx0, sx1 in shield_strips(x, side, x_t0):
+            d.box("Metal4", sx0, yb - 0.9, sx1, yb + side + 0.9)
+
+    # ---- pass 6: trunks: every net on more than one track, and the ports and probes ----
     count = {}
     for (_, _, net) in spans:
         count[net] = count.get(net, 0) + 1
-    mim_nets = {m[2] for m in MIMS} | {m[3] for m in MIMS}
-    trunk_nets = interleave([net for net in sorted(count) if count[net] > 1 or net in mim_nets
-                             or net in PORTS or net in PROBED])
-    x_rows = max(r["width"] for r in rows) + 1.0
-    trunk_x = {net: x_rows + k * TRUNK for k, net in enumerate(trunk_nets)}
+    # The logic lines' trunks stand left of the rows, clear of every MIM plate (checked below); the
+    # others right of Rb, in the interleaved order
+    nets = [net for net in sorted(count) if count[net] > 1 or net in PORTS or net in PROBED]
+    left = [net for net in AGGRESSOR if net in nets]
+    right = interleave([net for net in nets if net not in left])
+    trunk_nets = left + right
+    trunk_x = {net: -1.0 - k * TRUNK for k, net in enumerate(left)}
+    trunk_x.update({net: x_t0 + k * TRUNK for k, net in enumerate(right)})
     trunk_y = {net: [] for net in trunk_nets}
-
+    for net in AGGRESSOR:
+        for name, (x, yb, side, lands) in plan.items():
+            if net in trunk_x and mim_bottom(name) != "VSS" and x - 1.0 < trunk_x[net] < x + side + 1.0:
+                raise RuntimeError(f"sar_refbuf.py: the {net} trunk lies under {name}'s bottom plate")
     for (ci, half, net), xs in spans.items():
         ty = track_y(chans[ci], half, net)
         if net in trunk_x:
@@ -332,33 +479,6 @@ def build(png=None):
             d.via("Via3", "Metal3", "Metal4", trunk_x[net], ty)
             trunk_y[net].append(ty)
         d.box("Metal3", min(xs) - PAD / 2, ty - WM3 / 2, max(xs) + PAD / 2, ty + WM3 / 2)
-
-    # ---- pass 5: MIM column ----
-    x_mim = x_rows + len(trunk_nets) * TRUNK + 6.0
-    ym = 2.0
-    for name, side, top_net, bot_net in MIMS:
-        d.pcell("cmim", {"w": um(side), "l": um(side)}, x_mim, ym)
-        # bottom plate: Metal5 stub from the plate's margin to the trunk, near the plate's bottom
-        yb = ym + 1.0
-        xt = trunk_x[bot_net]
-        d.box("Metal5", xt - PAD / 2, yb - 0.25, x_mim - 0.6, yb + 0.25)
-        d.via("Via4", "Metal4", "Metal5", xt, yb)
-        trunk_y[bot_net].append(yb)
-        # top plate: TopMetal1 widened to 0.8 um past the MIM (MIM.e: no TopMetal1 edge within 0.6 um
-        # of the MIM outside it), a tab to the left along its top edge, TopVia1 onto a Metal5 island
-        # 2.6 um from the bottom plate, and a Metal5 stub to the trunk
-        d.box("TopMetal1", x_mim - 0.8, ym - 0.8, x_mim + side + 0.8, ym + side + 0.8)
-        yt = ym + side + 0.8 - 0.82
-        d.box("TopMetal1", x_mim - 4.6, yt - 0.82, x_mim - 0.8, yt + 0.82)
-        xv = x_mim - 3.6
-        d.box("TopVia1", xv - 0.21, yt - 0.21, xv + 0.21, yt + 0.21)
-        d.box("Metal5", xv - 0.35, yt - 0.35, xv + 0.35, yt + 0.35)
-        xt = trunk_x[top_net]
-        d.box("Metal5", xt - PAD / 2, yt - 0.25, xv, yt + 0.25)
-        d.via("Via4", "Metal4", "Metal5", xt, yt)
-        trunk_y[top_net].append(yt)
-        ym += side + 4.2              # TopMetal1 2.6 um apart (TM1.b 1.64), Metal5 3.0 (M5.f 0.6)
-
     for net, ys in trunk_y.items():
         x = trunk_x[net]
         top = max(ys + [min(ys) + 2.0])   # at least 2 um: room for a label (M4.d area)
@@ -384,7 +504,7 @@ def build(png=None):
             view.load_layer_props(lyp)
         view.max_hier()
         view.zoom_fit()
-        view.save_image(png, 900, 860)
+        view.save_image(png, 640, 720)
         print(f"sar_refbuf.py: wrote {png}")
     return d
 

@@ -7,8 +7,10 @@ reference buffer. The buffer is a two-stage amplifier with embedded capacitor-mu
 2015): an NMOS-input folded cascode, Rb and a 0.98 pF Cb around the folding mirror, and a class-AB output with a
 battery capacitor and a diode-connected PMOS, the battery refreshed by a flying capacitor while the converter
 tracks, so that the reference pin stays stable from 20 pF to 10 nF and with a 1 nF tester probe on the analog
-test pad. Everything here is schematic-level: hand-written SPICE on the
-kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control in SystemVerilog, synthesised onto the kit's cells.
+test pad. The blocks are hand-written SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control
+is SystemVerilog synthesised onto the kit's cells. The buffer's core is drawn (layout/sar_refbuf.py, from the
+kit's PCells), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted
+netlist; the other blocks are schematics.
 
 ## Block diagram
 
@@ -92,6 +94,42 @@ tmode code_on = code_off = 512 at every corner; tmode_rec (tt) recovered (code w
 The crossings of the specification's ranges (`make crossings`, outside CI) are in doc/crossings.md; the
 four runs that miss a row there are listed on signoff/pending (keys crossing_*).
 
+## The drawn buffer core
+
+layout/sar_refbuf.py (a KLayout script, `make layout`) draws circuits/sar_refbuf.sp from the kit's PCells
+(nmos, pmos, ptap1, ntap1, rppd, cmim) and writes build/layout/sar_refbuf.gds, which is never committed. It
+places five device rows from placement tables and joins them with straight wires: a routing channel of
+Metal3 tracks between rows (drains and sources go up to the channel above on Metal2, gates down to the
+one below), one Metal4 trunk a net right of the rows (the logic lines' left of them), and the four MIMs
+over the rows with Metal4 drops in the gap between their two columns. What the circuit needs from it, as drawn:
+
+- the input pair M1/M2 as four 6/2 um fingers a side in one row, A B B A | B A A B between dummies (common
+  centroid on the middle tie); the folding mirror M7/M8 and M9 (one 5/2 um finger, DR-1) interdigitated,
+  M9 A B A B | B A B A M9, between dummies; M3/M4 A B B A between dummies; M10 and its replica Mb3
+  interdigitated about a well tie; MR beside its replica MRb, each in a well of its own on its source;
+- Rb upright at the mirror row's end, its foot on vb and its head on g; Cbat over the M10 row with its
+  top plate on M10's gate (the reference document's Section III-A); Cfly over the mirror and input-pair
+  rows; Cb at the upper right, its top plate on g (over the mirror it cost the 20 pF falling step at
+  ff_hot its margin: doc/failures.md 48); a Metal4 shield on VSS under every bottom plate that is not VSS;
+- the loop's high-impedance nets (v1, vb, g, ng10, nb3g, cft, cfb, nb3, nf1, nf2, vq) each between quiet
+  tracks and trunks, and the logic lines (TRK, trkb, RST_N) at the far end of each channel behind a rail,
+  their trunks left of the rows where no MIM lies (doc/failures.md 46-48);
+- substrate ties in every NMOS row at most 20 um from any N+ (LU.b, measured by rules/own_rules.drc) and
+  NWell ties in every PMOS row; every port labelled on Metal4 in the top cell, and the inner nets that
+  benches read (nb3, nb3g, ng10, v1, vb, g) labelled too.
+
+![the drawn core](doc/sar_refbuf_layout.png)
+
+doc/sar_refbuf_layout.png is written by the same script (`make layout-png`). Area and wiring capacitance
+(the sign-off's figures sar_refbuf.area_um2 and sar_refbuf.wiring_fF) are in the drawn core's table above.
+`signoff run signoff/sar_refbuf.toml` holds the core to the kit's DRC deck (zero markers), to LVS against
+circuits/sar_refbuf.sp, extracts it, and judges the locked row buf_pm_drawn on the extracted core alone
+(benches/buf_loop_core.sp: the bias and the reference string are their schematics, read by the bench as
+fixtures). The kit's LU.b and wide-metal spacing rules are measured by the project too
+(rules/own_rules.drc); kind analog takes no own deck in the sign-off, so tests/test_layout_rules.py runs
+it on the core in `make test`, and its cases are in tests/test_rules.py. The planted layout fault
+(tests/faults/refbuf_tie_out_of_reach.patch, a tie left out of the mirror row) is caught by that script.
+
 ## Run times (DR-13)
 
 Every bench prints wall_s. In the sign-off run above (up to eight ngspice runs at once): conv8 (eight conversions, 16.15 us simulated) 1914 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and trtol 10: doc/failures.md 43), 1011-1034 s in the five RTL-view runs; tmode_rec (twelve conversions with the 1 nF pad) 1415 and 1424 s; conv_fs (four conversions) 482-505 s; tmode 242-279 s; tconv (one conversion) 125-130 s. conv8 at tt with 20 pF is the long pole; tmode_rec's row comes first among the own rows so that its runs start within the first ten minutes (the sign-off starts runs in the order in which rows first name their benches). The whole
@@ -107,7 +145,10 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
                                 # common mode) once at tt with 20 pF, RTL view, two runs side by side, and
                                 # prints code, ideal code and error: about 3 minutes
     make conv8       # the eight levels (5-95 %) at tt with 20 pF, logic on kit-cell transistors: about 32 minutes
-    make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers
+    make layout      # draws the buffer's core: build/layout/sar_refbuf.gds (seconds); make layout-png redraws
+                     # doc/sar_refbuf_layout.png
+    make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers, the own rules
+                     # script's cases and the script on the drawn core
     make size        # the buffer's design figures from an .op of circuits/sar_refbuf.sp at each corner, the
                      # reference document's equations, the circuit's nodal PM prediction beside buf_loop
     make buf-sweep   # outside CI: buf_loop at 14 loads, 20 pF-15 nF, three corners, against make size's
@@ -115,16 +156,19 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
     make crossings   # outside CI: each block's shortest bench at the four crossings: doc/crossings.md
     make results     # rewrites the table above from the last sign-off report
 
-`make signoff` runs the whole sign-off; `bash .ci/run` is what CI runs (installs pytest, matplotlib and numpy,
-builds from source, `make size`, `make test`, `signoff run`, prints signoff/pending).
+`make signoff` runs the whole sign-off (both configurations); `bash .ci/run` is what CI runs (installs
+pytest, matplotlib and numpy, builds the logic and the layout from source, `make size`, `make test`, `signoff
+run` of signoff/sar_adc.toml and of signoff/sar_refbuf.toml, prints signoff/pending).
 
 ## Sign-off
 
 The project needs the `signoff` command (this workplace's tested sign-off tool). `signoff run
 signoff/sar_adc.toml` runs every bench at the locked corners (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C)
-and judges each figure against signoff/sar_adc.limits.toml, an exact copy of the locked limits. Its last line
-is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item still failing is on
-signoff/pending, the list of rows not met and parts not built yet.
+and judges each figure against signoff/sar_adc.limits.toml, an exact copy of the locked limits; the
+buffer's cell there has its layout key, so its benches simulate the extracted core. `signoff run
+signoff/sar_refbuf.toml` (kind analog, including signoff/sar_refbuf.limits.toml, also an exact copy) checks
+the drawn core. Each run's last line is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
+that every item still failing is on signoff/pending, the list of rows not met and parts not built yet.
 
 ## Layout of the repository
 
@@ -133,8 +177,10 @@ signoff/pending, the list of rows not met and parts not built yet.
 | circuits/ | one block a file (hand-written SPICE; sar_cdac.sp is typed out by gen_cdac.py, committed beside it) |
 | rtl/ | sar_ctrl.sv, synthesis script, gate-netlist-to-SPICE script, TIMING.md |
 | benches/ | plain ngspice decks, one per bench, and shared pieces in benches/inc/ |
+| layout/ | sar_refbuf.py: the buffer's core drawn from the kit's PCells (`make layout`) |
+| rules/ | own_rules.drc: the project's own LU.b and wide-metal spacing measure (KLayout) |
 | sizing/ | gm/ID and gate-delay tables, the buffer's figures and PM prediction (`make size`, `make buf-sweep`) |
 | crossings/ | the four crossings as extra corners, and their runner (`make crossings`) |
-| signoff/ | sar_adc.toml, the lock's copy, pending |
+| signoff/ | sar_adc.toml and sar_refbuf.toml, the lock's copies, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches) |
-| doc/ | design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, results_table.py (writes the table above) |
+| doc/ | design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above) |

@@ -335,3 +335,46 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     25-minute runs, named by an own row after the wake rows, started 15 minutes in. Fix
     (signoff/sar_adc.toml): tmode_recovery first among the own rows; the fresh-clone CI of ec87b37
     took 2036 s (conv8 at tt 1914 s, tmode_rec's runs from 6 and 10 minutes, 1415 and 1424 s).
+44. **DRC of the first drawn core** (layout/sar_refbuf.py, the kit's deck through `signoff run
+    signoff/sar_refbuf.toml --only drc`): 28 pSD.b (the PMOS PCells draw their own pSD 0.18 um past the
+    active area; 0.6 um between devices left 0.24 um, the rule is 0.31), 11 M2.b (Metal2 landings 0.31 um
+    wide on the drain and source of a 0.13 um device left 0.20 um), 3 LU.a (P+ in the M10 row more
+    than 20 um from an NWell tie), and MIM.e with TM1.b where a TopMetal1 tab met the MIM's own top
+    plate (a 0.4 um notch, and TopMetal1 edges within 0.6 um of the MIM). Fix: 0.7 um between devices;
+    Metal2 at the vias as wide as the 0.26 um verticals; well ties in the middle of both PMOS rows (A B A
+    B A B | tie | B A B A B A in the M10 row, so both centroids stay on the tie); the top plate widened
+    to 0.8 um past the MIM and the tab run along its edge. Later edits met M4.d (a 0.31 um Metal4 landing
+    alone, 0.096 um2; drops are now at least 0.4 um long) and Slt.c.M4 (a Metal4 shield over 30 um wide;
+    now strips of at most 20 um).
+45. **LVS: three ports unmatched** (INP, INN, RST_N): a net with one track and a port got a trunk only
+    one via long, and its pin label 0.2 um below the via sat on no metal, so Magic named the net
+    after a position. Fix: every trunk at least 2 um long with its label on it. Also found by the own
+    LU.b script (rules/own_rules.drc), not by the kit's deck: the middle fingers of the mirror row and
+    of the input pair's row reached 20.7 um from the end ties (the kit marks an N+ area only when all
+    of it is out of reach). Fix: a substrate tie in the middle of each, centroids kept on it.
+46. **Phase margin lost to the wiring** (buf_loop on the extracted core, first layout: 40.2/36.9/41.6
+    deg at 100 pF, tt/ss_cold/ff_hot, against 44.9/41.3/46.3 on the schematic with the same sizes):
+    the first drawn core had 50-100 fF on v1, vb, g and ng10 (tracks 0.4 um apart and trunks 0.5 um apart,
+    all to the block's top; 19 fF between v1 and vb, M8's gate and drain). Zeroing all wiring
+    capacitance in the extracted deck gave back 41.9 deg at ss_cold 100 pF; v1 alone 1.9 deg, ng10
+    1.25, vb 1.1. Fix: tracks 1.0 um and trunks 1.3 um apart, trunks only as long as their vias, the
+    loop's high-impedance nets each between quiet ones (v1 to vb 1.5 fF), Metal4 shields on VSS under
+    the MIMs' bottom plates (the v1, cfb and OUT plates over the rows), and Cp1 from 20 to 14.5 um a
+    side, since v1's wiring to VSS now does part of its work (at 18 um the shielded core gave 37.7 deg at
+    ss_cold 100 pF; 16: 39.7; 15: 40.7; 14: 41.7 deg with the 20 pF gain margin at ff_hot 11.1 dB).
+    The first layout also missed buf_settle_20p in buf_step (4.77 us at tt, 20 pF: entry 47).
+47. **VREF kicked 2.1 mV at every TRK edge** (buf_step on the first extracted core, tt, 20 pF: 4.77 us
+    against 1 us; ff_hot the same): the TRK and trkb tracks ran beside nb3 (9.4 fF), vq and cft, so each
+    TRK fall moved M10's bias for 30 ns; the schematic's glitch was 1 mV. Fix: the logic lines (TRK,
+    trkb, RST_N) first in each channel and behind a rail, away from the buffer's nets (trkb to nb3
+    0.6 fF); buf_step 20 pF 0.11/0.21/0.14 us at tt/ss_cold/ff_hot.
+48. **Cb over the mirror cost the 20 pF falling step at ff_hot** (buf_step on the extracted core, three
+    MIM arrangements with Cb in the lower left, over the mirror row: 1.55, 1.55 and 1.54 us against
+    1 us; with Cb at the upper right, 0.13 us). After a falling step MR takes charge off Cbat, M10's
+    gate sits 12-15 mV low until the next refresh, and VREF sits 1.1 mV (Cb upper right) or 1.4 mV (Cb
+    over the mirror) high; the TRK edge 1.5 us later adds its 0.5-0.7 mV kick and crosses the 2 mV band.
+    Which coupling makes the difference was not found. Kept: Cb at the upper right (its g plate reaches
+    the mirror through its trunk: 39 fF on g, as with Cb over the mirror), Cfly over the mirror.
+    The same tries showed the logic lines' trunks under Cfly's bottom plate (cfb) kicking VREF at each
+    TRK edge (wake's 20 pF ready time 38.4 us at every corner): their trunks now stand left of the rows,
+    where no MIM lies, and the script refuses a logic trunk under any plate that is not VSS.
