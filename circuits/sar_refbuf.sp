@@ -35,11 +35,12 @@
 * raised by a MIM on v1 (the remedy of Section II-B: 0.32 pF, plus the drawn core's 0.13 pF of v1 wiring
 * to VSS, where the schematic had 0.6 pF and no wiring); more Cp1 or less Cb costs the 100 pF
 * margin (eq. (11)), more Cb or Rb costs the 20 pF gain margin.
-* make size (schematic .op at each corner; nodal equations of this circuit, sizing/loop.py): lowest
-* PM 45.6/41.8/47.4 deg near 100-220 pF (tt/ss_cold/ff_hot), buf_loop beside it 44.5/40.9/46.0 deg;
-* the reference document's (5)/(8) read 28.6/29.1/31.3 deg and (10)/(11) 26.9/22.8/29.2 deg
-* (asymptotes that meet where this minimum lies, failures 35). DR-11's ratio A1 Cp1/((GmbRb-1)Cb)
-* is 7.9/9.5/7.2 (target <= 2.8): not met, the simulated minimum meets 40 deg. 20 pF decay rate at
+* make size (schematic .op at each corner, without the drawn wiring; nodal equations of this circuit,
+* sizing/loop.py): lowest PM 54.7/51.4/56.3 deg near 100-220 pF (tt/ss_cold/ff_hot), buf_loop on the
+* schematic beside it 53.5/50.1/54.4 deg, on the extracted core 44.1/41.1/45.0 deg; the reference
+* document's (5)/(8) read 35.1/36.3/38.0 deg and (10)/(11) 38.1/33.9/40.1 deg (asymptotes that meet
+* where this minimum lies, failures 35). DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 5.1/6.0/4.8 on the
+* schematic (target <= 2.8): not met, the extracted core's minimum meets 40 deg. 20 pF decay rate at
 * ss_cold 33 Mrad/s (budget 22). 10 nF bandwidth identity: 140/105/129 kHz; the 10 nF step rides on
 * the class-AB peak (buf_step: 316/458/233 uA sourced, 622/612/547 uA sunk). No v1 clamp is in
 * this cell (the three clamp attempts, failures 27, were not kept): the refresh restores Cbat

@@ -83,7 +83,7 @@ benches at one corner.
      - high
      - (11) evaluated on the drawn circuit by make size; Revision 2's decay-rate budget at 20 pF.
      - buf_pm rows at every corner; make size's prediction beside buf_loop; make buf-sweep
-       (doc/buf_pm_vs_load.md). Shown: lowest PM 40.9 deg (ss_cold, 100 pF; sign-off run of 563b200); make size predicts 41.8 deg there from the circuit's nodal equations. DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 7.9/9.5/7.2 against 2.8 (signoff/pending: budget_dr11_ratio); at the crossing slow, -40 C, best-case passives PM is 37.8 deg at 100 pF (listed: crossing_ss_cold_bcs_buf_pm).
+       (doc/buf_pm_vs_load.md). Shown: lowest PM on the extracted core 41.1 deg (ss_cold, 100 pF; signoff sim before the sign-off run); make size predicts 51.4 deg there from the schematic's nodal equations, which lack the drawn wiring (the schematic's own buf_loop: 50.1 deg). DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 5.1/6.0/4.8 on the schematic against 2.8 (signoff/pending: budget_dr11_ratio); at the crossing slow, -40 C, best-case passives PM is 37.8 deg at 100 pF (listed: crossing_ss_cold_bcs_buf_pm).
    * - DR-12
      - The power row cannot see the logic while it runs in d_cosim.
      - medium
@@ -136,7 +136,7 @@ benches at one corner.
      - make size reads the netlist and an .op per corner, and prints its prediction beside
        buf_loop.
      - make size in CI; make buf-sweep (14 loads, three corners, doc/buf_pm_vs_load.png);
-       tests/test_drawn.py and tests/test_sizing.py. Shown: make size in CI predicts the lowest PM at 45.6/41.8/47.4 deg against buf_loop's 44.5/40.9/46.0 deg near 100 pF (tt/ss_cold/ff_hot); make buf-sweep writes doc/buf_pm_vs_load.md/.png; tests/test_sizing.py holds the hand-solved, swapped-sign and missing-key cases.
+       tests/test_drawn.py and tests/test_sizing.py. Shown: make size (commit 19b474a's tree with the make size fix, before its sign-off run) predicts the lowest PM at 54.7/51.4/56.3 deg from the schematic's .op against buf_loop's 53.5/50.1/54.4 deg on the schematic and 44.1/41.1/45.0 deg on the extracted core near 100 pF (tt/ss_cold/ff_hot; the schematic carries no wiring since the core is drawn); make buf-sweep writes doc/buf_pm_vs_load.md/.png; tests/test_sizing.py holds the hand-solved, swapped-sign and missing-key cases.
    * - R-4
      - VCM sags under leakage at 105 C; top plates above the supply at full scale.
      - high

@@ -120,15 +120,17 @@ def load_tables(folder) -> dict:
 
 
 
-def simulate_loop(corner: str, loads: list, config="signoff/sar_adc.toml") -> dict:
-    """buf_loop on the schematic (`signoff sim --schematic`: the nodal equations read the schematic
-    too) at one corner and the given loads (cpad = 0 cases):
-    {load label: {"pm_deg", "gm_db", "ugf_mhz"}}. A run that printed no margin fails."""
+def simulate_loop(corner: str, loads: list, config="signoff/sar_adc.toml", schematic=True) -> dict:
+    """buf_loop through `signoff sim` at one corner and the given loads (cpad = 0 cases), on the
+    schematic (--schematic: what the nodal equations read; it carries no wiring since the core is drawn)
+    or on the extracted core: {load label: {"pm_deg", "gm_db", "ugf_mhz"}}. signoff sim exits 1 when a
+    row misses (the schematic's 20 pF gain margin does, without the drawn wiring on v1); the figures
+    are read from every run's log, and a run that printed no margin fails, as does any other exit."""
     labels = [drawn.load_label(cl) for cl in loads]
-    cmd = ["signoff", "sim", config, "buf_loop", "--schematic", "--corner", corner, "--at",
-           "cref=" + ",".join(labels)]
+    cmd = ["signoff", "sim", config, "buf_loop"] + (["--schematic"] if schematic else []) + [
+        "--corner", corner, "--at", "cref=" + ",".join(labels)]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
-    if proc.returncode != 0:
+    if proc.returncode not in (0, 1):
         raise RuntimeError(f"{' '.join(cmd)} failed (exit {proc.returncode}):\n"
                            + "\n".join((proc.stdout + proc.stderr).splitlines()[-8:]))
     name = Path(config).stem
@@ -200,9 +202,11 @@ def report(res) -> str:
              f"{TARGETS['i_buf_max'] * 1e6:.0f} uA: " + ("met" if it <= TARGETS["i_buf_max"]
                                                           else "NOT met"))
     L.append("-- phase margin against load: predicted from the drawn circuit's nodal equations "
-             "(sizing/loop.py) and from the reference document's (5)/(8), both with the .op figures, "
-             "and simulated (buf_loop, schematic, signoff sim)")
+             "(sizing/loop.py) and from the reference document's (5)/(8), both with the schematic's .op "
+             "figures, and simulated (buf_loop through signoff sim) on the schematic, which has no "
+             "wiring, and on the extracted core, which the sign-off judges")
     sim = res.get("simulated")
+    ext = res.get("extracted")
     for c in corners:
         cur = ev[c]["pm_curve"]
         pmin = predicted_min(cur)
@@ -221,11 +225,15 @@ def report(res) -> str:
             if sim is None:
                 parts.append(f"{lab} {pr:.1f}/{pp:.1f}/not simulated")
             else:
-                parts.append(f"{lab} {pr:.1f}/{pp:.1f}/{sim[c][lab]['pm_deg']:.1f}")
-        L.append("     PM deg nodal/(5)-(8)/simulated: " + "; ".join(parts))
+                parts.append(f"{lab} {pr:.1f}/{pp:.1f}/{sim[c][lab]['pm_deg']:.1f}/"
+                             f"{ext[c][lab]['pm_deg']:.1f}")
+        L.append("     PM deg nodal/(5)-(8)/schematic/extracted: " + "; ".join(parts))
         if sim is not None:
-            s_lo = min(sim[c].items(), key=lambda kv: kv[1]["pm_deg"])
-            L.append(f"     simulated lowest of these: {s_lo[1]['pm_deg']:.1f} deg at {s_lo[0]}")
+            for what, figs in (("schematic", sim[c]), ("extracted", ext[c])):
+                s_lo = min(figs.items(), key=lambda kv: kv[1]["pm_deg"])
+                g_lo = min(figs.items(), key=lambda kv: kv[1]["gm_db"])
+                L.append(f"     {what}: lowest PM of these {s_lo[1]['pm_deg']:.1f} deg at {s_lo[0]}, "
+                         f"lowest GM {g_lo[1]['gm_db']:.1f} dB at {g_lo[0]}")
     if sim is None:
         L.append("  (--no-sim: buf_loop was not run; `make buf-sweep` sweeps 14 loads)")
     sw = res["switches"]
@@ -256,12 +264,13 @@ def main(argv=None) -> int:
         print(f"size: {e}", file=sys.stderr)
         return 2
     res = {"targets": TARGETS, "loop_choice": choose_g_and_r(), "drawn": ev["corners"],
-           "switches": switches(tables), "vcmt": vcmt(tables), "simulated": None}
+           "switches": switches(tables), "vcmt": vcmt(tables), "simulated": None, "extracted": None}
     if not a.no_sim:
-        res["simulated"] = {}
+        res["simulated"], res["extracted"] = {}, {}
         for c, f in ev["corners"].items():
             loads = sorted(set(LOCKED_LOADS + [predicted_min(f["pm_curve"])["cl"]]))
             res["simulated"][c] = simulate_loop(c, loads)
+            res["extracted"][c] = simulate_loop(c, loads, schematic=False)
     print(report(res))
     out = Path(a.tables) / "size.json"
     out.write_text(json.dumps(res, indent=1, default=float))
