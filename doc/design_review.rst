@@ -26,13 +26,13 @@ benches at one corner.
      - M9 NMOS from v1 at M7's current density; M10 PMOS through Cbat (reference document,
        Section III-A).
      - buf_sysoff at every corner, own row buf_sys_offset (+-1.5 mV); conv_codes at 5 % / 95 %.
-       Shown: buf_sys_offset +0.93/-0.54/+1.11 mV at tt/ss_cold/ff_hot (sign-off run of 563b200); conv_codes 1 LSB worst. At the crossing slow, -40 C, 1.32 V it reads 1.90 mV (doc/crossings.md; listed: crossing_ss_cold_hv_buf_sysoff).
+       Shown: buf_sys_offset +0.84/-0.44/+1.08 mV at tt/ss_cold/ff_hot (sign-off run of 2e3c06d, extracted buffer); conv_codes 1 LSB worst. At the crossing slow, -40 C, 1.32 V it reads 2.10 mV (make crossings on 2e3c06d, doc/crossings.md; listed: crossing_ss_cold_hv_buf_sysoff).
    * - DR-2
      - Bit-cycle window undefined: a rising-edge-only controller leaves 60 ns to settle.
      - high
      - Decision captured and DAC moved on the strobe cycle's falling edge; Revision 2's schedule
        gives the five largest moves 2.5 cycles (rtl/TIMING.md).
-     - conv8.ref_err_lsb (locked row ref_recovery) at every corner; tests/test_rtl.py. Shown: ref_err_lsb 0.38/0.47/0.24 with 20 pF, 0.36/0.44/0.21 with 10 nF at tt/ss_cold/ff_hot (sign-off run of 563b200); the RTL bench passes in make test.
+     - conv8.ref_err_lsb (locked row ref_recovery) at every corner; tests/test_rtl.py. Shown: ref_err_lsb 0.39/0.47/0.25 with 20 pF, 0.37/0.44/0.22 with 10 nF at tt/ss_cold/ff_hot (sign-off run of 2e3c06d, extracted buffer); the RTL bench passes in make test.
    * - DR-3
      - End of sampling split between sar_phases and sar_ctrl with nothing ordering them.
      - high
@@ -77,28 +77,28 @@ benches at one corner.
      - Buffer offset: mirror mismatch times Gmb/Gm1.
      - high
      - Offset sum as a constraint; Gmb/Gm1 about 2, M7/M8 in weak inversion, 100 um2 mirror.
-     - buf_offset, 30 fixed-seed samples at tt (locked buf_offset_sigma). Shown: sigma 1.65 mV over 30 fixed-seed samples at tt (sign-off run of 563b200).
+     - buf_offset, 30 fixed-seed samples at tt (locked buf_offset_sigma). Shown: sigma 1.90 mV over 30 fixed-seed samples at tt (sign-off run of 2e3c06d, extracted buffer; 1.65 mV on the schematic with three 8/2 um pair fingers a side, sign-off run of 563b200).
    * - DR-11
      - Minimum phase margin and the recovery budget.
      - high
      - (11) evaluated on the drawn circuit by make size; Revision 2's decay-rate budget at 20 pF.
      - buf_pm rows at every corner; make size's prediction beside buf_loop; make buf-sweep
-       (doc/buf_pm_vs_load.md). Shown: lowest PM on the extracted core 41.1 deg (ss_cold, 100 pF; signoff sim before the sign-off run); make size predicts 51.4 deg there from the schematic's nodal equations, which lack the drawn wiring (the schematic's own buf_loop: 50.1 deg). DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 5.1/6.0/4.8 on the schematic against 2.8 (signoff/pending: budget_dr11_ratio); at the crossing slow, -40 C, best-case passives PM is 37.8 deg at 100 pF (listed: crossing_ss_cold_bcs_buf_pm).
+       (doc/buf_pm_vs_load.md). Shown: lowest PM on the extracted core 41.1 deg (ss_cold, 100 pF; sign-off run of 2e3c06d, extracted buffer); make size predicts 51.4 deg there from the schematic's nodal equations, which lack the drawn wiring (the schematic's own buf_loop: 50.1 deg). DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 5.1/6.0/4.8 on the schematic against 2.8 (signoff/pending: budget_dr11_ratio); at the crossing slow, -40 C, best-case passives PM is 36.7 deg at 100 pF (make crossings on 2e3c06d; listed: crossing_ss_cold_bcs_buf_pm).
    * - DR-12
      - The power row cannot see the logic while it runs in d_cosim.
      - medium
      - conv8 at tt with 20 pF has the synthesised logic on kit-cell transistors.
-     - conv8.power_uw (locked power row) with its split. Shown: power 177.6 uW at tt with 20 pF (VDDR 149.7, VDDA 1.5, VDDD 26.3 uW; sign-off run of 563b200); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry (signoff/pending: budget_power).
+     - conv8.power_uw (locked power row) with its split. Shown: power 177.6 uW at tt with 20 pF (VDDR 149.8, VDDA 1.5, VDDD 26.3 uW; sign-off run of 2e3c06d, extracted buffer); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry (signoff/pending: budget_power).
    * - DR-13
      - CI time: converter runs with no time line.
      - medium
      - Logic view chosen per run (RTL in d_cosim except the power run); short converter decks.
-     - every bench prints wall_s; README's run times. The fresh-clone CI of ec87b37 took 2036 s, conv8 at tt with the logic on transistors 1914 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the plan's 30 minutes is missed and is on signoff/pending (ci_time).
+     - every bench prints wall_s; README's run times. The fresh-clone CI of 2e3c06d took 2164 s, conv8 at tt with the logic on transistors and the extracted buffer 2083 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the plan's 30 minutes is missed and is on signoff/pending (ci_time).
    * - DR-14
      - Class-AB headroom budgeted at 0.8 V, not at the step's 0.9 V top.
      - medium
      - Headroom at VOUT = 0.9 V, 1.08 V, ss_cold; class-AB peak current in both directions.
-     - buf_step at ss_cold with 10 nF (locked buf_settle_10n). Shown: 10 nF settling 9.5/8.2/14.0 us at tt/ss_cold/ff_hot, class-AB peaks 316/458/233 uA sourced, 622/612/547 uA sunk (sign-off run of 563b200). At the crossing fast, 105 C, 1.08 V, best-case passives it takes 31.8 us (listed: crossing_ff_hot_lv_buf_settle_10n).
+     - buf_step at ss_cold with 10 nF (locked buf_settle_10n). Shown: 10 nF settling 10.1/9.5/14.5 us at tt/ss_cold/ff_hot, class-AB peaks 306/444/227 uA sourced, 628/618/548 uA sunk (sign-off run of 2e3c06d, extracted buffer). At the crossing fast, 105 C, 1.08 V, best-case passives it takes 31.1 us (make crossings on 2e3c06d; listed: crossing_ff_hot_lv_buf_settle_10n).
    * - R2-1
      - The buffer had no feedback port, so a loop probe could only sit outside the loop.
      - high
@@ -111,8 +111,8 @@ benches at one corner.
        deck, LVS, extraction and the locked buf_pm_drawn on the extracted core alone
        (benches/buf_loop_core.sp); the layout key in signoff/sar_adc.toml puts the extracted core in
        every bench that holds the buffer.
-     - signoff/sar_refbuf.toml. Fixed. Shown (signoff sim, extracted core, before the sign-off run):
-       buf_pm_drawn lowest 41.2 deg at ss_cold 100 pF; DRC zero markers, LVS matched.
+     - signoff/sar_refbuf.toml. Fixed. Shown (sign-off run of 2e3c06d): SIGNOFF PASS; buf_pm_drawn
+       lowest 41.1 deg at ss_cold 100 pF on the extracted core; DRC zero markers, LVS matched, 9,318 um2.
    * - R2-3
      - Top-plate leakage is worst at fast devices, 105 C and 1.08 V with the common mode at its ends.
      - medium
@@ -124,19 +124,19 @@ benches at one corner.
      - high
      - v1 clamp below MR's conduction; Cbat refresh while tracking; class-AB peak current.
      - buf_settle_10n at every corner; own row on iq_change_pct; buf_step's ng10 - nb3 figures.
-       Shown: buf_settle_10n met at every corner (worst 14.0 us, ff_hot), buf_iq_step within 1.4 % (sign-off run of 563b200). Fix as built: Cbat refreshed by a flying capacitor while the converter tracks; no v1 clamp (doc/failures.md 27, 36).
+       Shown: buf_settle_10n met at every corner (worst 14.5 us, ff_hot), buf_iq_step within 1.6 % (sign-off run of 2e3c06d, extracted buffer). Fix as built: Cbat refreshed by a flying capacitor while the converter tracks; no v1 clamp (doc/failures.md 27, 36).
    * - R-2
      - VREF does not recover within the bit cycle at 20 pF (ref_err_lsb 1.37 tt, 2.68 ss_cold).
      - high
      - 2.5-cycle windows for EN8..EN4; decay-rate budget; buffer speed.
-     - ref_recovery (conv8.ref_err_lsb) at every corner; buf_kick at every corner. Shown: ref_recovery 0.38/0.47/0.24 LSB at tt/ss_cold/ff_hot with 20 pF (sign-off run of 563b200); buf_kick +0.001/+0.024/-0.001 LSB after 156 ns (signoff sim, schematic).
+     - ref_recovery (conv8.ref_err_lsb) at every corner; buf_kick at every corner. Shown: ref_recovery 0.39/0.47/0.25 LSB at tt/ss_cold/ff_hot with 20 pF (sign-off run of 2e3c06d, extracted buffer); buf_kick +0.002/+0.035/-0.000 LSB after 156 ns (signoff sim, extracted buffer, before that run).
    * - R-3
      - make size described another buffer than the one simulated.
      - high
      - make size reads the netlist and an .op per corner, and prints its prediction beside
        buf_loop.
      - make size in CI; make buf-sweep (14 loads, three corners, doc/buf_pm_vs_load.png);
-       tests/test_drawn.py and tests/test_sizing.py. Shown: make size (commit 19b474a's tree with the make size fix, before its sign-off run) predicts the lowest PM at 54.7/51.4/56.3 deg from the schematic's .op against buf_loop's 53.5/50.1/54.4 deg on the schematic and 44.1/41.1/45.0 deg on the extracted core near 100 pF (tt/ss_cold/ff_hot; the schematic carries no wiring since the core is drawn); make buf-sweep writes doc/buf_pm_vs_load.md/.png; tests/test_sizing.py holds the hand-solved, swapped-sign and missing-key cases.
+       tests/test_drawn.py and tests/test_sizing.py. Shown: make size in the sign-off run of 2e3c06d predicts the lowest PM at 54.7/51.4/56.3 deg from the schematic's .op against buf_loop's 53.5/50.1/54.4 deg on the schematic and 44.1/41.1/45.0 deg on the extracted core near 100 pF (tt/ss_cold/ff_hot; the schematic carries no wiring since the core is drawn); make buf-sweep writes doc/buf_pm_vs_load.md/.png; tests/test_sizing.py holds the hand-solved, swapped-sign and missing-key cases.
    * - R-4
      - VCM sags under leakage at 105 C; top plates above the supply at full scale.
      - high
@@ -146,7 +146,7 @@ benches at one corner.
      - Buffer systematic offset drifts at -40 C (-1.91 mV at ss_cold).
      - medium
      - M9/M7 density match over temperature.
-     - buf_sys_offset at every corner. Shown: +0.93/-0.54/+1.11 mV at tt/ss_cold/ff_hot (sign-off run of 563b200).
+     - buf_sys_offset at every corner. Shown: +0.84/-0.44/+1.08 mV at tt/ss_cold/ff_hot (sign-off run of 2e3c06d, extracted buffer).
    * - R-6
      - Two document folders and two review tables.
      - low

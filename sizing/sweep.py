@@ -1,6 +1,7 @@
 """make buf-sweep: the buffer's phase margin against load, simulated and predicted (outside CI).
 
-Runs buf_loop (schematic, through `signoff sim signoff/sar_adc.toml buf_loop`) at 14 loads from
+Runs buf_loop (on the extracted core, which the sign-off judges, through `signoff sim
+signoff/sar_adc.toml buf_loop`) at 14 loads from
 20 pF to 15 nF (sizing/drawn.py SWEEP_LOADS) at tt, ss_cold and ff_hot, and the prediction of
 make size ((5)/(8) of Yan et al., TCAS-II 2015, with the .op figures of the drawn buffer) at the
 same loads, from the drawn circuit's nodal equations and from the paper's (5)/(8). Writes doc/buf_pm_vs_load.md (the table, naming the run) and doc/buf_pm_vs_load.png
@@ -22,7 +23,7 @@ def run(tables: str) -> dict:
     ev = drawn.evaluate(tables)["corners"]
     out = {}
     for corner, f in ev.items():
-        sim = size.simulate_loop(corner, drawn.SWEEP_LOADS)
+        sim = size.simulate_loop(corner, drawn.SWEEP_LOADS, schematic=False)
         p = {k: f[k] for k in ("gm1", "gmb", "gml", "rb", "cb", "cpb", "cp1", "go1", "gol")}
         rows = []
         for cl in drawn.SWEEP_LOADS:
@@ -48,11 +49,12 @@ def describe_run() -> str:
 
 def write_table(res: dict, path: Path, run_name: str) -> None:
     L = ["# Reference buffer: phase margin against load", "",
-         f"Run: {run_name}. Simulated: buf_loop on the schematic (Tian's double injection in the "
-         "OUT-to-INN tie, sar_bias and the reference string on VREF, 1 nF pad route off). Predicted: "
-         "make size's nodal equations of the drawn circuit (sizing/loop.py), and the reference "
-         "document's (5)/(8), both with the gm, gds and capacitances of an ngspice .op of the drawn "
-         "circuit at the same corner (sizing/drawn.py). Written by sizing/sweep.py.", ""]
+         f"Run: {run_name}. Simulated: buf_loop on the buffer's extracted core (Tian's double "
+         "injection in the OUT-to-INN tie, sar_bias and the reference string on VREF as schematics, 1 nF "
+         "pad route off). Predicted: make size's nodal equations of the circuit (sizing/loop.py), and "
+         "the reference document's (5)/(8), both with the gm, gds and capacitances of an ngspice .op of "
+         "the schematic at the same corner (sizing/drawn.py), which lacks the drawn wiring (about "
+         "0.13 pF more on v1, so the prediction reads high). Written by sizing/sweep.py.", ""]
     for corner, r in res.items():
         L.append(f"## {corner}")
         L.append("")
@@ -89,7 +91,7 @@ def plot(res: dict, path: Path, run_name: str) -> None:
     ax.text(21, 41, "limit 40 deg", fontsize=7)
     ax.set_xlabel("load on VREF (pF)")
     ax.set_ylabel("phase margin (deg)")
-    ax.set_title("Reference buffer PM against load (schematic)", fontsize=9)
+    ax.set_title("Reference buffer PM against load (extracted core; predictions from the schematic)", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=3, loc="lower right")
     fig.text(0.01, 0.01, run_name.replace("`", ""), fontsize=6)

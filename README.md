@@ -36,63 +36,83 @@ largest steps and 94 ns after the four smallest (rtl/TIMING.md has the diagram).
 ## Results
 
 <!-- results:begin -->
-Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads; the converter rows with the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs); nothing is extracted and no model figure exists yet. 'open' rows are on signoff/pending.
+Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. No model figure exists yet. 'open' rows are on signoff/pending.
 
 | row | what | limit | worst figure, where | status | source |
 |---|---|---|---|---|---|
-| buf_pm | buffer phase margin, unity-gain loop, reference pin load | >= 40 deg | 40.9085 deg (at least 40) at ss_cold cref=100p; 12 values from 40.908 to 88.244 | pass | schematic |
-| buf_pm_pad | buffer phase margin with 1 nF on the analog test pad | >= 40 deg | 87.6046 deg (at least 40) at ss_cold cpad=1n cref=10n; 6 values from 87.605 to 104.02 | pass | schematic |
-| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 11.5235 dB (at least 10) at ff_hot cref=20p; 12 values from 11.524 to 60 | pass | schematic |
-| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 18.424 dB (at least 10) at tt cpad=1n cref=20p; 6 values from 18.424 to 60 | pass | schematic |
-| buf_pm_stretch | stretch: buffer phase margin | >= 50 deg | 40.9085 deg (at least 50) at ss_cold cref=100p; 12 values from 40.908 to 88.244, 3 outside | stretch (gates nothing) | schematic |
-| buf_pm_pad_stretch | stretch: buffer phase margin with 1 nF on the analog test pad | >= 50 deg | 87.6046 deg (at least 50) at ss_cold cpad=1n cref=10n; 6 values from 87.605 to 104.02 | stretch (gates nothing) | schematic |
-| buf_settle_20p | 1% settling of a 200 mV step, worse of rising and falling, 20 pF | <= 1 us | 0.233971 us (at most 1) at ss_cold cref=20p; 3 values from 0.088566 to 0.23397 | pass | schematic |
-| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 14.0233 us (at most 20) at ff_hot cref=10n; 3 values from 8.2255 to 14.023 | pass | schematic |
-| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 1.648376 mV (at most 2.5) at tt, sigma of 30 samples | pass | schematic |
-| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.17917 us (at most 20) at ss_cold; 3 values from 0 to 0.17917 | pass | schematic |
+| buf_pm | buffer phase margin, unity-gain loop, reference pin load | >= 40 deg | 41.1102 deg (at least 40) at ss_cold cref=100p; 12 values from 41.11 to 88.112 | pass | extracted buffer, other blocks schematic |
+| buf_pm_pad | buffer phase margin with 1 nF on the analog test pad | >= 40 deg | 87.5723 deg (at least 40) at ss_cold cpad=1n cref=10n; 6 values from 87.572 to 103.92 | pass | extracted buffer, other blocks schematic |
+| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 11.3748 dB (at least 10) at ff_hot cref=20p; 12 values from 11.375 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 18.0734 dB (at least 10) at tt cpad=1n cref=20p; 6 values from 18.073 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_pm_stretch | stretch: buffer phase margin | >= 50 deg | 41.1102 deg (at least 50) at ss_cold cref=100p; 12 values from 41.11 to 88.112, 3 outside | stretch (gates nothing) | extracted buffer, other blocks schematic |
+| buf_pm_pad_stretch | stretch: buffer phase margin with 1 nF on the analog test pad | >= 50 deg | 87.5723 deg (at least 50) at ss_cold cpad=1n cref=10n; 6 values from 87.572 to 103.92 | stretch (gates nothing) | extracted buffer, other blocks schematic |
+| buf_settle_20p | 1% settling of a 200 mV step, worse of rising and falling, 20 pF | <= 1 us | 0.208632 us (at most 1) at ss_cold cref=20p; 3 values from 0.106 to 0.20863 | pass | extracted buffer, other blocks schematic |
+| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 14.5089 us (at most 20) at ff_hot cref=10n; 3 values from 9.474 to 14.509 | pass | extracted buffer, other blocks schematic |
+| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 1.90428 mV (at most 2.5) at tt, sigma of 30 samples | pass | extracted buffer, other blocks schematic |
+| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.17889 us (at most 20) at ss_cold; 3 values from 0 to 0.17889 | pass | extracted buffer, other blocks schematic |
 | cmp_noise | comparator input-referred noise, an estimate from .noise | <= 0.5 mV | 0.301971 mV (at most 0.5) at ff_hot; 3 values from 0.17056 to 0.30197 | pass | schematic |
-| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 0 LSB (at most 4) at tt cref=20p | pass | schematic |
-| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt cref=10n; 6 values from 0 to 1 | pass | schematic |
-| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.469187 LSB (at most 0.5) at ss_cold cref=20p; 3 values from 0.24237 to 0.46919 | pass | schematic |
-| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.556 uW (at most 200) at tt cref=20p | pass | schematic |
-| test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | schematic |
-| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 6 of 6 runs gave no value: at tt cref=20p, no line 'model_err_lsb = number' was printed (only: logic_view, tdone, b9, b8, b7, b6, b5, b4 and 18 more); see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | fail | schematic |
-| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | there is no [[bench]] named model yet | fail | schematic |
-| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | there is no [[bench]] named model yet | stretch (gates nothing) | schematic |
-| logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | there is no [[bench]] named logic yet | fail | schematic |
-| logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | there is no [[bench]] named logic yet | fail | schematic |
-| flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | there is no [[bench]] named flow yet | fail | schematic |
-| flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | schematic |
-| flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | schematic |
-| tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | schematic |
-| tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | schematic |
+| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 0 LSB (at most 4) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt cref=10n; 6 values from 0 to 1 | pass | extracted buffer, other blocks schematic |
+| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.472245 LSB (at most 0.5) at ss_cold cref=20p; 3 values from 0.25018 to 0.47225 | pass | extracted buffer, other blocks schematic |
+| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.608 uW (at most 200) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | extracted buffer, other blocks schematic |
+| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 6 of 6 runs gave no value: at tt cref=20p, no line 'model_err_lsb = number' was printed (only: logic_view, tdone, b9, b8, b7, b6, b5, b4 and 18 more); see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | fail | extracted buffer, other blocks schematic |
+| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | there is no [[bench]] named model yet | fail | no bench yet |
+| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | there is no [[bench]] named model yet | stretch (gates nothing) | no bench yet |
+| logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | there is no [[bench]] named logic yet | fail | no bench yet |
+| logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | there is no [[bench]] named logic yet | fail | no bench yet |
+| flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | there is no [[bench]] named flow yet | fail | no bench yet |
+| flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | no bench yet |
+| flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | no bench yet |
+| tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | extracted buffer, other blocks schematic |
+| tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | extracted buffer, other blocks schematic |
 | phases_order (own row) | end-of-sampling sequence PHI_TOP fall, PHI_IN fall, PHI_CM rise: smallest gap between successive edges | >= 0.1 ns | 0.544 ns (at least 0.1) at ff_hot; 3 values from 0.544 to 0.947 | pass | schematic |
 | phases_first_dac (own row) | PHI_CM rise to the first DAC step (EN8): at least one clock (DR-3) | >= 62.5 ns | 153.943 ns (at least 62.5) at ss_cold; 3 values from 153.94 to 155 | pass | schematic |
-| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.39693 % (at least -10, at most 10) at ss_cold cref=20p; 6 values from 0.021926 to 1.3969 | pass | schematic |
-| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | 1.1064 mV (at least -1.5, at most 1.5) at ff_hot; 3 values from -0.53772 to 1.1064 | pass | schematic |
+| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.51841 % (at least -10, at most 10) at ss_cold cref=20p; 6 values from -0.0025331 to 1.5184 | pass | extracted buffer, other blocks schematic |
+| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | 1.07802 mV (at least -1.5, at most 1.5) at ff_hot; 3 values from -0.4358 to 1.078 | pass | extracted buffer, other blocks schematic |
 | cmp_decision (own row) | comparator decision time at 0.8 mV (0.5 LSB), worse polarity | <= 20 ns | 1.7124 ns (at most 20) at ss_cold; 3 values from 0.69927 to 1.7124 | pass | schematic |
 | cmp_power (own row) | comparator power at 16 MHz strobes | <= 8 uW | 4.34482 uW (at most 8) at ff_hot; 3 values from 2.6947 to 4.3448 | pass | schematic |
-| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.37683 us (at most 10) at ss_cold cref=20p; 3 values from 2.3764 to 6.3768 | pass | schematic |
-| wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 43.0944 us (at most 100) at ff_hot cref=10n; 3 values from 14.384 to 43.094 | pass | schematic |
-| conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 3 LSB (at most 4) at ff_hot; 3 values from 0 to 3 | pass | schematic |
-| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 4 LSB (at most 4) at ff_hot vdd=1.08 | pass | schematic |
-| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.24025 mV (at most 2) at ff_hot; 3 values from 0.79893 to 1.2403 | pass | schematic |
-| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.25112 mV (at most 2) at ff_hot vdd=1.08 | pass | schematic |
+| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.38886 us (at most 10) at ss_cold cref=20p; 3 values from 2.3772 to 6.3889 | pass | extracted buffer, other blocks schematic |
+| wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 45.0428 us (at most 100) at ff_hot cref=10n; 3 values from 16 to 45.043 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 3 LSB (at most 4) at ff_hot; 3 values from 0 to 3 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 4 LSB (at most 4) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.22815 mV (at most 2) at ff_hot; 3 values from 0.81033 to 1.2282 | pass | extracted buffer, other blocks schematic |
+| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.24133 mV (at most 2) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
 | vcm_follower_kick (own row) | VCM's follower alone (cmbuf_kick): worst deviation at ten strobes after the plates' +0.24 pC kick at PHI_CM and the strobes' own kicks, as conv_fs takes them at the 0.5 V input common mode | <= 2 mV | 0.1452 mV (at most 2) at ff_hot; 3 values from 0.1365 to 0.1452 | pass | schematic |
 | vcmt_follower_kick (own row) | VCMT's follower alone (cmbuf_kick): VCMT at the sampling instant, 245 ns after the top plates come back with their bottoms on an input common mode 0.2 V higher, against VCMT before | >= -2 and <= 2 mV | -0.7394 mV (at least -2, at most 2) at ff_hot; 3 values from -0.7394 to -0.4818 | pass | schematic |
-| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.29786 mV (at most 2) at ss_cold; 3 values from 0.60285 to 1.2979 | pass | schematic |
+| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.30264 mV (at most 2) at ss_cold; 3 values from 0.60935 to 1.3026 | pass | extracted buffer, other blocks schematic |
 | sampler_ron (own row) | sampling path (input TG and the CDAC's IN switches): Ctot x (Ron_max - Ron_min) over 0-0.8 V (DR-4: tracking distortion near Nyquist) | <= 1 ns | 0.71008 ns (at most 1) at ss_cold; 3 values from 0.10549 to 0.71008 | pass | schematic |
 | cmp_offset_sigma (own row) | comparator input offset, sigma over 30 fixed-seed mismatch samples. Limit from the code-accuracy budget (architecture.md): the comparator's offset line is 1 LSB of the 4 LSB code error, and an untrimmed random offset must stay inside it at 3 sigma: sigma <= 1.5625 mV / 3 = 0.52 mV | <= 0.52 mV | 3.643947 mV (at most 0.52) at tt, sigma of 30 samples | fail | schematic |
+
+The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report build/signoff/sar_refbuf/report.json): SIGNOFF PASS.
+
+| check or row | result | source |
+|---|---|---|
+| drc | pass, 1 of 1 items passed | layout |
+| lvs | pass, 1 of 1 items passed | layout |
+| pex | pass, 1 of 1 items passed | layout |
+| faults | pass, 1 of 1 items passed | layout |
+| buf_pm_drawn | pass: 41.1109 deg (at least 40) at ss_cold cref=100p; 12 values from 41.111 to 88.112 | extracted core |
+| corners | pass: tt, ss_cold, ff_hot | extracted core |
+| sar_refbuf.area_um2 | 9317.7 | layout |
+| sar_refbuf.wiring_fF | 856.7 | layout |
 <!-- results:end -->
 
-The table above is the report of the last whole sign-off run, `.ci/run` on a fresh clone of commit
-ec87b37 with an empty HOME (CI wall time 2036 s on this 8-core machine; verdict SIGNOFF OPEN: every item
-that fails is on signoff/pending). Schematic figures from that run's logs
-(build/signoff/sar_adc/spec/*/*/run.log): conv8 max_err_lsb <= 1 at every corner with 20 pF and 10 nF;
-ref_err_lsb 0.385/0.47/0.24 with 20 pF and 0.36/0.44/0.21 with 10 nF (tt/ss_cold/ff_hot); power_uw 177.6 at tt (p_ref 149.7, p_ana 1.5, p_dig 26.3, the logic on kit-cell transistors); tconv 768 at tt and ss_cold, 766 at ff_hot;
-tmode code_on = code_off = 512 at every corner; tmode_rec (tt) recovered (code within 1 LSB, VREF within 0.5 LSB, for good) 5.97 us after the route switched on with the pad at 0 V, 11.97 us with it at VDD; buf_sysoff +0.93 mV (tt), -0.54 mV (ss_cold), +1.11 mV (ff_hot); conv_fs (full scale at the 0.3 and 0.5 V common mode) worst code error 0/0/3 LSB, 4 LSB at ff_hot with 1.08 V; VCM within 0.80/1.15/1.24 mV and 1.25 mV of VREF/2 at every sampling instant and strobe, VCMT within 0.60/1.30/0.83 mV and 0.51 mV.
+The tables above are the reports of the last whole sign-off run, `.ci/run` on a fresh clone of commit
+2e3c06d with an empty HOME (CI wall time 2164 s on this 8-core machine; signoff/sar_adc.toml SIGNOFF OPEN:
+every item that fails is on signoff/pending; signoff/sar_refbuf.toml SIGNOFF PASS). Figures from that
+run's logs (build/signoff/sar_adc/spec/*/*/run.log; the buffer extracted, the other blocks schematic):
+conv8 max_err_lsb <= 1 at every corner with 20 pF and 10 nF; ref_err_lsb 0.39/0.47/0.25 with 20 pF and
+0.37/0.44/0.22 with 10 nF (tt/ss_cold/ff_hot); power_uw 177.6 at tt (p_ref 149.8, p_ana 1.5, p_dig 26.3, the
+logic on kit-cell transistors); tconv 768 at tt and ss_cold, 766 at ff_hot; tmode code_on = code_off at
+every corner; tmode_rec (tt) recovered (code within 1 LSB, VREF within 0.5 LSB, for good) 5.97 us after
+the route switched on with the pad at 0 V, 11.97 us with it at VDD; buf_sysoff +0.84 mV (tt), -0.44 mV
+(ss_cold), +1.08 mV (ff_hot); conv_fs (full scale at the 0.3 and 0.5 V common mode) worst code error
+0/0/3 LSB, 4 LSB at ff_hot with 1.08 V; VCM within 0.81/1.15/1.23 mV and 1.24 mV of VREF/2 at every
+sampling instant and strobe, VCMT within 0.61/1.30/0.80 mV and 0.50 mV. The comparator, phases, sampler
+and common-mode follower rows hold no buffer and are schematic only.
 The crossings of the specification's ranges (`make crossings`, outside CI) are in doc/crossings.md; the
-four runs that miss a row there are listed on signoff/pending (keys crossing_*).
+runs that miss a row there are listed on signoff/pending (keys crossing_*).
 
 ## The drawn buffer core
 
@@ -132,8 +152,8 @@ it on the core in `make test`, and its cases are in tests/test_rules.py. The pla
 
 ## Run times (DR-13)
 
-Every bench prints wall_s. In the sign-off run above (up to eight ngspice runs at once): conv8 (eight conversions, 16.15 us simulated) 1914 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and trtol 10: doc/failures.md 43), 1011-1034 s in the five RTL-view runs; tmode_rec (twelve conversions with the 1 nF pad) 1415 and 1424 s; conv_fs (four conversions) 482-505 s; tmode 242-279 s; tconv (one conversion) 125-130 s. conv8 at tt with 20 pF is the long pole; tmode_rec's row comes first among the own rows so that its runs start within the first ten minutes (the sign-off starts runs in the order in which rows first name their benches). The whole
-CI takes 34 minutes and misses the plan's 30 (DR-13; signoff/pending, ci_time). doc/failures.md 26 has the counts
+Every bench prints wall_s. In the sign-off run above (up to eight ngspice runs at once): conv8 (eight conversions, 16.15 us simulated) 2083 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and trtol 10: doc/failures.md 43), 1030-1081 s in the five RTL-view runs; tmode_rec (twelve conversions with the 1 nF pad) 1466 and 1473 s; conv_fs (four conversions) 484-551 s; tmode 255-284 s; tconv (one conversion) 129-134 s. The extracted core made conv8 at tt 9 % slower than the schematic did (1914 s in the run of ec87b37). conv8 at tt with 20 pF is the long pole; tmode_rec's row comes first among the own rows so that its runs start within the first ten minutes (the sign-off starts runs in the order in which rows first name their benches). The whole
+CI takes 36 minutes and misses the plan's 30 (DR-13; signoff/pending, ci_time). doc/failures.md 26 has the counts
 behind the choice of logic view and solver.
 
 ## Set-up

@@ -378,3 +378,9 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     The same tries showed the logic lines' trunks under Cfly's bottom plate (cfb) kicking VREF at each
     TRK edge (wake's 20 pF ready time 38.4 us at every corner): their trunks now stand left of the rows,
     where no MIM lies, and the script refuses a logic trunk under any plate that is not VSS.
+49. **make size stopped the CI** (fresh-clone `.ci/run` of 19b474a, exit 2 before the tests): make size
+    runs buf_loop on the schematic beside its nodal prediction, and `signoff sim` exits 1 when a row
+    misses; without the drawn wiring on v1 and with Cp1 at 14.5 um, the schematic's 20 pF gain margin
+    is 8.5 dB at tt (8.1 at ff_hot). Fix (sizing/size.py): a missed row's exit is read as figures (each
+    run's log must still print its margins), and make size prints buf_loop on the extracted core beside
+    the schematic's; `make buf-sweep` simulates the extracted core.
