@@ -16,7 +16,8 @@
 * left M10 at its quiescent current: doc/failures.md 36). VREF carries no reference load while TRK
 * is high. With TRK held high and RST_N high (clock stopped while tracking) Cbat floats and M10's
 * gate rides on leakage: at ss_cold the .op then has VREF at 0.25 V (buf_loop --at trk=1 finds no
-* unity crossing); tt and ff_hot keep 20 pF PM 58.0/57.7 deg, GM 15.2/11.6 dB. The macro's reset
+* unity crossing); on the extracted core tt and ff_hot give 20 pF PM 61.6/59.3 deg, GM 12.3/9.4 dB
+* (signoff sim on the tree of a62e835; signoff/pending refbuf_idle_tracking). The macro's reset
 * (RST_N low, Msw) or a running clock defines the state. TRK is inverted by a minimum inverter (Mti).
 *
 * First stage: NMOS pair M1/M2 (tail Mb8) folded into PMOS sources M3/M4 and PMOS cascodes M5/M6,
@@ -29,7 +30,7 @@
 * (class AB, paper Section III-A).
 *
 * Sizing (chosen from buf_loop and buf_kick runs at the three corners, doc/failures.md 34): at tt
-* Gm1 163 uS, Gmb 242 uS (Gmb/Gm1 1.5, DR-10), Rb 12.8 kohm (GmbRb 3.1), Cb 0.98 pF, A1 19. The 20 pF
+* Gm1 162 uS, Gmb 243 uS (Gmb/Gm1 1.5, DR-10), Rb 12.8 kohm (GmbRb 3.1), Cb 0.98 pF, A1 19.5. The 20 pF
 * recovery (R-2) asks for a fast local loop: few mirror fingers (small Cpb) and twice the first cut's
 * bias; at 20 pF the local loop's unity gain nears the multiplier's own poles (eq. (2), (3)), so Cp1 is
 * raised by a MIM on v1 (the remedy of Section II-B: 0.32 pF, plus the drawn core's 0.13 pF of v1 wiring
@@ -41,8 +42,9 @@
 * document's (5)/(8) read 35.1/36.3/38.0 deg and (10)/(11) 38.1/33.9/40.1 deg (asymptotes that meet
 * where this minimum lies, failures 35). DR-11's ratio A1 Cp1/((GmbRb-1)Cb) is 5.1/6.0/4.8 on the
 * schematic (target <= 2.8): not met, the extracted core's minimum meets 40 deg. 20 pF decay rate at
-* ss_cold 33 Mrad/s (budget 22). 10 nF bandwidth identity: 140/105/129 kHz; the 10 nF step rides on
-* the class-AB peak (buf_step: 316/458/233 uA sourced, 622/612/547 uA sunk). No v1 clamp is in
+* ss_cold 69.6 Mrad/s (budget 22). 10 nF bandwidth identity: 139/105/128 kHz (make size in the
+* sign-off run of 2e3c06d); the 10 nF step rides on the class-AB peak (buf_step on the extracted core,
+* same run: 306/444/227 uA sourced, 628/618/548 uA sunk). No v1 clamp is in
 * this cell (the three clamp attempts, failures 27, were not kept): the refresh restores Cbat
 * after MR has discharged it, so make size carries none.
 * Gate leakage: the kit models gate tunnelling; 1-50 pA flow into M10's 30 um gate from its source.
@@ -80,7 +82,7 @@
 .subckt sar_refbuf VDD VSS INP INN OUT IBIAS RST_N TRK
 * ---- bias distribution: NMOS sinks are 2/2 um units of IBIAS (2.6 uA at tt) ----
 XMb1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ input diode: IBIAS from sar_bias, 2.6 uA at tt (unit of all NMOS sinks)
-XMb8_1 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ tail 15.7 uA at tt (6 units): Gm1 163 uS, Gmb/Gm1 1.5 (DR-10: <= 2)
+XMb8_1 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ tail 15.7 uA at tt (6 units): Gm1 162 uS, Gmb/Gm1 1.5 (DR-10: <= 2)
 XMb8_2 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 2 of 6)
 XMb8_3 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 3 of 6)
 XMb8_4 ntail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (finger 4 of 6)

@@ -77,7 +77,7 @@ benches at one corner.
      - Buffer offset: mirror mismatch times Gmb/Gm1.
      - high
      - Offset sum as a constraint; Gmb/Gm1 about 2, M7/M8 in weak inversion, 100 um2 mirror.
-     - buf_offset, 30 fixed-seed samples at tt (locked buf_offset_sigma). Shown: sigma 1.90 mV over 30 fixed-seed samples at tt (sign-off run of 2e3c06d, extracted buffer; 1.65 mV on the schematic with three 8/2 um pair fingers a side, sign-off run of 563b200).
+     - buf_offset, 30 fixed-seed samples at tt (locked buf_offset_sigma). Shown: sigma 1.90 mV over 30 fixed-seed samples at tt (sign-off run of 2e3c06d, extracted buffer; the schematic with the same devices 1.42 mV over the same seeds, signoff sim --schematic on the tree of a62e835; 1.65 mV on the schematic with three 8/2 um pair fingers a side, sign-off run of 563b200).
    * - DR-11
      - Minimum phase margin and the recovery budget.
      - high
@@ -161,7 +161,7 @@ benches at one corner.
      - A 10 nF bandwidth of 0.15 MHz is out of reach within the stability budget.
      - high
      - Target dropped; the 10 nF step rides on the class-AB peak current and a linear tail.
-     - make size prints the bandwidth identity at each corner; buf_settle_10n. make size prints the identity: 140/105/129 kHz at 10 nF; buf_settle_10n met on the class-AB peak (sign-off run of 563b200).
+     - make size prints the bandwidth identity at each corner; buf_settle_10n. make size prints the identity: 139/105/128 kHz at 10 nF; buf_settle_10n met on the class-AB peak, worst 14.5 us at ff_hot (sign-off run of 2e3c06d, extracted buffer).
    * - RV2-3
      - PM alone does not set the 20 pF residue at the strobe.
      - medium

@@ -110,7 +110,10 @@ the route switched on with the pad at 0 V, 11.97 us with it at VDD; buf_sysoff +
 (ss_cold), +1.08 mV (ff_hot); conv_fs (full scale at the 0.3 and 0.5 V common mode) worst code error
 0/0/3 LSB, 4 LSB at ff_hot with 1.08 V; VCM within 0.81/1.15/1.23 mV and 1.24 mV of VREF/2 at every
 sampling instant and strobe, VCMT within 0.61/1.30/0.80 mV and 0.50 mV. The comparator, phases, sampler
-and common-mode follower rows hold no buffer and are schematic only.
+and common-mode follower rows hold no buffer and are schematic only. The specification asks for the
+buffer's offset sigma from a schematic mismatch run; the sign-off runs buf_offset on the extracted core
+(1.90 mV above); the schematic with the same devices gives 1.42 mV over the same 30 fixed seeds
+(`signoff sim signoff/sar_adc.toml buf_offset --schematic --samples 30`, tree of a62e835).
 The crossings of the specification's ranges (`make crossings`, outside CI) are in doc/crossings.md; the
 runs that miss a row there are listed on signoff/pending (keys crossing_*).
 
@@ -170,9 +173,10 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
     make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers, the own rules
                      # script's cases and the script on the drawn core
     make size        # the buffer's design figures from an .op of circuits/sar_refbuf.sp at each corner, the
-                     # reference document's equations, the circuit's nodal PM prediction beside buf_loop
-    make buf-sweep   # outside CI: buf_loop at 14 loads, 20 pF-15 nF, three corners, against make size's
-                     # prediction: doc/buf_pm_vs_load.md and .png
+                     # reference document's equations, the circuit's nodal PM prediction beside buf_loop on
+                     # the schematic (no wiring) and on the extracted core
+    make buf-sweep   # outside CI: buf_loop on the extracted core at 14 loads, 20 pF-15 nF, three corners,
+                     # against make size's prediction: doc/buf_pm_vs_load.md and .png
     make crossings   # outside CI: each block's shortest bench at the four crossings: doc/crossings.md
     make results     # rewrites the table above from the last sign-off report
 

@@ -344,24 +344,30 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     Metal2 at the vias as wide as the 0.26 um verticals; well ties in the middle of both PMOS rows (A B A
     B A B | tie | B A B A B A in the M10 row, so both centroids stay on the tie); the top plate widened
     to 0.8 um past the MIM and the tab run along its edge. Later edits met M4.d (a 0.31 um Metal4 landing
-    alone, 0.096 um2; drops are now at least 0.4 um long) and Slt.c.M4 (a Metal4 shield over 30 um wide;
-    now strips of at most 20 um).
+    alone, 0.096 um2; drops are now at least 0.4 um long), Slt.c.M4 (a Metal4 shield over 30 um wide;
+    now strips of at most 20 um) and M3.b (two 0.31 um via landings 0.07 um apart on a 0.30 um track left
+    5 nm notches; tracks and trunks are now as wide as a landing, 0.31 um).
 45. **LVS: three ports unmatched** (INP, INN, RST_N): a net with one track and a port got a trunk only
     one via long, and its pin label 0.2 um below the via sat on no metal, so Magic named the net
     after a position. Fix: every trunk at least 2 um long with its label on it. Also found by the own
     LU.b script (rules/own_rules.drc), not by the kit's deck: the middle fingers of the mirror row and
     of the input pair's row reached 20.7 um from the end ties (the kit marks an N+ area only when all
-    of it is out of reach). Fix: a substrate tie in the middle of each, centroids kept on it.
+    of it is out of reach). Fix: a substrate tie in the middle of each, centroids kept on it. Later,
+    with the MIMs over the rows: VSS and OUT shorted, since the two MIM columns' drop slots met at one x
+    with 9 um between the columns (Cp1's VSS drop on Cb's OUT drop). Fix: 10.5 um, room for eight drops
+    0.9 um apart. In the same round the script's own error (a shield with no VSS track to tie to) left
+    the old GDS in place, because KLayout exits 0 on SystemExit; it now raises RuntimeError (exit 1).
 46. **Phase margin lost to the wiring** (buf_loop on the extracted core, first layout: 40.2/36.9/41.6
     deg at 100 pF, tt/ss_cold/ff_hot, against 44.9/41.3/46.3 on the schematic with the same sizes):
     the first drawn core had 50-100 fF on v1, vb, g and ng10 (tracks 0.4 um apart and trunks 0.5 um apart,
     all to the block's top; 19 fF between v1 and vb, M8's gate and drain). Zeroing all wiring
     capacitance in the extracted deck gave back 41.9 deg at ss_cold 100 pF; v1 alone 1.9 deg, ng10
-    1.25, vb 1.1. Fix: tracks 1.0 um and trunks 1.3 um apart, trunks only as long as their vias, the
+    1.25, vb 1.1. Fix: tracks 1.0 um and trunks 1.2 um apart, trunks only as long as their vias, the
     loop's high-impedance nets each between quiet ones (v1 to vb 1.5 fF), Metal4 shields on VSS under
     the MIMs' bottom plates (the v1, cfb and OUT plates over the rows), and Cp1 from 20 to 14.5 um a
     side, since v1's wiring to VSS now does part of its work (at 18 um the shielded core gave 37.7 deg at
-    ss_cold 100 pF; 16: 39.7; 15: 40.7; 14: 41.7 deg with the 20 pF gain margin at ff_hot 11.1 dB).
+    ss_cold 100 pF; 16: 39.7; 15: 40.7; 14: 41.7 deg with the 20 pF gain margin at ff_hot 11.1 dB; as
+    built, 14.5 um: 41.1 deg and 11.4 dB in the sign-off run of 2e3c06d).
     The first layout also missed buf_settle_20p in buf_step (4.77 us at tt, 20 pF: entry 47).
 47. **VREF kicked 2.1 mV at every TRK edge** (buf_step on the first extracted core, tt, 20 pF: 4.77 us
     against 1 us; ff_hot the same): the TRK and trkb tracks ran beside nb3 (9.4 fF), vq and cft, so each
