@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF_CFG = signoff/sar_adc.toml
 CORNER ?= tt
 
-.PHONY: all test signoff conv conv8 pending clean results layout layout-png
+.PHONY: all test signoff conv conv8 pending clean results layout layout-png datasheet
 all: rtl layout
 
 # The reference buffer's core drawn from the kit's PCells (layout/sar_refbuf.py, a few seconds):
@@ -38,6 +38,16 @@ conv: rtl
 	    '{f[$$1]=$$2} END {printf "%10s %6d %6d %8d %8.0f\n", f["vin_v"], f["code"], f["ideal"], f["err_lsb"], f["wall_s"]}'; fi; \
 	  i=$$((i+1)); done; exit $$bad
 
+# Outside CI: a coherent sine near Nyquist on transistors at tt (benches/conv_sine.sp, RTL view, 20 pF):
+# 64 conversions holding 31 cycles at -0.5 dBFS, run as eight segments of eight conversions, JOBS at a
+# time, one core each (1230-1650 s a segment in make sine-tt on tree a72776d, seven at once). Writes
+# build/sine/codes.csv and prints SNDR, SFDR and ENOB from model/measure.py; a failed run or a missing
+# code fails the target.
+JOBS ?= 8
+.PHONY: sine-tt
+sine-tt: rtl layout
+	$(PYTHON) benches/conv_sine.py --jobs $(JOBS) --corner tt --config $(SIGNOFF_CFG) --out build/sine
+
 # Convert the eight levels (conv8) at CORNER with 20 pF and print the codes. At tt this is the run with
 # the logic on kit-cell transistors (the power row's): about 32 minutes (1914 s in the fresh-clone CI of ec87b37).
 conv8: rtl
@@ -56,9 +66,21 @@ pending:
 clean:
 	rm -rf build
 
-# Rewrite the README's table of results from the last sign-off report.
+# Rewrite the README's and the datasheet's tables of results from the last sign-off report.
 results:
 	$(PYTHON) doc/results_table.py
+
+# The datasheet's plots (doc/ds_*.png) from the last sign-off run's folders (doc/datasheet.py).
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py
+
+# sar_ctrl through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME) to the routed block, then its setup
+# slack at the slow and hold slack at the fast Liberty, and the routing and DRC violations (flow/run.py,
+# the sign-off's bench "flow"; about a minute on two threads; outputs in build/flow).
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
 # (crossings/crossings.toml); writes doc/crossings.md.

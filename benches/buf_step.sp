@@ -16,7 +16,8 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 * the supply current at the end minus iq0 (both at VREF = 0.7 V, so the change is M10's and M9's
 * shoot-through) and iq_change_pct the same in per cent of iq0; m10_iq_ua = M10's quiescent current
 * after the steps = its bias (4 x IBIAS, the Mb7 units) + iq_change_ua; isrc_pk_ua and
-* isnk_pk_ua = the peak currents into and out of cref (class-AB peaks). Hand-written.
+* isnk_pk_ua = the peak currents into and out of cref (class-AB peaks). Writes step.txt (time, VREF_IN,
+* VREF) for the datasheet's plot. Hand-written.
 .param cref=20p trk_train=1
 .param tw={cref > 1.1n ? 80u : 5u}
 .option gmin=1e-15
@@ -114,6 +115,10 @@ echo "iq_change_ua = $&iq_change_ua"
 echo "iq_change_pct = $&iq_change_pct"
 echo "isrc_pk_ua = $&isrc_pk_ua"
 echo "isnk_pk_ua = $&isnk_pk_ua"
+* the step response for the datasheet's plot (doc/datasheet.py): time, VREF_IN, VREF
+set wr_singlescale
+wrdata step.txt v(inp) v(out)
+unset wr_singlescale
 shell sh $ROOT/benches/wall.sh stop
 .endc
 .end

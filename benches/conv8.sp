@@ -12,7 +12,9 @@ conv8: the whole converter on transistors, eight DC levels from 5 % to 95 % of r
 *                only in the run with logic_view = 1
 *   p_ref_uw (buffer, bias, string), p_ana_uw (comparator, sampler drivers, test route),
 *   p_dig_uw (SAR logic, phases, CDAC drivers; the CDAC's reference charge comes through the buffer,
-*   so it is in p_ref_uw), code0, code7, wall_s
+*   so it is in p_ref_uw), code0 .. code7, wall_s
+*   model_err_lsb comes from the post script (model/agree.py): the model's codes for the same eight
+*   inputs at this run's corner and load, against code0 .. code7
 .param cref=20p cpad=0 tconv=0
 * Logic view (inc/sar_ctrl_view.sp): kit-cell transistors for the run that the power row judges (the
 * locked typical corner, known here by its 1.2 V supply, with 20 pF); the RTL in d_cosim elsewhere.
@@ -64,10 +66,22 @@ let ideal = floor(vds / (1.6/1024)) + 512
 let err = abs(codes - ideal)
 let max_err_lsb = vecmax(err)
 print codes ideal err
-* $& takes a vector's name, not an indexed element
+* $& takes a vector's name, not an indexed element; every code is printed (the model's post reads them)
 let code0 = codes[0]
+let code1 = codes[1]
+let code2 = codes[2]
+let code3 = codes[3]
+let code4 = codes[4]
+let code5 = codes[5]
+let code6 = codes[6]
 let code7 = codes[7]
 echo "code0 = $&code0"
+echo "code1 = $&code1"
+echo "code2 = $&code2"
+echo "code3 = $&code3"
+echo "code4 = $&code4"
+echo "code5 = $&code5"
+echo "code6 = $&code6"
 echo "code7 = $&code7"
 * ---- reference error at the strobes: all ten of each conversion (CLKC rising), eight conversions ----
 let vref0 = v(vref)[0]

@@ -43,7 +43,13 @@ benches at one corner.
      - Tracking distortion from the TG's Ron(V) near Nyquist, seen by no row.
      - medium
      - Budget Ctot x dRon(V) <= 1 ns at every corner.
-     - sampler_ron bench, own row at every corner. Shown: Ctot x dRon 0.22/0.71/0.11 ns at tt/ss_cold/ff_hot (sign-off run of 563b200).
+     - sampler_ron bench, own row at every corner; the model's SNDR near Nyquist (locked row sndr), whose
+       tracking lag takes Ron(V) from sampler_ron's sweep at the same corner; make sine-tt (transistors,
+       outside CI). Shown: Ctot x dRon 0.22/0.71/0.11 ns at tt/ss_cold/ff_hot (sign-off run of 563b200);
+       model.sndr_db 59.34/59.88/58.77 dB at tt/ss_cold/ff_hot, worst of 16 parts and both loads, 245 kHz
+       (fresh-clone CI of 38d398f, model); the transistor sine record at tt, 242 kHz, 64 conversions:
+       SNDR 60.10 dB, its codes within 1 code of the model's nominal codes sample by sample (make sine-tt
+       on tree a72776d, doc/datasheet.md).
    * - DR-5
      - Dead band of minimum-length TGs, CM switch and comparator at ss_cold.
      - high
@@ -88,12 +94,12 @@ benches at one corner.
      - The power row cannot see the logic while it runs in d_cosim.
      - medium
      - conv8 at tt with 20 pF has the synthesised logic on kit-cell transistors.
-     - conv8.power_uw (locked power row) with its split. Shown: power 177.6 uW at tt with 20 pF (VDDR 149.8, VDDA 1.5, VDDD 26.3 uW; sign-off run of 2e3c06d, extracted buffer); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry (signoff/pending: budget_power).
+     - conv8.power_uw (locked power row) with its split. Shown: power 177.6 uW at tt with 20 pF (VDDR 149.8, VDDA 1.5, VDDD 26.3 uW; sign-off runs of 2e3c06d and 38d398f, extracted buffer; doc/ds_power.png); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry (signoff/pending: budget_power).
    * - DR-13
      - CI time: converter runs with no time line.
      - medium
      - Logic view chosen per run (RTL in d_cosim except the power run); short converter decks.
-     - every bench prints wall_s; README's run times. The fresh-clone CI of 2e3c06d took 2164 s, conv8 at tt with the logic on transistors and the extracted buffer 2083 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the plan's 30 minutes is missed and is on signoff/pending (ci_time).
+     - every bench prints wall_s; README's run times. The fresh-clone CI of 38d398f took 2495 s (the model, logic and flow benches, conv8's agreement post and two more planted faults added since the 2164 s of 2e3c06d), conv8 at tt with the logic on transistors and the extracted buffer 1943 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the plan's 30 minutes is missed and is on signoff/pending (ci_time).
    * - DR-14
      - Class-AB headroom budgeted at 0.8 V, not at the step's 0.9 V top.
      - medium

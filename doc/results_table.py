@@ -28,6 +28,14 @@ def bench_decks():
     return {b["name"]: ROOT / b["deck"] for b in config.get("bench", []) if "deck" in b}
 
 
+# The command benches' sources (they run no deck of their own that names a block)
+COMMAND_SOURCES = {
+    "model": "model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic",
+    "logic": "RTL and synthesised kit-cell netlist (Icarus)",
+    "flow": "OpenROAD flow: routed sar_ctrl, OpenRCX parasitics",
+}
+
+
 def holds_buffer(deck, seen=None):
     """True if the deck's netlist, its .include files resolved (relative to the file or $ROOT), has an
     instance line whose subcircuit is sar_refbuf."""
@@ -49,6 +57,11 @@ def holds_buffer(deck, seen=None):
 
 def source(row, decks):
     bench = row["figure"].split(".")[0]
+    if row["figure"].endswith(".model_err_lsb"):
+        return ("model (conv8's post: block runs at the run's corner and load) against transistors "
+                "(extracted buffer, other blocks schematic)")
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     if bench not in decks:
         return "no bench yet"
     return "extracted buffer, other blocks schematic" if holds_buffer(decks[bench]) else "schematic"
@@ -69,8 +82,10 @@ def table(report):
         "extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic "
         "(hand-written SPICE with junction areas and estimated wire loads); the other figures come from "
         "schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt "
-        "with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. No model figure "
-        "exists yet. 'open' rows are on signoff/pending.",
+        "with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. The model rows "
+        "come from the Python model (model/) with parameters from block runs at the same corner (the "
+        "buffer extracted); model_agree compares its codes with conv8's transistor codes at each run's "
+        "corner and load. 'open' rows are on signoff/pending.",
         "",
         "| row | what | limit | worst figure, where | status | source |",
         "|---|---|---|---|---|---|",
@@ -112,6 +127,64 @@ def core_table(report):
     return "\n".join(lines)
 
 
+MODEL_FIGS = [("sndr_db", "SNDR, worst part and load (dB)"), ("sndr_20p_db", "SNDR 20 pF (dB)"),
+              ("sndr_10n_db", "SNDR 10 nF (dB)"), ("sndr_median_db", "SNDR median part (dB)"),
+              ("sfdr_db", "SFDR, worst part (dB)"), ("enob", "ENOB, worst"), ("dnl_lsb", "DNL, largest magnitude (LSB)"),
+              ("inl_lsb", "INL end-point, largest magnitude (LSB)"), ("missing_codes", "missing codes"),
+              ("model_cmp_noise_mv", "comparator noise (mV rms, .noise estimate)"),
+              ("model_cmp_offset_mv", "comparator offset, nominal (mV)"),
+              ("model_ref_noise_uv_20p", "VREF noise 20 pF (uV rms, .noise estimate)"),
+              ("model_ref_noise_uv_10n", "VREF noise 10 nF (uV rms, .noise estimate)"),
+              ("model_vref_run_v_20p", "VREF running, 20 pF (V)"), ("model_cx_ff", "top plate Cx (fF)"),
+              ("model_cp_top_ff", "top-plate parasitic (fF)"), ("model_c_unit_ff", "CDAC unit (fF)"),
+              ("model_ron_min_ohm", "sampling path Ron min (ohm)"),
+              ("model_ron_max_ohm", "sampling path Ron max (ohm)"),
+              ("model_rtop_ohm", "top-plate switch, tracking (ohm)"),
+              ("model_leak_m45_mv_us", "top-plate drift at VCMT-0.45 V (mV/us)")]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def command_figures(log):
+    """The 'name = number' lines of a bench's log (a command's or a deck's run.log)."""
+    out = {}
+    for line in log.read_text(errors="replace").splitlines():
+        m = re.match(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$", line.strip())
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def model_table(spec_dir):
+    """The model bench's figures at each corner (its command.log in the sign-off's run folder)."""
+    figs = {}
+    for c in CORNERS:
+        log = spec_dir / "model" / c / "command.log"
+        if not log.is_file():
+            sys.exit(f"results_table: no model run at {log}")
+        figs[c] = command_figures(log)
+    lines = ["Model bench `model` in the same sign-off run (model/bench.py: 16 parts with CDAC mismatch, kT/C, "
+             "comparator and reference noise, fixed seeds; a 4096-point coherent sine at -0.5 dBFS near "
+             "Nyquist and a 16-hit ramp; parameters from block runs at the corner):", "",
+             "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for key, what in MODEL_FIGS:
+        vals = [figs[c].get(key) for c in CORNERS]
+        if any(v is None for v in vals):
+            sys.exit(f"results_table: the model run lacks {key}")
+        fmt = "{:.5f}" if key.startswith("model_vref_run") else "{:.4g}"
+        lines.append(f"| {what} | " + " | ".join(fmt.format(v) for v in vals) + " |")
+    return "\n".join(lines)
+
+
+def replace_block(path, name, body):
+    text = path.read_text()
+    begin, end = f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
+    if begin not in text or end not in text:
+        sys.exit(f"results_table: {path.name} lacks the {name} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{begin}\n{body}\n{end}{tail}")
+
+
 def main(argv):
     path = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/sar_adc/report.json"
     if not path.is_file():
@@ -119,20 +192,16 @@ def main(argv):
     report = json.loads(path.read_text())
     if "spec" not in report.get("checks", {}):
         sys.exit(f"results_table: {path} has no spec check")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    begin, end = "<!-- results:begin -->", "<!-- results:end -->"
-    if begin not in text or end not in text:
-        sys.exit("results_table: README.md lacks the results markers")
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
     body = table(report)
     core = ROOT / "build/signoff/sar_refbuf/report.json"
     if not core.is_file():
         sys.exit(f"results_table: no report at {core}: run `signoff run signoff/sar_refbuf.toml` first")
     body += "\n" + core_table(json.loads(core.read_text()))
-    readme.write_text(f"{head}{begin}\n{body}\n{end}{tail}")
-    print(f"README.md table written from {path}")
+    mtab = model_table(path.parent / "spec")
+    for doc in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
+        replace_block(doc, "results", body)
+        replace_block(doc, "model", mtab)
+        print(f"{doc.relative_to(ROOT)}: tables written from {path}")
 
 
 if __name__ == "__main__":

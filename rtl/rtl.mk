@@ -6,7 +6,7 @@ RTL_LIB    = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_SPICE  = $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL_SRC    = rtl/sar_ctrl.sv
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test logic
 rtl: $(RTL_BUILD)/sar_ctrl.vvp $(RTL_BUILD)/sar_ctrl_syn.v $(RTL_BUILD)/sar_ctrl_gates.sp
 
 $(RTL_BUILD):
@@ -24,6 +24,11 @@ $(RTL_BUILD)/sar_ctrl_syn.v: $(RTL_SRC) rtl/sar_ctrl_syn.tcl | $(RTL_BUILD)
 $(RTL_BUILD)/sar_ctrl_gates.sp: $(RTL_BUILD)/sar_ctrl_syn.v rtl/gates2spice.py
 	$(PYTHON) rtl/gates2spice.py $< $(RTL_SPICE) $@
 
-# the self-checking Icarus bench alone (RTL and gate level)
+# the logic bench (sign-off bench logic): the self-checking bench and the reset test on the RTL and
+# on the gate netlist, a few seconds; logs in build/logic
+logic: rtl
+	$(PYTHON) rtl/logic_bench.py
+
+# the logic bench's tests, the planted logic fault and gates2spice's tests
 rtl-test: rtl
 	$(PYTHON) -m pytest -q tests/test_rtl.py

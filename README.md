@@ -10,7 +10,11 @@ tracks, so that the reference pin stays stable from 20 pF to 10 nF and with a 1 
 test pad. The blocks are hand-written SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control
 is SystemVerilog synthesised onto the kit's cells. The buffer's core is drawn (layout/sar_refbuf.py, from the
 kit's PCells), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted
-netlist; the other blocks are schematics.
+netlist; the other blocks are schematics. A Python model of the conversion (model/) takes its parameters
+from block simulations at each corner (the buffer extracted) and gives the SNDR near Nyquist and the
+linearity; its codes are compared with the transistor codes of every eight-level run. The SAR control has a
+self-checking bench and a reset test in Icarus (RTL and the synthesised netlist) and goes through the kit's
+stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -36,7 +40,7 @@ largest steps and 94 ns after the four smallest (rtl/TIMING.md has the diagram).
 ## Results
 
 <!-- results:begin -->
-Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. No model figure exists yet. 'open' rows are on signoff/pending.
+Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. The model rows come from the Python model (model/) with parameters from block runs at the same corner (the buffer extracted); model_agree compares its codes with conv8's transistor codes at each run's corner and load. 'open' rows are on signoff/pending.
 
 | row | what | limit | worst figure, where | status | source |
 |---|---|---|---|---|---|
@@ -56,14 +60,14 @@ Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run sig
 | ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.472245 LSB (at most 0.5) at ss_cold cref=20p; 3 values from 0.25018 to 0.47225 | pass | extracted buffer, other blocks schematic |
 | power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.608 uW (at most 200) at tt cref=20p | pass | extracted buffer, other blocks schematic |
 | test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | extracted buffer, other blocks schematic |
-| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 6 of 6 runs gave no value: at tt cref=20p, no line 'model_err_lsb = number' was printed (only: logic_view, tdone, b9, b8, b7, b6, b5, b4 and 18 more); see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | fail | extracted buffer, other blocks schematic |
-| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | there is no [[bench]] named model yet | fail | no bench yet |
-| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | there is no [[bench]] named model yet | stretch (gates nothing) | no bench yet |
-| logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | there is no [[bench]] named logic yet | fail | no bench yet |
-| logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | there is no [[bench]] named logic yet | fail | no bench yet |
-| flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | there is no [[bench]] named flow yet | fail | no bench yet |
-| flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | no bench yet |
-| flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | there is no [[bench]] named flow yet | fail | no bench yet |
+| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 1 LSB (at most 1) at tt cref=20p; 6 values from 1 to 1 | pass | model (conv8's post: block runs at the run's corner and load) against transistors (extracted buffer, other blocks schematic) |
+| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | 58.766 dB (at least 56) at ff_hot; 3 values from 58.766 to 59.879 | pass | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | 58.766 dB (at least 59) at ff_hot; 3 values from 58.766 to 59.879, 1 outside | stretch (gates nothing) | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
+| logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
+| flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | 0 (at most 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
+| flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | 9.1365 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
+| flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | 0.1321 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | extracted buffer, other blocks schematic |
 | tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | extracted buffer, other blocks schematic |
 | phases_order (own row) | end-of-sampling sequence PHI_TOP fall, PHI_IN fall, PHI_CM rise: smallest gap between successive edges | >= 0.1 ns | 0.544 ns (at least 0.1) at ff_hot; 3 values from 0.544 to 0.947 | pass | schematic |
@@ -98,22 +102,65 @@ The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report build/s
 | sar_refbuf.wiring_fF | 856.7 | layout |
 <!-- results:end -->
 
+<!-- model:begin -->
+Model bench `model` in the same sign-off run (model/bench.py: 16 parts with CDAC mismatch, kT/C, comparator and reference noise, fixed seeds; a 4096-point coherent sine at -0.5 dBFS near Nyquist and a 16-hit ramp; parameters from block runs at the corner):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, worst part and load (dB) | 59.34 | 59.88 | 58.77 |
+| SNDR 20 pF (dB) | 59.34 | 59.88 | 58.77 |
+| SNDR 10 nF (dB) | 59.5 | 59.96 | 58.92 |
+| SNDR median part (dB) | 59.81 | 60.34 | 59.25 |
+| SFDR, worst part (dB) | 72.79 | 72.63 | 71.02 |
+| ENOB, worst | 9.565 | 9.654 | 9.469 |
+| DNL, largest magnitude (LSB) | 0.4994 | 0.5626 | 0.5008 |
+| INL end-point, largest magnitude (LSB) | 0.8023 | 0.7189 | 0.6871 |
+| missing codes | 0 | 0 | 0 |
+| comparator noise (mV rms, .noise estimate) | 0.2323 | 0.1706 | 0.302 |
+| comparator offset, nominal (mV) | -0.006104 | 0.006104 | 0.006104 |
+| VREF noise 20 pF (uV rms, .noise estimate) | 151.6 | 121.2 | 173.3 |
+| VREF noise 10 nF (uV rms, .noise estimate) | 22.41 | 18.22 | 25.16 |
+| VREF running, 20 pF (V) | 0.80043 | 0.80004 | 0.80111 |
+| top plate Cx (fF) | 1261 | 1371 | 1150 |
+| top-plate parasitic (fF) | 56.65 | 56.5 | 56.46 |
+| CDAC unit (fF) | 2.352 | 2.567 | 2.137 |
+| sampling path Ron min (ohm) | 94.12 | 79.43 | 115.7 |
+| sampling path Ron max (ohm) | 214.9 | 449.4 | 170.5 |
+| top-plate switch, tracking (ohm) | 2152 | 5582 | 1715 |
+| top-plate drift at VCMT-0.45 V (mV/us) | 0.0192 | 0.0007939 | 2.316 |
+<!-- model:end -->
+
 The tables above are the reports of the last whole sign-off run, `.ci/run` on a fresh clone of commit
-2e3c06d with an empty HOME (CI wall time 2164 s on this 8-core machine; signoff/sar_adc.toml SIGNOFF OPEN:
-every item that fails is on signoff/pending; signoff/sar_refbuf.toml SIGNOFF PASS). Figures from that
-run's logs (build/signoff/sar_adc/spec/*/*/run.log; the buffer extracted, the other blocks schematic):
-conv8 max_err_lsb <= 1 at every corner with 20 pF and 10 nF; ref_err_lsb 0.39/0.47/0.25 with 20 pF and
-0.37/0.44/0.22 with 10 nF (tt/ss_cold/ff_hot); power_uw 177.6 at tt (p_ref 149.8, p_ana 1.5, p_dig 26.3, the
-logic on kit-cell transistors); tconv 768 at tt and ss_cold, 766 at ff_hot; tmode code_on = code_off at
-every corner; tmode_rec (tt) recovered (code within 1 LSB, VREF within 0.5 LSB, for good) 5.97 us after
-the route switched on with the pad at 0 V, 11.97 us with it at VDD; buf_sysoff +0.84 mV (tt), -0.44 mV
-(ss_cold), +1.08 mV (ff_hot); conv_fs (full scale at the 0.3 and 0.5 V common mode) worst code error
-0/0/3 LSB, 4 LSB at ff_hot with 1.08 V; VCM within 0.81/1.15/1.23 mV and 1.24 mV of VREF/2 at every
-sampling instant and strobe, VCMT within 0.61/1.30/0.80 mV and 0.50 mV. The comparator, phases, sampler
-and common-mode follower rows hold no buffer and are schematic only. The specification asks for the
-buffer's offset sigma from a schematic mismatch run; the sign-off runs buf_offset on the extracted core
-(1.90 mV above); the schematic with the same devices gives 1.42 mV over the same 30 fixed seeds
-(`signoff sim signoff/sar_adc.toml buf_offset --schematic --samples 30`, tree of a62e835).
+38d398f with an empty HOME (CI wall time 2495 s on this 8-core machine; signoff/sar_adc.toml SIGNOFF OPEN:
+the one item that fails, cmp_offset_sigma, is on signoff/pending; its three planted faults caught;
+signoff/sar_refbuf.toml SIGNOFF PASS). The commits after 38d398f change documents and the outside-CI sine
+runner only. Figures from that run's logs (build/signoff/sar_adc/spec/*/*/run.log, post.log and
+command.log; the buffer extracted, the other blocks schematic unless said):
+- conv8 (transistors): codes 51 182 314 446 577 709 841 972 at tt with 20 pF (the ideal codes), within
+  1 LSB of ideal at every corner and load; ref_err_lsb 0.39/0.47/0.25 with 20 pF and 0.37/0.44/0.22 with
+  10 nF (tt/ss_cold/ff_hot); power_uw 177.6 at tt (p_ref 149.8, p_ana 1.5, p_dig 26.3, the logic on
+  kit-cell transistors).
+- model_agree (conv8's post, model/agree.py, block runs at the run's corner and load): 1 LSB in all six
+  runs, the model's codes 51 183 314 446 577 709 840 972 at tt. The differences are single codes: at tt
+  levels 1 and 6, whose inputs lie 0.14 LSB from a code edge (182/841 against 183/840); at ss_cold the
+  lowest level (50 against 51); at ff_hot the two end levels read 1 LSB nearer mid-scale on transistors
+  (52/971 against 51/972) and level 2 (315 against 314). The model has no term yet for that ff_hot
+  compression of about 0.2 %.
+- model (model/bench.py): sndr_db 59.34/59.88/58.77 dB, worst of 16 parts and both loads at 245 kHz
+  (the 20 pF load is the worse at every corner); 59 dB (the stretch row) is missed at ff_hot, where the
+  comparator's noise estimate is 0.30 mV rms.
+- logic: 448 conversions checked on the RTL and the kit-cell netlist, failures 0, reset_unknown 0; flow:
+  violations 0, setup slack 9.14 ns (slow Liberty), hold slack 0.13 ns (fast Liberty), both with the 5 %
+  derate, 255 cells.
+- tconv 768 at tt and ss_cold, 766 at ff_hot; tmode code_on = code_off at every corner; tmode_rec (tt)
+  recovered 5.97 us after the route switched on with the pad at 0 V, 11.97 us with it at VDD; buf_sysoff
+  +0.84 mV (tt), -0.44 mV (ss_cold), +1.08 mV (ff_hot); conv_fs worst code error 0/0/3 LSB, 4 LSB at
+  ff_hot with 1.08 V; VCM and VCMT within 2 mV of their taps at every sampling instant and strobe.
+The comparator, phases, sampler and common-mode follower rows hold no buffer and are schematic only. The
+specification asks for the buffer's offset sigma from a schematic mismatch run; the sign-off runs
+buf_offset on the extracted core (1.90 mV above); the schematic with the same devices gives 1.42 mV over
+the same 30 fixed seeds (`signoff sim signoff/sar_adc.toml buf_offset --schematic --samples 30`, tree of
+a62e835).
 The crossings of the specification's ranges (`make crossings`, outside CI) are in doc/crossings.md; the
 runs that miss a row there are listed on signoff/pending (keys crossing_*).
 
@@ -155,9 +202,15 @@ it on the core in `make test`, and its cases are in tests/test_rules.py. The pla
 
 ## Run times (DR-13)
 
-Every bench prints wall_s. In the sign-off run above (up to eight ngspice runs at once): conv8 (eight conversions, 16.15 us simulated) 2083 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and trtol 10: doc/failures.md 43), 1030-1081 s in the five RTL-view runs; tmode_rec (twelve conversions with the 1 nF pad) 1466 and 1473 s; conv_fs (four conversions) 484-551 s; tmode 255-284 s; tconv (one conversion) 129-134 s. The extracted core made conv8 at tt 9 % slower than the schematic did (1914 s in the run of ec87b37). conv8 at tt with 20 pF is the long pole; tmode_rec's row comes first among the own rows so that its runs start within the first ten minutes (the sign-off starts runs in the order in which rows first name their benches). The whole
-CI takes 36 minutes and misses the plan's 30 (DR-13; signoff/pending, ci_time). doc/failures.md 26 has the counts
-behind the choice of logic view and solver.
+Every bench prints wall_s. In the sign-off run above (up to eight runs at once): conv8 (eight conversions,
+16.15 us simulated) 1943 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and
+trtol 10: doc/failures.md 43), 1021-1081 s in the five RTL-view runs, each followed by its post script's
+block runs (about a minute); tmode_rec (twelve conversions with the 1 nF pad) 1432 and 1421 s; conv_fs
+484-539 s; tmode 270-282 s; tconv 152-162 s; model 131-149 s a corner; flow 66 s; logic 3 s. The spec
+check took 2161 s and the three planted faults 275 s after it (the CDAC fault runs the model at every
+corner). conv8 at tt with 20 pF is the long pole. The whole CI takes 42 minutes and misses the plan's 30
+(DR-13; signoff/pending, ci_time). doc/failures.md 26 has the counts behind the choice of logic view and
+solver.
 
 ## Set-up
 
@@ -178,11 +231,21 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
     make buf-sweep   # outside CI: buf_loop on the extracted core at 14 loads, 20 pF-15 nF, three corners,
                      # against make size's prediction: doc/buf_pm_vs_load.md and .png
     make crossings   # outside CI: each block's shortest bench at the four crossings: doc/crossings.md
-    make results     # rewrites the table above from the last sign-off report
+    make logic       # the logic bench: tests/rtl/tb_sar_ctrl.sv and tb_sar_ctrl_reset.sv on the RTL and on
+                     # the kit-cell netlist (rtl/logic_bench.py, a few seconds; logs in build/logic)
+    make flow        # sar_ctrl through the kit's stock OpenROAD flow to a routed block, then its setup slack
+                     # with only the slow Liberty loaded and its hold slack with only the fast, both with a
+                     # 5 % derate and the flow's own RC extraction (flow/run.py, about a minute)
+    make sine-tt     # outside CI: a -0.5 dBFS coherent sine near Nyquist (64 conversions, 31 cycles) at tt on
+                     # transistors, eight segments JOBS at a time (default 8; 21-28 minutes each in the run of a72776d), and the
+                     # model's figure for the same record beside it: build/sine/codes.csv, sndr_db, model_sndr_db
+    make results     # rewrites the tables above and in doc/datasheet.md from the last sign-off report
+    make datasheet   # the datasheet's plots (doc/ds_*.png) from the last sign-off run's folders
 
 `make signoff` runs the whole sign-off (both configurations); `bash .ci/run` is what CI runs (installs
-pytest, matplotlib and numpy, builds the logic and the layout from source, `make size`, `make test`, `signoff
-run` of signoff/sar_adc.toml and of signoff/sar_refbuf.toml, prints signoff/pending).
+pytest, matplotlib and numpy, checks the tools and the OpenROAD flow, builds the logic and the layout from
+source, `make size`, `make test`, `signoff run` of signoff/sar_adc.toml and of signoff/sar_refbuf.toml,
+prints signoff/pending). The test command is `make test`.
 
 ## Sign-off
 
@@ -199,12 +262,14 @@ that every item still failing is on signoff/pending, the list of rows not met an
 | folder | content |
 |---|---|
 | circuits/ | one block a file (hand-written SPICE; sar_cdac.sp is typed out by gen_cdac.py, committed beside it) |
-| rtl/ | sar_ctrl.sv, synthesis script, gate-netlist-to-SPICE script, TIMING.md |
+| rtl/ | sar_ctrl.sv, synthesis script, gate-netlist-to-SPICE script, logic_bench.py (the logic bench's runner), TIMING.md |
 | benches/ | plain ngspice decks, one per bench, and shared pieces in benches/inc/ |
 | layout/ | sar_refbuf.py: the buffer's core drawn from the kit's PCells (`make layout`) |
+| model/ | the conversion model, one module a mechanism (cdac, sampler, comparator, reference, sar), its block runs (params.py, decks/), the measurements (measure.py), the bench `model`, conv8's agreement post (agree.py) and the sine record's counterpart (record.py) |
+| flow/ | the OpenROAD flow's design configuration, SDC, timing script and runner for sar_ctrl (`make flow`) |
 | rules/ | own_rules.drc: the project's own LU.b and wide-metal spacing measure (KLayout) |
 | sizing/ | gm/ID and gate-delay tables, the buffer's figures and PM prediction (`make size`, `make buf-sweep`) |
 | crossings/ | the four crossings as extra corners, and their runner (`make crossings`) |
 | signoff/ | sar_adc.toml and sar_refbuf.toml, the lock's copies, pending |
-| tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches) |
-| doc/ | design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above) |
+| tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches), rtl/ (the logic bench and the reset test) |
+| doc/ | datasheet.md and its plots ds_*.png (written by datasheet.py), design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above and the datasheet's) |

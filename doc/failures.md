@@ -390,3 +390,45 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     is 8.5 dB at tt (8.1 at ff_hot). Fix (sizing/size.py): a missed row's exit is read as figures (each
     run's log must still print its margins), and make size prints buf_loop on the extracted core beside
     the schematic's; `make buf-sweep` simulates the extracted core.
+
+## Model, logic bench and flow (model/, rtl/logic_bench.py, flow/)
+
+50. **The model's reference charge was short by a fifth** (tests/test_model.py, hand-solved MSB step at
+    +-0.1 V: 0.096 pC against 0.1207 pC). The first sar.py counted only the charge that VREF holds on its
+    groups after a step less what it held before, so the moving group's own bottom-plate charge before
+    the step, C (VCM - X), which VCM had supplied, went missing. Fix: the step's charge is the change of
+    C (B - X) of every group on VREF after the step, the moving group's taken from its VCM state, plus its
+    strap charged from VCM to VREF (model/cdac.py's header gives the equation).
+51. **The first control block of the model's ref_kick deck read nothing** (ngspice: "vector ntw is not
+    available"): it read bench constants as node voltages (v(ntw)) before any analysis had run. Fix: the
+    constants are .csparam vectors, which the control block sees before and after the transient.
+52. **A post script's SIGNOFF_HEADER names a file that is not there** (conv8's run folder: the header is
+    inline in run.sp; the file exists for command benches only). Fix: model/spice.py takes the header from
+    the run's own run.sp (the lines before `.include cells.spice`) when the named file is absent, and fails
+    when neither exists.
+53. **False failures in the logic bench under Icarus** (the first version of tests/rtl/tb_sar_ctrl.sv's
+    comparator model): inside an `always` block, `if ($isunknown({EN, DP})) d = 1'bx; else ...` set d to X
+    from the second call on although EN and DP were known, and whether it happened depended on unrelated
+    code. Fix: the benches test for unknown bits with a reduction XOR (`^{EN, DP} === 1'bx`); the
+    planted fault's counts were taken again after the fix (916 failed checks a view).
+54. **The flow timed against the platform's older Liberty** (flow/config.mk, first runs): the ORFS
+    platform's own copies (rev 0.1.3) differ from the kit's (rev 0.1.4) in pin capacitances and cell
+    footprint names, and the flow uses them unless told. Fix: SLOW_LIB_FILES, FAST_LIB_FILES and LIB_FILES
+    name the kit's libs.ref files. The first timing script also stopped on OpenSTA's refusal to redirect
+    report_units with `>>` (STA-0564): flow/sta.tcl uses sta::redirect_string_begin/end.
+55. **One segment of the transistor sine stopped with "timestep too small"** (make sine-tt, segment 6, at
+    15.70 us, in its last conversion's strobe of bit 2, input near the negative full scale: VINP 24 mV,
+    1 ns largest step). After the transient stopped, the control block still printed a code for the
+    eighth conversion: the measurement of DONE's eighth edge had failed and kept the seventh's value
+    (code_7 = 995 for an ideal 31); the sign-off voids a run with an ngspice error, so the runner failed
+    the segment. Fix: conv_sine.sp takes its largest step as a parameter (tmax, 1 ns), and
+    benches/conv_sine.py --rerun 6 --at tmax=0.5n ran the segment again (exit 0; its eight codes within 1 code of the
+    model's for the same samples, as the other segments'). The runner also read the
+    codes from signoff sim's one-line summary, which cuts long lists short ("... and 5 more"): it now
+    reads the run's own run.log.
+56. **The model's tracking lag left out the top-plate switch** (make sine-tt against model_sine: the
+    transistor samples trailed by 5.7 ns of tracking lag, the model's by 3.1 ns). The array's current
+    C dv/dt returns to VCMT through the top-plate switch, so the top plate is Rtop Cx dv/dt off VCMT when
+    PHI_TOP opens. Fix: hold.sp measures Rtop (2.15 kohm at tt) and model/sampler.py adds Rtop Cx to the
+    lag. A constant lag is a phase: the model's 4096-point SNDR does not move with it, but the 64-point
+    record's codes now match the transistors' sample by sample within 1 code.

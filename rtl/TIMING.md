@@ -4,7 +4,7 @@ CLK 16 MHz, T = 62.5 ns; 32 cycles a conversion (2 us, 500 kS/s). Cycle c runs f
 edge at c·T to the next; its falling edge is at (c + 0.5)·T. Times below are from the rising edge
 of cycle 0 of a conversion. Source: `rtl/sar_ctrl.sv` (constants `C_*` and the function
 `strobe_at`), `circuits/sar_phases.sp`; checked by `tests/rtl/tb_sar_ctrl.sv` (RTL and the
-synthesised netlist) and `benches/phases.sp`.
+synthesised netlist, run by `rtl/logic_bench.py`) and `benches/phases.sp`.
 
 ## Per cycle
 
@@ -83,3 +83,6 @@ CMPEN = 0, EN = DP = 0, DOUT = 0, DONE = 0, the cycle counter at cycle 0. Its re
 a two-flip-flop synchroniser: the logic leaves reset at the second rising edge of CLK after RST_N
 rises, and the first conversion's cycle 1 starts at the third. Conversions then run freely; the
 first one has tracked for the whole reset plus 3 cycles.
+Checked by `tests/rtl/tb_sar_ctrl.sv` (reset values, and the schedule after release at several phases)
+and `tests/rtl/tb_sar_ctrl_reset.sv` (no output unknown after RST_N first falls, from power-up with
+every register unknown, with and without a running clock).

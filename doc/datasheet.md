@@ -1,0 +1,220 @@
+# sar_adc: 10-bit, 500 kS/s SAR ADC with a wide-load reference buffer (IHP SG13G2)
+
+Hard macro for the monitor channel of an optical-link transceiver: a differential, bottom-plate-sampled,
+Vcm-switched SAR ADC with its own reference buffer, stable from 20 pF to 10 nF on the reference pin and
+with a 1 nF tester probe on the analog test pad. What each figure comes from is said beside it: the
+**extracted** layout (the reference buffer's drawn core, extracted with its wiring capacitance, the
+other blocks as schematics), the **schematic** (hand-written SPICE with junction areas and estimated
+wire loads), or the **model** (model/, Python, with parameters from block simulations at the same
+corner). Every number here was printed by a named run; none is typed in from memory. The tables between
+the markers are written by `make results` from the last sign-off run's report, the plots (doc/ds_*.png)
+by `make datasheet` from the same run's folders; each plot's title names its run.
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| VDDR | supply | reference buffer, its bias, the reference string and the common-mode followers (1.08-1.32 V) |
+| VDDA | supply | comparator, sampler drivers, test routes |
+| VDDD | supply | clock buffer, phase generator, CDAC drivers, SAR control |
+| VSS | ground | common ground |
+| CLK | digital in | 16 MHz conversion clock; 32 cycles a conversion (500 kS/s) |
+| RST_N | digital in | active-low asynchronous reset; released through a two-flop synchroniser. Low: the SAR control clears (tracking), the buffer's class-AB battery is reset to its bias (MR shorted) |
+| VINP, VINN | analog in | differential input, +-VREF full scale (+-0.8 V) around a 0.3-0.5 V common mode; tracked for 4 cycles (250 ns), sampled when SMP falls (cycle 4) |
+| VREF_IN | analog in | 0.8 V reference from the board (high impedance: the buffer's input pair) |
+| VREF | analog out | the buffer's output, the converter's reference; 20 pF to 10 nF to ground on the board |
+| TEST_AMUX | digital in, static | 1: VREF to ATEST_REF through a transmission gate, VCM to ATEST_CM through a gate and a series rppd |
+| TEST_CONV | digital in, static | 1: the converter samples VCM (P) against VSS (N): +VREF/2, a code in 764-771 |
+| ATEST_REF, ATEST_CM | analog out | test pads (a tester probe of 1 nF is allowed) |
+| DOUT9..DOUT0 | digital out | the code, offset binary: ideal = clamp(floor((VINP - VINN)/LSB) + 512, 0, 1023), LSB = 1.5625 mV; latched at cycle 30, held for a whole conversion |
+| DONE | digital out | high for cycle 31 of each conversion (DOUT stable since the cycle before) |
+
+## Operating range and timing
+
+- Supply 1.08-1.32 V, -40 to 105 C; the locked corners are tt (1.2 V, 27 C), ss_cold (slow devices,
+  1.08 V, -40 C, worst-case passives) and ff_hot (fast, 1.32 V, 105 C, best-case passives).
+- Conversion: 2 us, 32 cycles of CLK (rtl/TIMING.md): tracking in cycles 0-3, the sampling instant at the
+  fall of SMP (cycle 4), the ten decisions at the rising edges of cycles 6, 9, ..., 21, 23, ..., 29, DOUT
+  latched at cycle 30, DONE in cycle 31. Latency: a code is on DOUT 1.69 us after its sampling instant.
+- The first conversion after RST_N rises is valid once the reference is ready (rows wake_20p and
+  wake_10n below: the time from the end of the supply ramp).
+
+## Results of the sign-off run
+
+The sign-off command (`signoff run signoff/sar_adc.toml`) runs every bench at the three corners and
+judges each row; its last line is its verdict, and only SIGNOFF PASS is signed off. Rows not met yet are
+listed in signoff/pending with their reasons. The tables and plots below come from the fresh-clone CI of
+tree 38d398f (`.ci/run`, 2495 s; sar_adc SIGNOFF OPEN with cmp_offset_sigma open, sar_refbuf SIGNOFF
+PASS); later commits change documents and the outside-CI sine runner only.
+
+<!-- results:begin -->
+Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. The model rows come from the Python model (model/) with parameters from block runs at the same corner (the buffer extracted); model_agree compares its codes with conv8's transistor codes at each run's corner and load. 'open' rows are on signoff/pending.
+
+| row | what | limit | worst figure, where | status | source |
+|---|---|---|---|---|---|
+| buf_pm | buffer phase margin, unity-gain loop, reference pin load | >= 40 deg | 41.1102 deg (at least 40) at ss_cold cref=100p; 12 values from 41.11 to 88.112 | pass | extracted buffer, other blocks schematic |
+| buf_pm_pad | buffer phase margin with 1 nF on the analog test pad | >= 40 deg | 87.5723 deg (at least 40) at ss_cold cpad=1n cref=10n; 6 values from 87.572 to 103.92 | pass | extracted buffer, other blocks schematic |
+| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 11.3748 dB (at least 10) at ff_hot cref=20p; 12 values from 11.375 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 18.0734 dB (at least 10) at tt cpad=1n cref=20p; 6 values from 18.073 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_pm_stretch | stretch: buffer phase margin | >= 50 deg | 41.1102 deg (at least 50) at ss_cold cref=100p; 12 values from 41.11 to 88.112, 3 outside | stretch (gates nothing) | extracted buffer, other blocks schematic |
+| buf_pm_pad_stretch | stretch: buffer phase margin with 1 nF on the analog test pad | >= 50 deg | 87.5723 deg (at least 50) at ss_cold cpad=1n cref=10n; 6 values from 87.572 to 103.92 | stretch (gates nothing) | extracted buffer, other blocks schematic |
+| buf_settle_20p | 1% settling of a 200 mV step, worse of rising and falling, 20 pF | <= 1 us | 0.208632 us (at most 1) at ss_cold cref=20p; 3 values from 0.106 to 0.20863 | pass | extracted buffer, other blocks schematic |
+| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 14.5089 us (at most 20) at ff_hot cref=10n; 3 values from 9.474 to 14.509 | pass | extracted buffer, other blocks schematic |
+| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 1.90428 mV (at most 2.5) at tt, sigma of 30 samples | pass | extracted buffer, other blocks schematic |
+| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.17889 us (at most 20) at ss_cold; 3 values from 0 to 0.17889 | pass | extracted buffer, other blocks schematic |
+| cmp_noise | comparator input-referred noise, an estimate from .noise | <= 0.5 mV | 0.301971 mV (at most 0.5) at ff_hot; 3 values from 0.17056 to 0.30197 | pass | schematic |
+| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 0 LSB (at most 4) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt cref=10n; 6 values from 0 to 1 | pass | extracted buffer, other blocks schematic |
+| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.472245 LSB (at most 0.5) at ss_cold cref=20p; 3 values from 0.25018 to 0.47225 | pass | extracted buffer, other blocks schematic |
+| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.608 uW (at most 200) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | extracted buffer, other blocks schematic |
+| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 1 LSB (at most 1) at tt cref=20p; 6 values from 1 to 1 | pass | model (conv8's post: block runs at the run's corner and load) against transistors (extracted buffer, other blocks schematic) |
+| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | 58.766 dB (at least 56) at ff_hot; 3 values from 58.766 to 59.879 | pass | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | 58.766 dB (at least 59) at ff_hot; 3 values from 58.766 to 59.879, 1 outside | stretch (gates nothing) | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
+| logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
+| flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | 0 (at most 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
+| flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | 9.1365 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
+| flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | 0.1321 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
+| tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | extracted buffer, other blocks schematic |
+| tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | extracted buffer, other blocks schematic |
+| phases_order (own row) | end-of-sampling sequence PHI_TOP fall, PHI_IN fall, PHI_CM rise: smallest gap between successive edges | >= 0.1 ns | 0.544 ns (at least 0.1) at ff_hot; 3 values from 0.544 to 0.947 | pass | schematic |
+| phases_first_dac (own row) | PHI_CM rise to the first DAC step (EN8): at least one clock (DR-3) | >= 62.5 ns | 153.943 ns (at least 62.5) at ss_cold; 3 values from 153.94 to 155 | pass | schematic |
+| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.51841 % (at least -10, at most 10) at ss_cold cref=20p; 6 values from -0.0025331 to 1.5184 | pass | extracted buffer, other blocks schematic |
+| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | 1.07802 mV (at least -1.5, at most 1.5) at ff_hot; 3 values from -0.4358 to 1.078 | pass | extracted buffer, other blocks schematic |
+| cmp_decision (own row) | comparator decision time at 0.8 mV (0.5 LSB), worse polarity | <= 20 ns | 1.7124 ns (at most 20) at ss_cold; 3 values from 0.69927 to 1.7124 | pass | schematic |
+| cmp_power (own row) | comparator power at 16 MHz strobes | <= 8 uW | 4.34482 uW (at most 8) at ff_hot; 3 values from 2.6947 to 4.3448 | pass | schematic |
+| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.38886 us (at most 10) at ss_cold cref=20p; 3 values from 2.3772 to 6.3889 | pass | extracted buffer, other blocks schematic |
+| wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 45.0428 us (at most 100) at ff_hot cref=10n; 3 values from 16 to 45.043 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 3 LSB (at most 4) at ff_hot; 3 values from 0 to 3 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 4 LSB (at most 4) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.22815 mV (at most 2) at ff_hot; 3 values from 0.81033 to 1.2282 | pass | extracted buffer, other blocks schematic |
+| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.24133 mV (at most 2) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| vcm_follower_kick (own row) | VCM's follower alone (cmbuf_kick): worst deviation at ten strobes after the plates' +0.24 pC kick at PHI_CM and the strobes' own kicks, as conv_fs takes them at the 0.5 V input common mode | <= 2 mV | 0.1452 mV (at most 2) at ff_hot; 3 values from 0.1365 to 0.1452 | pass | schematic |
+| vcmt_follower_kick (own row) | VCMT's follower alone (cmbuf_kick): VCMT at the sampling instant, 245 ns after the top plates come back with their bottoms on an input common mode 0.2 V higher, against VCMT before | >= -2 and <= 2 mV | -0.7394 mV (at least -2, at most 2) at ff_hot; 3 values from -0.7394 to -0.4818 | pass | schematic |
+| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.30264 mV (at most 2) at ss_cold; 3 values from 0.60935 to 1.3026 | pass | extracted buffer, other blocks schematic |
+| sampler_ron (own row) | sampling path (input TG and the CDAC's IN switches): Ctot x (Ron_max - Ron_min) over 0-0.8 V (DR-4: tracking distortion near Nyquist) | <= 1 ns | 0.71008 ns (at most 1) at ss_cold; 3 values from 0.10549 to 0.71008 | pass | schematic |
+| cmp_offset_sigma (own row) | comparator input offset, sigma over 30 fixed-seed mismatch samples. Limit from the code-accuracy budget (architecture.md): the comparator's offset line is 1 LSB of the 4 LSB code error, and an untrimmed random offset must stay inside it at 3 sigma: sigma <= 1.5625 mV / 3 = 0.52 mV | <= 0.52 mV | 3.643947 mV (at most 0.52) at tt, sigma of 30 samples | fail | schematic |
+
+The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report build/signoff/sar_refbuf/report.json): SIGNOFF PASS.
+
+| check or row | result | source |
+|---|---|---|
+| drc | pass, 1 of 1 items passed | layout |
+| lvs | pass, 1 of 1 items passed | layout |
+| pex | pass, 1 of 1 items passed | layout |
+| faults | pass, 1 of 1 items passed | layout |
+| buf_pm_drawn | pass: 41.1109 deg (at least 40) at ss_cold cref=100p; 12 values from 41.111 to 88.112 | extracted core |
+| corners | pass: tt, ss_cold, ff_hot | extracted core |
+| sar_refbuf.area_um2 | 9317.7 | layout |
+| sar_refbuf.wiring_fF | 856.7 | layout |
+<!-- results:end -->
+
+## The model
+
+The model (model/, one module a mechanism) converts samples through the sampled charge of each side
+(kT/C), the CDAC's groups with unit mismatch drawn from the kit's MIM matching (its ngspice library
+capacitors_mod_mismatch.lib, section "cmim": 1 %/sqrt(area/um2) a unit), the comparator's offset and
+input noise, the reference at each strobe (the running reference with the buffer's offset, plus the
+extracted buffer's response to every DAC step's charge, plus the pin's noise), the sampling path's
+Ron(V) tracking lag through the bench's 1 kohm source, and the top plates' leakage. Its parameters come
+from block runs that the same bench makes at its own corner (model/params.py); conv8's post script
+(model/agree.py) makes its own block runs at the transistor run's corner and load and compares codes.
+
+<!-- model:begin -->
+Model bench `model` in the same sign-off run (model/bench.py: 16 parts with CDAC mismatch, kT/C, comparator and reference noise, fixed seeds; a 4096-point coherent sine at -0.5 dBFS near Nyquist and a 16-hit ramp; parameters from block runs at the corner):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, worst part and load (dB) | 59.34 | 59.88 | 58.77 |
+| SNDR 20 pF (dB) | 59.34 | 59.88 | 58.77 |
+| SNDR 10 nF (dB) | 59.5 | 59.96 | 58.92 |
+| SNDR median part (dB) | 59.81 | 60.34 | 59.25 |
+| SFDR, worst part (dB) | 72.79 | 72.63 | 71.02 |
+| ENOB, worst | 9.565 | 9.654 | 9.469 |
+| DNL, largest magnitude (LSB) | 0.4994 | 0.5626 | 0.5008 |
+| INL end-point, largest magnitude (LSB) | 0.8023 | 0.7189 | 0.6871 |
+| missing codes | 0 | 0 | 0 |
+| comparator noise (mV rms, .noise estimate) | 0.2323 | 0.1706 | 0.302 |
+| comparator offset, nominal (mV) | -0.006104 | 0.006104 | 0.006104 |
+| VREF noise 20 pF (uV rms, .noise estimate) | 151.6 | 121.2 | 173.3 |
+| VREF noise 10 nF (uV rms, .noise estimate) | 22.41 | 18.22 | 25.16 |
+| VREF running, 20 pF (V) | 0.80043 | 0.80004 | 0.80111 |
+| top plate Cx (fF) | 1261 | 1371 | 1150 |
+| top-plate parasitic (fF) | 56.65 | 56.5 | 56.46 |
+| CDAC unit (fF) | 2.352 | 2.567 | 2.137 |
+| sampling path Ron min (ohm) | 94.12 | 79.43 | 115.7 |
+| sampling path Ron max (ohm) | 214.9 | 449.4 | 170.5 |
+| top-plate switch, tracking (ohm) | 2152 | 5582 | 1715 |
+| top-plate drift at VCMT-0.45 V (mV/us) | 0.0192 | 0.0007939 | 2.316 |
+<!-- model:end -->
+
+The DNL of a 16-hit ramp carries the histogram's own spread, about 1/sqrt(16) = 0.25 LSB rms a code,
+besides the comparator and reference noise drawn at each conversion: the largest |DNL| of 0.5-0.56 LSB is
+mostly that spread. The INL steps at codes 256, 512 and 768, the transitions of the two largest bits,
+where the drawn mismatch of the largest capacitor groups shows.
+
+![model spectrum](ds_spectrum.png)
+
+![model DNL and INL](ds_linearity.png)
+
+## The converter on transistors
+
+The eight levels of the locked code rows, converted back to back on transistors (the buffer extracted,
+the other blocks schematic; the logic on kit-cell transistors at tt with 20 pF, the RTL in d_cosim in
+the other runs): each code against ideal, and the model's codes against them (model_agree).
+
+![codes of the eight levels](ds_codes.png)
+
+A second comparison, outside CI (`make sine-tt`, transistors at tt with 20 pF, the buffer extracted, the
+logic's RTL in d_cosim): a coherent sine near Nyquist, -0.5 dBFS, 242.19 kHz (31 cycles in 64
+conversions), converted in eight segments of eight conversions, against the model's codes for the same
+record at the same corner (bench model_sine, its nominal part without noise: the transistor run's own
+conditions). Run on tree a72776d (segment 6 stopped at 15.70 us with "timestep too small" at a 1 ns
+largest step and was run again with 0.5 ns, doc/failures.md 55; the model side was run again on the
+final model, with the top-plate switch in its tracking lag):
+
+| record of 64 conversions | SNDR (dB) | SFDR (dB) |
+|---|---|---|
+| transistors | 60.10 | 67.11 |
+| ideal 10-bit quantiser at the same sampling instants | 61.23 | |
+| model, nominal part, no noise | 61.54 | 69.35 |
+| model, 16 parts with mismatch and noise: median, worst | 59.95, 58.85 | |
+
+Sample by sample the transistor codes and the model's nominal codes differ by at most 1 code (mean 0.00,
+standard deviation 0.47 LSB over the 64 samples); the transistor record's SNDR is 1.44 dB below the
+model's. A 64-point record resolves SNDR coarsely: an ideal quantiser alone reads 60.5 to 62.9 dB over
+the sine's phase (model/measure.py). The transistor samples trail the sampling edge by 7.0 ns, a phase
+(the series resistance of the source, the input and top-plate switches times the array).
+
+## Reference buffer
+
+Phase margin, gain margin and unity-gain frequency of the loop against the load at the three corners,
+simulated on the extracted core beside make size's nodal prediction (doc/buf_pm_vs_load.md, written by
+`make buf-sweep`; its run is named there):
+
+![buffer PM against load](buf_pm_vs_load.png)
+
+The 200 mV steps of buf_step (extracted core), 20 pF and 10 nF, three corners:
+
+![buffer steps](ds_steps.png)
+
+## Power
+
+The power row's run (conv8 at tt with 20 pF, the logic on kit-cell transistors), split by supply:
+
+![power split](ds_power.png)
+
+## The drawn core
+
+The reference buffer's core, drawn from the kit's PCells by layout/sar_refbuf.py (DRC clean against the
+kit's deck and LVS-matched to circuits/sar_refbuf.sp in `signoff run signoff/sar_refbuf.toml`):
+
+![the drawn core](sar_refbuf_layout.png)
+
+## Not covered here
+
+signoff/pending lists every row not met, every crossing of the operating range that misses a row, and
+every part of the specification not built. The comparator's offset (own row cmp_offset_sigma) is an
+offset error common to every code: it moves no SNDR or linearity figure above, and its spread in the
+code error is not yet stated.
