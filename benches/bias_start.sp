@@ -10,12 +10,13 @@ bias_start: start-up of the self-biased reference (sar_bias) into its load, the 
 
 Vdd nsup 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
 Rsup nsup vdd 10                      $ supply source impedance
-Xbias vdd 0 ibuf sar_bias
+Xbias vdd 0 ibuf idet sar_bias
 Vam ibuf ibias 0                      $ ammeter: the bias current into the buffer
 Vref_src nref 0 0.8
 Rref_src nref inp 100
 Rrst vdd rst 1k                       $ RST_N tied high through the pin resistance
-Xbuf vdd 0 inp out out ibias rst trk sar_refbuf
+Xbuf vdd 0 inp out out ibias rst trk hold_n sar_refbuf
+Xdet vdd 0 idet trk rst hold_n sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk is static
 Vtrk ntrk 0 0
 Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring

@@ -13,12 +13,13 @@ buf_loop (drawn core): reference buffer loop gain on the drawn core alone, Tian 
 .include $ROOT/circuits/sar_refstring.sp
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias sar_bias
+Xbias vdd 0 ibias idet sar_bias
 Vref_src nref 0 0.8
 Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 {vdd}
 Rrst nrst rst 1k                      $ RST_N high (run), through a pin resistance
-Xbuf vdd 0 inp inn out ibias rst trk sar_refbuf
+Xbuf vdd 0 inp inn out ibias rst trk hold_n sar_refbuf
+Xdet vdd 0 idet trk rst hold_n sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk is static
 Vtrk ntrk 0 {trk*vdd}
 Rtrk ntrk trk 1k                      $ TRK low (conversion phase), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF

@@ -9,12 +9,13 @@ buf_offset: reference buffer input offset, one mismatch sample a run, and the sy
 .option gmin=1e-15
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias sar_bias
+Xbias vdd 0 ibias idet sar_bias
 Vref_src nref 0 0.8
 Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 {vdd}
 Rrst nrst rst 1k                      $ RST_N high (run)
-Xbuf vdd 0 inp out out ibias rst trk sar_refbuf
+Xbuf vdd 0 inp out out ibias rst trk hold_n sar_refbuf
+Xdet vdd 0 idet trk rst hold_n sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk is static
 Vtrk ntrk 0 0
 Rtrk ntrk trk 1k                      $ TRK low (conversion phase: no Cbat refresh), through a pin resistance
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF

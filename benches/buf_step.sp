@@ -2,7 +2,10 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 * Real bias from sar_bias; VREF_IN from a bench source with 20 ns edges through 100 ohm; RST_N held
 * low for the first microsecond (the reset of DR-7: MR shorted, Cbat at its bias) and released
 * through 1 kohm; TRK driven as the macro drives it while it converts (250 ns high every 2 us: the
-* Cbat refresh, doc/failures.md 36); VREF loaded by cref and the reference string. Each step gets a window long enough
+* Cbat refresh, doc/failures.md 36), its first edge after the reset at 1.2 us, as the macro's first
+* sampling edge follows its reset: the clock-loss detector (sar_clkdet) holds the buffer in its hold
+* state from the reset until that edge and releases it about 0.1 us later, before the first step at
+* 2 us, so the steps judge the running buffer; VREF loaded by cref and the reference string. Each step gets a window long enough
 * for the load (5 us at 20 pF, 80 us above 1 nF); the settling time is from the start of the step
 * to the last time VREF leaves a 2 mV band (1% of 200 mV) around its target: the rising step's
 * value at the window's end, and for the falling step VREF's settled value before the first step
@@ -24,16 +27,17 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 
 Vdd vdd 0 {vdd}
 Vddb vdd vddb 0                       $ ammeter: the buffer's own supply current
-Xbias vdd 0 ibias_s sar_bias
+Xbias vdd 0 ibias_s idet_s sar_bias
 Vib ibias_s ibias 0                   $ ammeter: IBIAS
 Vref_src nref 0 pwl(0 0.7 2u 0.7 2.02u 0.9 {2u+tw} 0.9 {2u+tw+20n} 0.7)
 Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 pwl(0 0 1u 0 {1u+20n} {vdd})
 Rrst nrst rst 1k                      $ RST_N through a pin resistance
-Xbuf vddb 0 inp out out ibias rst trk sar_refbuf
+Xbuf vddb 0 inp out out ibias rst trk hold_n sar_refbuf
+Xdet vdd 0 idet_s trk rst hold_n sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk is static
 * TRK as the macro drives it at 500 kS/s (the top ties it to SMP): 250 ns high every 2 us, 1 ns edges,
 * through a pin resistance; trk_train = 0 holds it low (no Cbat refresh)
-Vtrk ntrk 0 pulse(0 {trk_train*vdd} 0.5u 1n 1n 249n 2u)
+Vtrk ntrk 0 pulse(0 {trk_train*vdd} 1.2u 1n 1n 249n 2u)
 Rtrk ntrk trk 1k
 Xstr 0 out vcm vcmt sar_refstring     $ next stage on VREF
 Vcl out ncl 0                         $ ammeter: the load capacitor's current

@@ -42,7 +42,7 @@ wake: power-up of the reference (sar_bias, sar_refbuf, sar_refstring) from VDD =
 Vsup nsup 0 pwl(0 {dcop*vdd} 1u {dcop*vdd} {trel} {vdd})
 Rsup nsup vdd 1
 Vddb vdd vddb 0                        $ ammeter: the buffer's own supply current
-Xbias vdd 0 ibias sar_bias
+Xbias vdd 0 ibias idet sar_bias
 * ---- reference input: 0.8 V on the same supply, through 1 kohm ----
 Vref_src nref 0 pwl(0 {dcop*0.8} 1u {dcop*0.8} {1u+tramp*0.8/vdd} 0.8)
 Rref_src nref inp 1k
@@ -56,7 +56,8 @@ Vtrka ntrka 0 pwl(0 0 1u 0 {trel} {vdd} {trel+375n} {vdd} {trel+376n} 0)
 Vtrkb ntrk ntrka pulse(0 {trk_train*vdd} {trel+2125n} 1n 1n 249n 2u)
 Rtrk ntrk trk 1k
 * ---- the blocks ----
-Xbuf vddb 0 inp out out ibias rst trk sar_refbuf
+Xbuf vddb 0 inp out out ibias rst trk hold_n sar_refbuf
+Xdet vdd 0 idet trk rst hold_n sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk is static
 Xstr 0 out vcm vcmt sar_refstring
 Cw_vref out 0 100f                     $ wire estimate as in the top: ~500 um Metal5
 Cw_ibias ibias 0 10f                   $ wire estimate as in the top: ~100 um Metal2

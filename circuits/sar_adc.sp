@@ -10,8 +10,11 @@
 .subckt sar_adc VDDR VDDA VDDD VSS CLK RST_N VINP VINN VREF_IN VREF ATEST_REF ATEST_CM TEST_AMUX
 + TEST_CONV DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
 * ---- reference: bias, buffer, string, test routes ----
-Xbias  VDDR VSS ibias sar_bias
-Xbuf   VDDR VSS VREF_IN VREF VREF ibias RST_N SMP sar_refbuf   $ TRK = SMP: Cbat refreshed while the converter tracks
+Xbias  VDDR VSS ibias idet sar_bias
+Xbuf   VDDR VSS VREF_IN VREF VREF ibias RST_N SMP HOLD_N sar_refbuf   $ TRK = SMP: Cbat refreshed while the converter tracks
+* clock-loss detector: HOLD_N low (the buffer's hold state, M10's gate held by conduction) a few
+* conversions after SMP's last edge, in reset, and after reset until the clock runs
+Xdet   VDDR VSS idet SMP RST_N HOLD_N sar_clkdet
 Xstr   VSS VREF VCMR VCMTR sar_refstring
 * common-mode buffers (R-4): VCM and VCMT driven by followers of the string's taps, so that the off CM
 * switches' leakage into bottom plates at or below ground (105 C) cannot pull them; the self-test
@@ -38,6 +41,8 @@ Cw_vcmt  VCMT  VSS 20f   $ wire estimate: ~200 um Metal3 string to sampler
 Cw_vcmr  VCMR  VSS 10f   $ wire estimate: ~100 um Metal2 string tap to sar_cmbuf
 Cw_vcmtr VCMTR VSS 10f   $ wire estimate: ~100 um Metal2 string tap to sar_cmbuf
 Cw_ibias ibias VSS 10f   $ wire estimate: ~100 um Metal2 bias line
+Cw_idet  idet  VSS 5f    $ wire estimate: ~50 um Metal2 bias line to the detector
+Cw_holdn HOLD_N VSS 5f   $ wire estimate: ~50 um Metal2 detector to the buffer
 Cw_outp  OUTP  VSS 5f    $ wire estimate: comparator to logic
 Cw_outn  OUTN  VSS 5f    $ wire estimate: comparator to logic
 Cw_clki  CLKI  VSS 20f   $ wire estimate: ~200 um Metal2 clock net to the logic and the phases

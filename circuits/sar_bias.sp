@@ -1,4 +1,5 @@
 * sar_bias: constant-gm (beta-multiplier) bias for the reference buffer, with start-up. Hand-written.
+* IDET: a quarter of that, sourced into the clock-loss detector's IBIAS pin (sar_clkdet).
 * IBUF: this block SOURCES ~2.45 uA (tt; 1.55 uA ss_cold, 3.86 uA ff_hot, bias_start) out of IBUF into the buffer's IBIAS pin (an NMOS diode in
 * sar_refbuf). The core runs MN2 (8 units) at 1/8 of MN1's density with Rs in its source:
 * in weak inversion I = n*UT*ln(8)/Rs, i.e. gm(MN1) ~ ln(8)/Rs whatever the process, so the
@@ -8,11 +9,12 @@
 * line down and starts the loop; once nn rises MS3 pulls ns to VSS and MS1 is off. Static cost
 * ~0.2 uA. Currents: 2 core branches + output + start-up = about 7.6 uA at tt (budget 10 uA).
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
-.subckt sar_bias VDD VSS IBUF
+.subckt sar_bias VDD VSS IBUF IDET
 * ---- PMOS mirror (L = 2 um for output resistance) ----
 XMP1 nn np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ feeds MN1
 XMP2 np np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ diode, matched to MP1
 XMP3 IBUF np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ output, 1:1: ~2.45 uA into the buffer at tt
+XMP4 IDET np VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ output, 1:4: ~0.6 uA into the clock-loss detector (sar_clkdet) at tt
 * ---- NMOS core: MN1 one unit, MN2 eight units, same 2/2 um finger ----
 XMN1 nn nn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ diode, moderate inversion at ~2.45 uA
 XMN2_1 np nn nr VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 8 units: density 1/8, dVgs = n UT ln 8 ~ 70 mV

@@ -5,6 +5,8 @@ Outside CI. The crossings (corners of crossings/crossings.toml, beside the three
   ff_hot_lv    fast devices, 105 C, 1.08 V        (fast and hot at low supply)
   ss_cold_bcs  slow devices, -40 C, 1.08 V, best-case rppd and MIM   (passives against transistors)
   ff_hot_wcs   fast devices, 105 C, 1.32 V, worst-case rppd and MIM  (passives against transistors)
+  ff_cold_hv   fast devices, -40 C, 1.32 V, best-case rppd and MIM   (the buffer's clockless state
+               was worst here before the hold state: design review R3-1)
 Each bench runs through `signoff sim crossings/crossings.toml BENCH --corner C` (the buffer's extracted
 core, through the layout key that crossings.toml takes from signoff/sar_adc.toml; every other block its
 schematic); the
@@ -23,13 +25,14 @@ import sys
 from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
-CROSSINGS = ["ss_cold_hv", "ff_hot_lv", "ss_cold_bcs", "ff_hot_wcs"]
+CROSSINGS = ["ss_cold_hv", "ff_hot_lv", "ss_cold_bcs", "ff_hot_wcs", "ff_cold_hv"]
 # block: its shortest bench(es) and the bench parameters of the run
 BENCHES = [
     ("sar_refbuf", "buf_loop", None),
     ("sar_refbuf", "buf_sysoff", None),
     ("sar_refbuf", "buf_step", None),  # the rows' own cref values (an --at would apply to every row)
     ("sar_bias", "bias_start", None),
+    ("sar_clkdet", "clkdet", None),
     ("sar_comp", "cmp_noise", None),
     ("sar_phases", "phases", None),
     ("sar_sampler", "sampler_ron", None),
@@ -100,7 +103,8 @@ def main(argv=None) -> int:
          "| ss_cold_hv | slow | 1.32 V | -40 C | worst case |",
          "| ff_hot_lv | fast | 1.08 V | 105 C | best case |",
          "| ss_cold_bcs | slow | 1.08 V | -40 C | best case |",
-         "| ff_hot_wcs | fast | 1.32 V | 105 C | worst case |", "",
+         "| ff_hot_wcs | fast | 1.32 V | 105 C | worst case |",
+         "| ff_cold_hv | fast | 1.32 V | -40 C | best case |", "",
          "| block | bench | crossing | figures | verdict |", "|---|---|---|---|---|"]
     missed = 0
     for _blk, b, _at in todo:

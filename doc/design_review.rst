@@ -3,7 +3,9 @@ Design review table
 
 The project's one review table: every finding of the plan's review (DR-1 .. DR-14), of the second
 review of the plan (R2-1 .. R2-3), of the review of the first landed circuit (R-1 .. R-6) and of the
-review of the plan's Revision 2 (RV2-1 .. RV2-5). Each row gives the failing case, its severity, the
+review of the plan's Revision 2 (RV2-1 .. RV2-5), and of the review of the drawn buffer and of
+Revision 3 that followed it (R3-1, R3-2, R3-4, RV3-1 .. RV3-3; R3-3, R3-5 and RV3-4 come with the
+comparator's offset storage and are not built yet). Each row gives the failing case, its severity, the
 fix (or the reason there is none yet) and the test, row or run that covers it, with its status.
 "Shown" means that the named run printed the figure at the named corner(s). Figures of runs before
 the buffer's core was drawn are schematic; since then every bench that holds the buffer simulates its
@@ -183,3 +185,58 @@ benches at one corner.
      - low
      - Buffer <= 90 uA with its bias branches; replica scaled 1:4.
      - make size prints the buffer's supply current at each corner; conv8.power_uw. make size prints 81 uA for the buffer at tt (80 uA in the periodic steady state of wake); Mb3 is M10's 1:1 replica, not 1:4 (doc/failures.md 27); power 177.6 uW (sign-off run of 563b200; budget_power on signoff/pending).
+   * - R3-1
+     - The buffer's state with the clock stopped was left to leakage: RST_N high, no clock, TRK low at
+       fast devices, -40 C, 1.32 V, best-case passives: M10's gate 67 mV below its replica's, 20 pF PM
+       5.6 deg, GM 0.8 dB; TRK high at ss_cold: no unity crossing.
+     - high
+     - A clock-loss detector (circuits/sar_clkdet.sp, biased from sar_bias's IDET) drives HOLD_N low
+       3-10 us after SMP's last edge, in reset and until the clock runs after it; in the buffer HOLD_N
+       turns on Mswhb (Mb3 a plain diode) and Mh, a 2-5 Mohm path from M10's gate to it, so M10 mirrors
+       Mb3 by conduction in every pin state. Every buf_loop row is judged in that state (the DC operating
+       point), TRK low and high.
+     - Rows buf_pm/buf_gm (TRK low), buf_pm_stopped_trk_hi/buf_gm_stopped_trk_hi, buf_hold_ng10,
+       clkdet_*, conv_stop_hold/tracking/bit_cycles, every corner; make crossings at the five crossings.
+       Shown: in the fresh-clone CI of 1af4613 (extracted buffer), which failed on conv8 at tt (doc/failures.md 68): lowest PM 45.4 deg (ss_cold, 100 pF, TRK low), 49.1 with TRK high; lowest GM 12.7 dB (ff_hot, 20 pF, TRK high); clkdet hold 4.7/5.3/6.8 us (ff_hot/tt/ss_cold); conv_stop at tt loses no conversion (ss_cold and ff_hot the same in signoff sim on a210874); at fast, -40 C, 1.32 V (make crossings on d8aab3b) 20 pF PM 66.1 deg, GM 14.5 dB with TRK low. Not landed: the hold's release kick (doc/failures.md 69).
+   * - R3-2
+     - Margins: 1 deg to spare at the locked corners (41.1 deg at ss_cold, 100 pF; ref_recovery
+       0.47 LSB) and missed at crossings (36.7 deg, 7.95 dB, buf_settle_10n 31.1 us).
+     - high
+     - A faster local loop: M3/M4 2 x 8/4 um a side (Gmb x 1.25, make size's need at ss_cold), Rb
+       21 um, M10/Mb3 in 8 um fingers for the 10 nF sourcing at 1.08 V; three attempts each recorded
+       (doc/failures.md 62, 63).
+     - Own rows buf_pm_centre (>= 45 deg) and buf_gm_centre (>= 12 dB) at the locked corners, TRK low
+       and high; buf_loop and buf_step at the five crossings (make crossings). Shown: buf_pm_centre/buf_gm_centre met in the CI of 1af4613 (45.4 deg, 12.7 dB); make crossings on d8aab3b: every loop row at the five crossings (lowest 40.7 deg at ss_cold_bcs, 100 pF), buf_settle_10n 27.0 us at ff_hot_lv (pending). Not landed.
+   * - R3-4
+     - Power past the plan: 177.6 uW at tt, of which 33 uA in the common-mode followers, outside the
+       budget; no room for a faster local loop or a preamplifier.
+     - medium
+     - The followers' currents were re-derived from their kick rows (VCM 19 -> 13 uA, VCMT 13 -> 5 uA:
+       their mid-band output conductance gm_o (1 + gm1 Rz), not the output current, sets the recovery)
+       and met every follower row, but two converter runs then stopped at a strobe (doc/failures.md 68):
+       the cut is undone. The buffer's mirror took its room anyway (within the buffer's 90 uA); the split
+       is printed by block (bench power_split). Not mended: the power aim of Revision 3.
+     - Rows power, buf_current_budget (90 uA at tt), vcm/vcmt_follower_kick, vcm/vcmt_held; the power
+       split in README.md and doc/datasheet.md. Shown: power_split at tt in the CI of 1af4613: buffer 89.0 uA, bias 8.6 uA, followers 36.8 uA, detector 0.18 uA; conv8 at tt 189.3 uW before it stopped (189.4 uW complete with trtol 7, signoff sim on c6b3b2f's parent tree). Not landed.
+   * - RV3-1
+     - A stronger MR cannot hold M10's gate with the clock stopped (both failures below nb3, where MR is
+       off; its zero-bias current swings ~3000x over the corners).
+     - high
+     - The hold path above instead (conduction by a resistor sized between the loop's need, R_h far
+       above 1/(2 pi f_10n (Cbat + Cfly)), and the gate leakage times R_h); M10's gate within 5 mV of its
+       refreshed value, for which vq's diode now carries M9's finger current (Mq 2.05/4 um,
+       doc/failures.md 59).
+     - Own row buf_hold_ng10 (+-5 mV: the operating point against buf_loop's own transient 20
+       conversions after the clock starts), every corner and crossing. Shown: buf_hold_ng10 -4.4/+0.7/+4.0 mV (ff_hot/tt/ss_cold, CI of 1af4613); -3.4..+3.7 mV at the crossings (make crossings on d8aab3b). Not landed.
+   * - RV3-2
+     - The 10 nF step at fast devices, 105 C, 1.08 V was left failing (31.1 us).
+     - high
+     - M10's sourcing sized there: 8 um fingers (27.5 us); shorter L and more quiescent current tried and
+       not kept (doc/failures.md 63). The step settles at the 10 nF loop's own rate there, not on a slew.
+     - buf_settle_10n at the crossing ff_hot_lv (make crossings). Shown: 27.0 us (make crossings on d8aab3b; pending). Not landed.
+   * - RV3-3
+     - The faster local loop had no power budget.
+     - medium
+     - make size states the Gmb that the design centre needs at each corner and where its current comes
+       from (M3/M4, the bias units); the followers' cut came first.
+     - make size in CI (its "Gmb the loop needs" section); row buf_current_budget. Shown: make size in the CI of 1af4613 printed the need (Gmb x 1.00 of the drawn one, set by ss_cold) and the buffer at 88.7 uA against 90. Not landed.

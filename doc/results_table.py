@@ -175,6 +175,70 @@ def model_table(spec_dir):
     return "\n".join(lines)
 
 
+def case_figures(spec_dir, bench, case):
+    """The 'name = number' lines of one run of a deck bench (its run.log in the sign-off's run folder)."""
+    log = spec_dir / bench / case / "run.log"
+    if not log.is_file():
+        sys.exit(f"results_table: no {bench} run at {log}")
+    return command_figures(log)
+
+
+def power_table(spec_dir):
+    """The power row's split: the converter's supplies (conv8 at tt, 20 pF, the logic on kit-cell
+    transistors) and the reference side's standing current by block (power_split at tt)."""
+    conv = case_figures(spec_dir, "conv8", "tt_cref_20p")
+    split = case_figures(spec_dir, "power_split", "tt")
+    need = [("power_uw", conv), ("p_ref_uw", conv), ("p_ana_uw", conv), ("p_dig_uw", conv)] + \
+        [(k, split) for k in ("p_bias_uw", "p_det_uw", "p_buf_uw", "p_cmbuf_uw", "p_ref_uw",
+                              "i_buf_ua", "i_vref_ua")]
+    for key, figs in need:
+        if key not in figs:
+            sys.exit(f"results_table: the power runs lack {key}")
+    rows = [("converter, all supplies (conv8: power row)", conv["power_uw"]),
+            ("VDDR: reference side, converting (conv8)", conv["p_ref_uw"]),
+            ("VDDA: comparator, sampler drivers, test routes (conv8)", conv["p_ana_uw"]),
+            ("VDDD: clock buffer, phases, CDAC drivers, SAR control (conv8)", conv["p_dig_uw"]),
+            ("VDDR standing, by block (power_split): sar_refbuf, the string's current through VREF "
+             f"({split['i_vref_ua']:.2f} uA) included", split["p_buf_uw"]),
+            ("VDDR standing: sar_bias (its IDET branch feeds the detector)", split["p_bias_uw"]),
+            ("VDDR standing: sar_cmbuf (VCM and VCMT followers)", split["p_cmbuf_uw"]),
+            ("VDDR standing: sar_clkdet", split["p_det_uw"]),
+            ("VDDR standing, sum", split["p_ref_uw"])]
+    lines = ["Power at tt, 500 kS/s, in the same sign-off run: the converter's supplies from conv8 (20 pF, "
+             "the SAR control on kit-cell transistors), and the reference side's standing power by block "
+             "from power_split (TRK running; the CDAC's reference charge, which conv8's VDDR figure "
+             "holds, left out):", "", "| part | uW |", "|---|---|"]
+    lines += [f"| {what} | {v:.1f} |" for what, v in rows]
+    return "\n".join(lines)
+
+
+def stop_table(spec_dir):
+    """The clock stopped and restarted (conv_stop) and the detector's times (clkdet), each corner."""
+    lines = ["The clock stopped for 12 us and restarted, in the same sign-off run (conv_stop: DC input, "
+             "20 pF; clkdet: the detector on its bias):", "",
+             "| corner | stop while tracking: conversions lost | stop in the bit cycles: conversions "
+             "lost | hold after TRK's last edge, high / low (us) | released after (TRK edges) |",
+             "|---|---|---|---|---|"]
+    for c in CORNERS:
+        det = case_figures(spec_dir, "clkdet", c)
+        for key in ("t_hold_hi_us", "t_hold_lo_us", "n_release"):
+            if key not in det:
+                sys.exit(f"results_table: the {c} clkdet run lacks {key}")
+        if (spec_dir / "conv_stop" / c / "run.log").is_file():
+            st = case_figures(spec_dir, "conv_stop", c)
+            for key in ("n_rec_trk", "n_rec_bit"):
+                if key not in st:
+                    sys.exit(f"results_table: the {c} conv_stop run lacks {key}")
+            trk, bit = f"{st['n_rec_trk']:.0f}", f"{st['n_rec_bit']:.0f}"
+        elif c == "tt":
+            sys.exit("results_table: no conv_stop run at tt")
+        else:
+            trk = bit = "not in the sign-off (signoff/pending: conv_stop_corners)"
+        lines.append(f"| {c} | {trk} | {bit} | {det['t_hold_hi_us']:.2f} / "
+                     f"{det['t_hold_lo_us']:.2f} | {det['n_release']:.0f} |")
+    return "\n".join(lines)
+
+
 def replace_block(path, name, body):
     text = path.read_text()
     begin, end = f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
@@ -198,9 +262,13 @@ def main(argv):
         sys.exit(f"results_table: no report at {core}: run `signoff run signoff/sar_refbuf.toml` first")
     body += "\n" + core_table(json.loads(core.read_text()))
     mtab = model_table(path.parent / "spec")
+    ptab = power_table(path.parent / "spec")
+    stab = stop_table(path.parent / "spec")
     for doc in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
         replace_block(doc, "results", body)
         replace_block(doc, "model", mtab)
+        replace_block(doc, "power", ptab)
+        replace_block(doc, "stop", stab)
         print(f"{doc.relative_to(ROOT)}: tables written from {path}")
 
 

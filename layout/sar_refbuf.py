@@ -69,8 +69,8 @@ def pd(w, l):   # PMOS dummy: gate, drain and source on VDD
 UNIT = (2, 2)          # NMOS bias unit 2/2 um
 MIR = (5, 2)           # folding-mirror finger 5/2 um (M7, M8, M9, Mqd: DR-1, same finger and density)
 PAIR = (6, 2)          # input-pair finger 6/2 um, four a side
-M34 = (6.4, 4)
-OUTF = (5, 0.3)        # M10 and Mb3 finger
+M34 = (8.0, 4)
+OUTF = (8, 0.3)        # M10 and Mb3 finger
 
 ROWS = [
     # R0: NMOS units of IBIAS (Mb1 in the middle of the tail's six)
@@ -94,7 +94,8 @@ ROWS = [
            # the refresh switches and the TRK inverter's NMOS
            n("XMti_n", 0.5, 0.13, "trkb", "TRK", "VSS"), n("XMs1n", 1, 0.13, "cft", "TRK", "nb3g"),
            n("XMs3n", 1, 0.13, "cft", "trkb", "ng10"), n("XMs2", 1, 0.13, "cfb", "TRK", "vq"),
-           n("XMs4", 1, 0.13, "cfb", "trkb", "v1"), ptap()]),
+           n("XMs4", 1, 0.13, "cfb", "trkb", "v1"),
+           ptap()]),
     # R2: M9's diode replica Mqd, then the folding mirror interdigitated with M9 at both ends (M9 C,
     # M7 A, M8 B: C A B A B | B A B A C, a substrate tie in the middle (LU.b); each centroid on it)
     # between dummies. Rb stands upright at the row's right end (RB below).
@@ -107,7 +108,7 @@ ROWS = [
            n("XM9_2", *MIR, "OUT", "v1", "VSS"), nd(*MIR), ptap()]),
     # R3: PMOS folding sources M3/M4 (A B B A between dummies), cascodes M5/M6 side by side, bias diodes
     ("p", [ntap(), p("XMb4", 1.25, 4, "pb3", "pb3", "VDD"), p("XMb6", 0.5, 4, "pcas", "pcas", "VDD"),
-           p("XMq", 2.5, 4, "vq", "pb3", "VDD"), ntap(), pd(*M34),
+           p("XMq", 2.05, 4, "vq", "pb3", "VDD"), ntap(), pd(*M34),
            p("XM3_1", *M34, "nf1", "pb3", "VDD"), p("XM4_1", *M34, "nf2", "pb3", "VDD"),
            p("XM4_2", *M34, "nf2", "pb3", "VDD"), p("XM3_2", *M34, "nf1", "pb3", "VDD"),
            pd(*M34), p("XM5", 8, 0.5, "vb", "pcas", "nf1"), p("XM6", 8, 0.5, "v1", "pcas", "nf2"),
@@ -125,6 +126,7 @@ ROWS = [
              p("XMsw", 1, 0.13, "ng10", "RST_N", "nb3"), p("XMswb", 1, 0.13, "nb3g", "RST_N", "nb3"),
              p("XMswtb", 1, 0.13, "nb3g", "trkb", "nb3"), p("XMti_p", 1, 0.13, "trkb", "TRK", "VDD"),
              p("XMs1p", 2, 0.13, "cft", "trkb", "nb3g"), p("XMs3p", 2, 0.13, "cft", "TRK", "ng10"),
+             p("XMswhb", 1, 0.13, "nb3g", "HOLD_N", "nb3"),
              ntap(),
              ("well", "ng10"), p("XMR", 4, 0.3, "nb3", "nb3", "ng10"), ntap("ng10"),
              ("well", "nb3g"), p("XMRb", 4, 0.3, "nb3", "nb3", "nb3g"), ntap("nb3g")]),
@@ -132,7 +134,13 @@ ROWS = [
 
 # Rb: the poly resistor upright just right of the rows, its foot (vb) at the mirror row's bottom and
 # its head (g) 25 um above, each taken by Metal2 to the nearest channel: (instance, w, l, foot, head)
-RB = ("XRb", 0.5, 25.0, "vb", "g")
+RB = ("XRb", 0.5, 21.0, "vb", "g")
+
+# Mh, the hold state's weak path (0.15/30 um, as long as a row is wide), stands upright in the free
+# column right of the bias row's end, below the PMOS rows, in a well of its own on nb3 (its source's
+# net) with a tie at each end (LU.a: no P+Activ in NWell over 20 um from a tie) joined by a Metal1
+# strap: (instance, w, l, top end (drain), gate, bottom end (source, well))
+MH = ("XMh", 0.15, 30.0, "ng10", "HOLD_N", "nb3")
 
 # The MIMs lie over the rows, in two columns with a gap between them (MIM_GAP): (instance, side in um,
 # top-plate net, bottom-plate net, column, row). Column 0 is right-aligned to the gap, column 1
@@ -146,7 +154,7 @@ MIMS = [("XCfly", 36.5, "cft", "cfb", 0, 0), ("XCp1", 14.5, "v1", "VSS", 1, 0),
         ("XCbat", 36.5, "ng10", "v1", 0, 1), ("XCb", 25.5, "g", "OUT", 1, 1)]
 MIM_GAP = 10.5     # room for eight drops 0.9 um apart, four from each column
 
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "RST_N", "TRK"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "RST_N", "TRK", "HOLD_N"]
 PROBED = ["nb3", "nb3g", "ng10", "v1", "vb", "g"]   # inner nets the benches read, labelled as text
 
 
@@ -155,7 +163,7 @@ PROBED = ["nb3", "nb3g", "ng10", "v1", "vb", "g"]   # inner nets the benches rea
 # logic lines that swing rail to rail at every conversion (TRK, trkb, RST_N) go to the other end of the
 # channel, behind a rail: coupled into nb3, vq or cft they kick VREF at each TRK edge.
 SENSITIVE = ["v1", "vb", "g", "ng10", "nb3g", "cft", "cfb", "nb3", "nf1", "nf2", "vq"]
-AGGRESSOR = ["TRK", "trkb", "RST_N"]
+AGGRESSOR = ["TRK", "trkb", "RST_N", "HOLD_N"]
 
 
 def interleave(nets):
@@ -336,6 +344,42 @@ def mim_plan(x_gap, y_top):
     return plan
 
 
+def mh_plan(rows, x_rows):
+    """Mh upright: the PCell turned 90 degrees (its channel runs up), its right Activ edge at x; a tie
+    (ntap1, 1 x 1 um) below and above it, 1.1 um to its left (pSD of the PCell reaches 0.23 past its
+    Activ); the Metal1 strap joins both ties and the bottom contact (nb3). Terminals for the channels:
+    the bottom tie (nb3), the gate's contact on a poly stub to the right (HOLD_N) and the top contact
+    (ng10) on a Metal1 bar to the right."""
+    _, w, l_, top_net, gate_net, bot_net = MH
+    x = x_rows - 2.2
+    y0 = rows[0]["y"] + rows[0]["h"] + 3.0          # the bottom tie, 3 um above the bias row
+    yd = y0 + 1.6                                   # the device's Activ
+    y_top_tie = yd + l_ + 0.74 + 0.6
+    ym = yd + 0.37 + l_ / 2                         # the gate contact, mid-channel
+    y_dc = yd + l_ + 0.59                           # the top contact's centre
+    return {"x": x, "y0": y0, "yd": yd, "y_top_tie": y_top_tie, "ym": ym, "y_dc": y_dc, "l": l_,
+            "w": w, "terms": {"mh_bot": (bot_net, x - 1.6, y0 + 0.5),
+                              "mh_gate": (gate_net, x + 0.75, ym),
+                              "mh_top": (top_net, x + 1.6, y_dc)}}
+
+
+def draw_mh(d, mh):
+    x, y0, yd, l_ = mh["x"], mh["y0"], mh["yd"], mh["l"]
+    d.pcell("pmos", {"w": um(mh["w"]), "l": um(l_), "ng": "1"}, x, yd, rot=1)
+    for yt in (y0, mh["y_top_tie"]):
+        d.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 2.1, yt)
+    d.box("NWell", x - 2.6, y0 - 0.5, x + 0.5, mh["y_top_tie"] + 1.5)
+    # the strap (Metal1) from tie to tie, and the bottom contact onto it
+    d.box("Metal1", x - 1.75, y0 + 0.2, x - 1.45, mh["y_top_tie"] + 0.8)
+    d.box("Metal1", x - 1.75, yd + 0.15 - PAD / 2, x - 0.02, yd + 0.15 + PAD / 2)
+    # the gate: a poly stub right of the channel, its contact and landing pad
+    d.box("GatPoly", x + 0.05, mh["ym"] - 0.15, x + 1.0, mh["ym"] + 0.15)
+    d.box("Cont", x + 0.67, mh["ym"] - 0.08, x + 0.83, mh["ym"] + 0.08)
+    d.box("Metal1", x + 0.75 - PAD / 2, mh["ym"] - PAD / 2, x + 0.75 + PAD / 2, mh["ym"] + PAD / 2)
+    # the top contact: a Metal1 bar to the right
+    d.box("Metal1", x - 0.28, mh["y_dc"] - PAD / 2, x + 1.6 + PAD / 2, mh["y_dc"] + PAD / 2)
+
+
 def build(png=None):
     d = Drawer()
     rows = place_rows()
@@ -357,6 +401,9 @@ def build(png=None):
 
     add_extra(foot_y, RB[3], x_rb + 0.25, "m2", "foot")
     add_extra(head_y, RB[4], x_rb + 0.25, "m2", "head")
+    mh = mh_plan(rows, x_rows)
+    for key, (net, x, y) in mh["terms"].items():
+        add_extra(y, net, x, "m2", key)
     plan = mim_plan(x_gap, height - 1.0)
     for name, (x, yb, side, lands) in plan.items():
         for net, xs, yl, plate in lands:
@@ -375,6 +422,8 @@ def build(png=None):
               for net, xs, yl, plate in lands}
     land_y["foot"] = rows[2]["y"] - 0.28
     land_y["head"] = rows[2]["y"] + RB[2] + 0.28
+    mh = mh_plan(rows, x_rows)
+    land_y.update({key: y for key, (net, x, y) in mh["terms"].items()})
 
     # ---- pass 3: devices ----
     for r in rows:
@@ -395,6 +444,7 @@ def build(png=None):
                 d.pcell("ntap1", {"w": "1u", "l": "1u"}, x0, y0)
         for net, x0w, x1w in r["wells"]:
             d.box("NWell", x0w, y0 - 1.0, x1w, y0 + r["h"] + 0.35)
+    draw_mh(d, mh)
     # Rb upright: the PCell's body runs from its origin up l um, Metal1 heads 0.13-0.43 um past each end
     d.pcell("rppd", {"w": um(RB[1]), "l": um(RB[2]), "b": "0"}, x_rb, rows[2]["y"])
 
@@ -420,7 +470,7 @@ def build(png=None):
             ys = land_y.get(src)
             if kind == "tie":       # a shield's tie: Via3 from the VSS track up to the shield
                 d.via("Via3", "Metal3", "Metal4", x, ty)
-            elif kind == "m2":      # Rb's head: Via1 on its Metal1, Metal2 to the track
+            elif kind == "m2":      # Rb's head or an Mh terminal: Via1 on its Metal1, Metal2 to the track
                 d.via("Via1", "Metal1", "Metal2", x, ys, whi=WM2)
                 d.box("Metal2", x - WM2 / 2, min(ys, ty) - PAD / 2, x + WM2 / 2, max(ys, ty) + PAD / 2)
                 d.via("Via2", "Metal2", "Metal3", x, ty, wlo=WM2)

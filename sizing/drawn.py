@@ -10,7 +10,9 @@ What is read and what is run:
     written and run here under build/sizing/op/<corner>/: gm, gmb, gds and the gate, drain and
     junction capacitances of every MOS, the string's current, and the values of test copies of the
     buffer's rppd and cap_cmim elements at that corner (a copy of Rb carrying 1 uA, each MIM copy
-    driven at 1 MHz).
+    driven at 1 MHz);
+  - where make size gives it (sizing/wiring.py), the drawn core's wiring capacitance on each node,
+    added to that node's capacitance (node_cap): the schematic has no wiring since the core is drawn.
 From them, by the device roles of the circuit's header (M1/M2 input pair, M3/M4 folding sources,
 M5/M6 cascodes, M7/M8 folding mirror, M9 output NMOS, M10 output PMOS, Rb, Cb, Cbat), it forms:
   Gm1 = gm(M2)                     input pair, the side that feeds v1 (through M6)
@@ -20,6 +22,7 @@ M5/M6 cascodes, M7/M8 folding mirror, M9 output NMOS, M10 output PMOS, Rb, Cb, C
   goL = gds(M9) + gds(M10) + I_string / V_OUT
   Cp1 = every capacitance on v1 to an AC ground, Cbat in series with the rest of ng10
   Cpb = every capacitance on vb (M8's gate, M7's and M5's drains)
+  the folding nodes nf1/nf2 (gm and gds of M5/M6 and of what hangs on them, their capacitance)
 and evaluates (2), (3), (4), (10), (11), (13)/(14) and the 20 pF decay rate of the closed loop.
 """
 import math
@@ -51,18 +54,24 @@ def value(text: str) -> float:
     return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
-def read_netlist(path, subckt: str = "sar_refbuf") -> dict:
-    """Elements of one subcircuit: {name: {"nodes": [...], "model": str, "params": {...}}}."""
-    path = Path(path)
-    if not path.is_file():
-        raise DrawnError(f"netlist not found: {path}")
-    lines, cont = [], None
-    for raw in path.read_text().splitlines():
+def joined_lines(path) -> list:
+    """A SPICE file's lines with continuations joined and comments ('*' lines, '$' tails) dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
         s = raw.split("$")[0].rstrip()
         if s.startswith("+") and lines:
             lines[-1] += " " + s[1:]
         elif s.strip() and not s.lstrip().startswith("*"):
             lines.append(s.strip())
+    return lines
+
+
+def read_netlist(path, subckt: str = "sar_refbuf") -> dict:
+    """Elements of one subcircuit: {name: {"nodes": [...], "model": str, "params": {...}}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DrawnError(f"netlist not found: {path}")
+    lines = joined_lines(path)
     out, inside, ports = {}, False, []
     for s in lines:
         tok = s.split()
@@ -99,7 +108,14 @@ def mos(elements: dict) -> dict:
     return {n: e for n, e in elements.items() if e["model"] in MOS_MODELS}
 
 
-def op_deck(net_files: dict, corner: str, elements: dict) -> str:
+# The follower bench's node for each port of the buffer (TRK low: the conversion phase, Cfly across
+# Cbat; HOLD_N low: the clockless state that buf_loop's AC runs also linearise, M10's gate held by the
+# hold path Mh at its replica's, within a few mV of its refreshed value).
+PORT_NODES = {"VDD": "vddb", "VSS": "0", "INP": "inp", "INN": "out", "OUT": "out", "IBIAS": "ibias",
+              "RST_N": "rst", "TRK": "trk", "HOLD_N": "hold_n"}
+
+
+def op_deck(net_files: dict, corner: str, elements: dict, ports=None) -> str:
     """The follower bench at one corner, printing every MOS's operating point."""
     c = kit.CORNERS[corner]
     models = kit.ngspice_dir() / "models"
@@ -113,13 +129,14 @@ def op_deck(net_files: dict, corner: str, elements: dict) -> str:
     for f in net_files.values():
         L.append(f".include {Path(f).resolve()}")
     L += ["Vdd vdd 0 {vdd}",
-          "Xbias vdd 0 ibias sar_bias",
+          "Xbias vdd 0 ibias idet sar_bias",
           "Vref nref 0 0.8",
           "Rref nref inp 100",
           "Vrst rst 0 {vdd}",
           "Vtrk trk 0 0",
+          "Vhold hold_n 0 0",
           "Vddb vdd vddb 0",
-          "Xbuf vddb 0 inp out out ibias rst trk sar_refbuf",
+          _instance(ports),
           "Vstr out outs 0",
           "Xstr 0 outs vcm vcmt sar_refstring",
           "Cref out 0 20p",
@@ -143,8 +160,7 @@ def op_deck(net_files: dict, corner: str, elements: dict) -> str:
             L.append(f"print {dev}[{p}]")
     nodes = sorted({x for e in elements.values() for x in e["nodes"]} - AC_GROUND)
     for x in nodes:
-        L.append(f"print v(xbuf.{x.lower()})" if x not in ("INP", "INN", "OUT", "IBIAS", "RST_N",
-                                                            "TRK") else f"print v({_port(x)})")
+        L.append(f"print v(xbuf.{x.lower()})" if x not in PORT_NODES else f"print v({_port(x)})")
     L.append("print i(vstr) v(out) i(vddb)")
     for kind, n in tests:
         if kind == "r":
@@ -157,16 +173,23 @@ def op_deck(net_files: dict, corner: str, elements: dict) -> str:
     return "\n".join(L) + "\n"
 
 
+def _instance(ports) -> str:
+    ports = ports or ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "RST_N", "TRK"]
+    unknown = [p for p in ports if p not in PORT_NODES]
+    if unknown:
+        raise DrawnError(f"sar_refbuf has ports the follower bench does not know: {unknown}")
+    return "Xbuf " + " ".join(PORT_NODES[p] for p in ports) + " sar_refbuf"
+
+
 def _port(x: str) -> str:
-    return {"INP": "inp", "INN": "out", "OUT": "out", "IBIAS": "ibias", "RST_N": "rst",
-            "TRK": "trk"}[x]
+    return PORT_NODES[x]
 
 
-def run_op(corner: str, out_dir, net_files: dict, elements: dict) -> dict:
+def run_op(corner: str, out_dir, net_files: dict, elements: dict, ports=None) -> dict:
     folder = Path(out_dir) / "op" / corner
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "op.sp"
-    deck.write_text(op_deck(net_files, corner, elements))
+    deck.write_text(op_deck(net_files, corner, elements, ports))
     shutil.copy(kit.ngspice_dir() / ".spiceinit", folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
@@ -195,9 +218,12 @@ def parse_prints(log: str) -> dict:
 class Point:
     """The operating point of the buffer at one corner, by device and node."""
 
-    def __init__(self, net: dict, prints: dict, corner: str):
+    def __init__(self, net: dict, prints: dict, corner: str, wiring=None):
         self.net, self.p, self.corner = net, prints, corner
         self.el = net["elements"]
+        # the drawn core's wiring per node (sizing/wiring.py read), added by node_cap; None: the
+        # schematic alone
+        self.wiring = wiring or {}
 
     def dev(self, name: str, par: str) -> float:
         e = self.el[name]
@@ -235,11 +261,18 @@ class Point:
             return abs(self.p[key]) / (2 * math.pi * 1e6)
         raise DrawnError(f"{name} is not a capacitor")
 
+    def optional_sum(self, r: str, par: str) -> float:
+        """sum() for a role the circuit may not have (the hold path's Mh): 0 without it."""
+        if not any(role(n) == r for n in self.el):
+            return 0.0
+        return self.sum(r, par)
+
     def node_cap(self, node: str, skip=(), series_through=None) -> float:
         """Capacitance from node to AC ground: MOS gates, drains and sources on it, capacitors to
         VDD/VSS; a capacitor to another inner node counts in series with that node's own
-        capacitance (Cbat), except those named in skip (the compensation capacitor Cb)."""
-        total = 0.0
+        capacitance (Cbat), except those named in skip (the compensation capacitor Cb); and the
+        node's drawn wiring where the Point carries it (summed as to AC ground)."""
+        total = self.wiring[node]["total"] if node in self.wiring else 0.0
         for n, e in self.el.items():
             if n in skip or node not in e["nodes"]:
                 continue
@@ -311,6 +344,8 @@ def figures(pt: Point) -> dict:
                v={k[2:-1]: v for k, v in pt.p.items() if k.startswith("v(xbuf.")})
     out["pm_curve_paper"] = [loop.pm_at_load(p, cl) for cl in SWEEP_LOADS]
     out["nodal"] = nodal_params(pt, p, cbat, cng10, gm9, gm10)
+    out["mirror"] = mirror_point(pt)
+    out["ties"] = tie_poles(pt)
     out["pm_curve"] = [loop.pm_at_load_nodal(out["nodal"], cl) for cl in SWEEP_LOADS]
     return out
 
@@ -325,14 +360,66 @@ def nodal_params(pt: Point, p: dict, cbat: float, cng10: float, gm9: float, gm10
     cbat_name = pt.group("Cbat")[0]
     go_b = pt.sum("M7", "gds") + pt.sum("M5", "gds") * (pt.sum("M3", "gds") + pt.sum("M1", "gds")) \
         / (pt.sum("M5", "gm") + pt.sum("M5", "gmb"))
-    g_r = pt.sum("MR", "gm") + pt.sum("MR", "gds") + pt.sum("Msw", "gds")
+    # MR, its reset switch and the hold path's weak device Mh (on in the clockless state of the .op)
+    g_r = pt.sum("MR", "gm") + pt.sum("MR", "gds") + pt.sum("Msw", "gds") + pt.optional_sum("Mh", "gds")
     cout = pt.node_cap("OUT", skip=(cb_name,)) + sum(
         abs(pt.dev(n, k)) for n in pt.group("M1") for k in ("cgg", "cgsol", "cgdol"))
-    q = dict(p, gm7=pt.sum("M7", "gm"), gm9=gm9, gm10=gm10, go_b=go_b, g_r=g_r,
+    casc = {"gm5c": pt.sum("M5", "gm") + pt.sum("M5", "gmb"),
+            "g_nf1": pt.sum("M1", "gds") + pt.sum("M3", "gds"), "c_nf1": pt.node_cap("nf1"),
+            "gm6c": pt.sum("M6", "gm") + pt.sum("M6", "gmb"),
+            "g_nf2": pt.sum("M2", "gds") + pt.sum("M4", "gds"), "c_nf2": pt.node_cap("nf2")}
+    q = dict(p, **casc, gm7=pt.sum("M7", "gm"), gm9=gm9, gm10=gm10, go_b=go_b, g_r=g_r,
              cg=pt.node_cap("g", skip=(cb_name,)),
              cp1n=pt.node_cap("v1", skip=(cb_name, cbat_name)),
              cbat=cbat, cng=cng10, cout=cout)
     return {k: q[k] for k in loop.NODAL_KEYS}
+
+
+def tie_poles(pt: Point) -> dict:
+    """For each net whose wiring counts on a loop node through an on switch (sizing/wiring.py
+    TRK_LOW_TIES): the switches' conductance at the .op (gds of every MOS between the two nets) and
+    the pole of that wiring behind it, rad/s. Empty without wiring."""
+    out = {}
+    for node, r in pt.wiring.items():
+        for net, c in r.get("tied", {}).items():
+            g = sum(abs(pt.dev(n, "gds")) for n, e in mos(pt.el).items()
+                    if {e["nodes"][0], e["nodes"][2]} == {node, net})
+            if g <= 0:
+                raise DrawnError(f"{pt.corner}: no switch between {node} and {net} in the circuit")
+            out[net] = {"node": node, "g_sw": g, "c": c, "w_pole": g / c if c > 0 else float("inf")}
+    return out
+
+
+def mirror_point(pt: Point) -> dict:
+    """What the Gmb search (sizing/gmb.py) scales: M7/M8's geometry and operating point, their gate
+    capacitance on g and vb and their gds, and the currents of the branch that feeds them (M3/M4, the
+    tail, IBIAS's unit in Mb1)."""
+    def geom(r):
+        names = pt.group(r)
+        w = sum(value(pt.el[n]["params"]["w"]) for n in names)
+        ls = {value(pt.el[n]["params"]["l"]) for n in names}
+        if len(ls) != 1:
+            raise DrawnError(f"{r}'s fingers differ in length: {sorted(ls)}")
+        return w, ls.pop(), len(names)
+    w8, l8, n8 = geom("M8")
+    w7, l7, n7 = geom("M7")
+    w5, l5, _ = geom("M5")
+    w6, l6, _ = geom("M6")
+    gate = ("cgg", "cgsol", "cgdol")
+    return {"w8_um": w8 * 1e6, "l8_um": l8 * 1e6, "n8": n8, "w7_um": w7 * 1e6, "l7_um": l7 * 1e6,
+            "n7": n7, "i7": pt.sum("M7", "ids"), "i8": pt.sum("M8", "ids"),
+            "gm7": pt.sum("M7", "gm"), "gm8": pt.sum("M8", "gm"),
+            "gds7": pt.sum("M7", "gds"), "gds8": pt.sum("M8", "gds"),
+            "gm5c": pt.sum("M5", "gm") + pt.sum("M5", "gmb"),
+            "gm6c": pt.sum("M6", "gm") + pt.sum("M6", "gmb"),
+            "cgate8": sum(abs(pt.dev(n, k)) for n in pt.group("M8") for k in gate),
+            "cgate7": sum(abs(pt.dev(n, k)) for n in pt.group("M7") for k in gate),
+            "i3": pt.sum("M3", "ids"), "i4": pt.sum("M4", "ids"), "n3": len(pt.group("M3")),
+            "i_tail": pt.sum("Mb8", "ids"), "i_unit": pt.sum("Mb1", "ids"),
+            "mb4_units": len(pt.group("Mb2")),
+            "w5_um": w5 * 1e6, "l5_um": l5 * 1e6, "w6_um": w6 * 1e6, "l6_um": l6 * 1e6,
+            "i5": pt.sum("M5", "ids"), "i6": pt.sum("M6", "ids"),
+            **{f"gds{i}": pt.sum(f"M{i}", "gds") for i in range(1, 7)}}
 
 
 # Loads of the prediction curve and of the simulated sweep (make buf-sweep): 14 from 20 pF to 15 nF.
@@ -348,11 +435,17 @@ def load_label(cl: float) -> str:
     raise ValueError(cl)
 
 
-def evaluate(out_dir="build/sizing", circuits="circuits") -> dict:
+def evaluate(out_dir="build/sizing", circuits="circuits", wiring=None) -> dict:
+    """figures() at each corner. With wiring (sizing/wiring.py read of the drawn core's extraction)
+    the node capacitances carry the drawn wiring, and each corner's "schematic" entry keeps the
+    nodal prediction without it for comparison."""
     files = {b: Path(circuits) / f"{b}.sp" for b in ("sar_bias", "sar_refbuf", "sar_refstring")}
     net = read_netlist(files["sar_refbuf"])
     res = {}
     for corner in kit.CORNERS:
-        prints = run_op(corner, out_dir, files, net["elements"])
-        res[corner] = figures(Point(net, prints, corner))
+        prints = run_op(corner, out_dir, files, net["elements"], net["ports"])
+        res[corner] = figures(Point(net, prints, corner, wiring))
+        if wiring:
+            sch = figures(Point(net, prints, corner))
+            res[corner]["schematic"] = {k: sch[k] for k in ("cp1", "cpb", "nodal", "pm_curve")}
     return {"netlist": net, "corners": res}

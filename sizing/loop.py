@@ -241,15 +241,21 @@ def decay_rate(p: dict, cl: float) -> float:
 # read 15-20 deg low near 70-100 pF on the drawn buffer). The nodal form below keeps every pole and
 # zero of the drawn circuit's five high-impedance nodes instead. Loop broken at INN (vin = 1 there),
 # KCL at each node, currents leaving the node on the left (M7's gate is g; M8's gate is vb):
-#   vb:   (1/Rb + go_b + s Cpb) vb - g/Rb + gm7 g                  = -Gm1/2 vin   (M1 via M5)
+#   vb:   (1/Rb + go_b + s Cpb) vb - g/Rb + gm7 g                  = -Gm1/2 vin F1  (M1 via M5)
 #   g:    -vb/Rb + (1/Rb + s (Cg + Cb)) g - s Cb out               = 0
-#   v1:   gm8 vb + (go1 + s (Cp1n + Cbat)) v1 - s Cbat ng10        = +Gm1/2 vin   (M2 via M6)
+#   v1:   gm8 vb + (go1 + s (Cp1n + Cbat)) v1 - s Cbat ng10        = +Gm1/2 vin F2  (M2 via M6)
 #   ng10: -s Cbat v1 + (g_r + s (Cbat + Cng)) ng10                 = 0            (MR, its switch)
 #   out:  gm9 v1 + gm10 ng10 - s Cb g + (goL + s (CL + Cout + Cb)) out = 0
+# The pair's signal current reaches vb and v1 through the cascodes M5 and M6 from the folding nodes
+# nf1 and nf2, which divide it with their own conductance and capacitance (the folding poles, a few
+# hundred MHz: about 2 dB of the 20 pF gain margin):
+#   F1 = gm5c / (gm5c + g_nf1 + s C_nf1),  gm5c = gm(M5) + gmb(M5), g_nf1 = gds(M1) + gds(M3)
+#   F2 = gm6c / (gm6c + g_nf2 + s C_nf2),  gm6c = gm(M6) + gmb(M6), g_nf2 = gds(M2) + gds(M4)
 # and the loop gain is T = -out / vin. q holds gm1 gm7 gmb(=gm8) gm9 gm10 go_b go1 gol g_r rb cb
-# cpb cg cp1n cbat cng cout (SI units).
+# cpb cg cp1n cbat cng cout gm5c g_nf1 c_nf1 gm6c g_nf2 c_nf2 (SI units).
 NODAL_KEYS = ("gm1", "gm7", "gmb", "gm9", "gm10", "go_b", "go1", "gol", "g_r", "rb", "cb", "cpb",
-              "cg", "cp1n", "cbat", "cng", "cout")
+              "cg", "cp1n", "cbat", "cng", "cout", "gm5c", "g_nf1", "c_nf1", "gm6c", "g_nf2",
+              "c_nf2")
 
 
 def loop_gain_nodal(q: dict, cl: float, w: np.ndarray) -> np.ndarray:
@@ -257,26 +263,62 @@ def loop_gain_nodal(q: dict, cl: float, w: np.ndarray) -> np.ndarray:
     missing = [k for k in NODAL_KEYS if k not in q]
     if missing:
         raise ValueError(f"nodal model lacks {missing}")
-    out = np.empty(len(w), dtype=complex)
+    s = 1j * np.asarray(w, dtype=float)
+    n = len(s)
     gb = 1.0 / q["rb"]
-    for i, wi in enumerate(w):
-        s = 1j * wi
-        y = np.array([
-            [gb + q["go_b"] + s * q["cpb"], -gb + q["gm7"], 0, 0, 0],
-            [-gb, gb + s * (q["cg"] + q["cb"]), 0, 0, -s * q["cb"]],
-            [q["gmb"], 0, q["go1"] + s * (q["cp1n"] + q["cbat"]), -s * q["cbat"], 0],
-            [0, 0, -s * q["cbat"], q["g_r"] + s * (q["cbat"] + q["cng"]), 0],
-            [0, -s * q["cb"], q["gm9"], q["gm10"], q["gol"] + s * (cl + q["cout"] + q["cb"])],
-        ], dtype=complex)
-        rhs = np.array([-q["gm1"] / 2, 0, q["gm1"] / 2, 0, 0], dtype=complex)
-        out[i] = -np.linalg.solve(y, rhs)[4]
-    return out
+    y = np.zeros((n, 5, 5), dtype=complex)
+    y[:, 0, 0] = gb + q["go_b"] + s * q["cpb"]
+    y[:, 0, 1] = -gb + q["gm7"]
+    y[:, 1, 0] = -gb
+    y[:, 1, 1] = gb + s * (q["cg"] + q["cb"])
+    y[:, 1, 4] = -s * q["cb"]
+    y[:, 2, 0] = q["gmb"]
+    y[:, 2, 2] = q["go1"] + s * (q["cp1n"] + q["cbat"])
+    y[:, 2, 3] = -s * q["cbat"]
+    y[:, 3, 2] = -s * q["cbat"]
+    y[:, 3, 3] = q["g_r"] + s * (q["cbat"] + q["cng"])
+    y[:, 4, 1] = -s * q["cb"]
+    y[:, 4, 2] = q["gm9"]
+    y[:, 4, 3] = q["gm10"]
+    y[:, 4, 4] = q["gol"] + s * (cl + q["cout"] + q["cb"])
+    rhs = np.zeros((n, 5, 1), dtype=complex)
+    rhs[:, 0, 0] = -q["gm1"] / 2 * q["gm5c"] / (q["gm5c"] + q["g_nf1"] + s * q["c_nf1"])
+    rhs[:, 2, 0] = q["gm1"] / 2 * q["gm6c"] / (q["gm6c"] + q["g_nf2"] + s * q["c_nf2"])
+    return -np.linalg.solve(y, rhs)[:, 4, 0]
 
 
-def pm_at_load_nodal(q: dict, cl: float) -> dict:
-    """Phase margin and UGF at one load from loop_gain_nodal (unity feedback)."""
-    w = 2 * math.pi * np.logspace(2, 9.5, 1500)
+def margins(freqs: np.ndarray, h: np.ndarray) -> dict:
+    """Phase and gain margin of a sampled return ratio, read as benches/inc/buf_loop_probe.sp reads
+    buf_loop's: PM the smallest 180 + phase (continuous, wrapped into (-360, 0]) over every 0 dB
+    crossing; GM the smallest -|T| in dB over every crossing of the continuous phase through an odd
+    multiple of -180 deg (60 dB if none in the range); UGF at the last falling 0 dB crossing."""
+    mag = 20 * np.log10(np.abs(h))
+    ph = np.degrees(np.unwrap(np.angle(h)))
+    a, b = mag[:-1], mag[1:]
+    cross = np.where(((a >= 0) & (b < 0)) | ((a < 0) & (b >= 0)))[0]
+    if len(cross) == 0:
+        raise ValueError("the loop gain never crosses unity in the frequency range")
+    fr = a[cross] / (a[cross] - b[cross])
+    phx = ph[cross] + fr * (ph[cross + 1] - ph[cross])
+    pm = float(np.min(180 + phx - 360 * np.ceil(phx / 360)))
+    fall = np.where((a >= 0) & (b < 0))[0]
+    i = fall[-1] if len(fall) else cross[-1]
+    f = a[i] / (a[i] - b[i])
+    fu = math.exp(math.log(freqs[i]) + f * (math.log(freqs[i + 1]) - math.log(freqs[i])))
+    c = np.floor((ph + 180) / 360)
+    k = np.where(c[:-1] != c[1:])[0]
+    gm = float(min(60.0, np.min(-(a[k] + b[k]) / 2))) if len(k) else 60.0
+    return {"pm_deg": pm, "gm_db": gm, "ugf": fu}
+
+
+NODAL_W = 2 * math.pi * np.logspace(1, 9, 641)   # 10 Hz .. 1 GHz, 80 points a decade (the bench: 40)
+
+
+def pm_at_load_nodal(q: dict, cl: float, w: np.ndarray = None) -> dict:
+    """Phase margin, gain margin and UGF at one load from loop_gain_nodal (unity feedback), read as
+    the bench reads its own (margins above)."""
+    w = NODAL_W if w is None else w
     h = loop_gain_nodal(q, cl, w)
-    fu, pm = _pm_from_response(w, h)
-    return {"cl": cl, "case": "nodal", "ugf_hz": fu / (2 * math.pi), "pm_deg": pm,
-            "dc_gain_db": 20 * math.log10(abs(h[0]))}
+    m = margins(w, h)
+    return {"cl": cl, "case": "nodal", "ugf_hz": m["ugf"] / (2 * math.pi), "pm_deg": m["pm_deg"],
+            "gm_db": m["gm_db"], "dc_gain_db": 20 * math.log10(abs(h[0]))}

@@ -7,15 +7,22 @@ Project constraints: architecture.md's budgets and Revision 2, DR-5, DR-10, DR-1
 Printed in this order:
  1. The procedure: (13) places the complex pole pair w_p2 = w_p3 = k w_mu for PM_LFL = 80 deg;
     (13) with (14) at PM_overall = 65 deg and the reference's w_mu = 1.5 GBW gives GmbRb (about 4).
- 2. The drawn buffer at each corner (sizing/drawn.py: sizes from circuits/sar_refbuf.sp, gm, gds
-    and capacitances from an ngspice .op of it): Gm1, Gmb, GmL, go1, goL, Rb, Cb, Cp1 (with its MIM
-    and Cbat in series with M10's gate), Cpb, GmbRb, A1; (2) PM_LFL at 20 pF, (3) the lightest load
-    for 45 deg, (4) LG at the locked loads, (10) the load and (11) the value of lowest PM, DR-11's
-    ratio, the 10 nF bandwidth identity of Revision 2 and the 20 pF decay rate against its budget.
- 3. Predicted PM against load beside the simulated one: buf_loop run through `signoff sim` at the
-    four locked loads and at the load of lowest predicted PM, each corner (skipped with --no-sim,
-    which says so).
- 4. Switch lengths (Vthn + |Vthp| <= 0.9 V with body effect, DR-5) and the comparator's VCMT floor
+ 2. The drawn core's wiring capacitance on the loop nodes v1, vb, g, ng10 (and OUT, nf1, nf2), from
+    make size's own extraction of build/layout/sar_refbuf.gds (sizing/wiring.py; no layout, or a
+    node missing from the extraction, and make size fails), and each node's capacitance per corner
+    without and with it.
+ 3. The drawn buffer at each corner (sizing/drawn.py: sizes from circuits/sar_refbuf.sp, gm, gds
+    and capacitances from an ngspice .op of it, plus the wiring of 2): Gm1, Gmb, GmL, go1, goL, Rb,
+    Cb, Cp1 (with its MIM and Cbat in series with M10's gate), Cpb, GmbRb, A1; (2) PM_LFL at 20 pF,
+    (3) the lightest load for 45 deg, (4) LG at the locked loads, (10) the load and (11) the value of
+    lowest PM, DR-11's ratio, the 10 nF bandwidth identity of Revision 2 and the 20 pF decay rate.
+ 4. Predicted PM and GM against load (nodal, without and with the wiring) beside the simulated ones:
+    buf_loop run through `signoff sim` on the schematic and on the extracted core at the four locked
+    loads and at the load of lowest predicted PM, each corner (skipped with --no-sim, which says so),
+    and how far the prediction sits from the extracted core.
+ 5. The Gmb the loop needs for Revision 3's design centre at each corner (sizing/gmb.py), with Rb as
+    drawn and with GmbRb kept, and the current it takes (M3/M4 from VDD, IBIAS units).
+ 6. Switch lengths (Vthn + |Vthp| <= 0.9 V with body effect, DR-5) and the comparator's VCMT floor
     from the ss_cold tables (make tables).
 Writes build/sizing/size.json. Usage: python3 -m sizing.size [--tables build/sizing] [--no-sim]
 """
@@ -27,7 +34,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sizing import drawn, gmid, kit, loop
+from sizing import drawn, gmb, gmid, kit, loop, wiring
 
 TWO_PI = 2 * math.pi
 
@@ -41,6 +48,7 @@ TARGETS = {
     "tg_sum_max": 0.9,           # DR-5
 }
 LOCKED_LOADS = [20e-12, 100e-12, 1e-9, 10e-9]
+WIRING_NODES = wiring.LOOP_NODES + ("OUT", "nf1", "nf2")
 
 
 def choose_g_and_r() -> dict:
@@ -151,6 +159,49 @@ def simulate_loop(corner: str, loads: list, config="signoff/sar_adc.toml", schem
     return out
 
 
+def gm_excess(res: dict, corner: str) -> float:
+    """The nodal model's 20 pF gain margin less buf_loop's on the extracted core at that corner, dB
+    (0 without the simulation): what the Gmb search takes off the nodal figure."""
+    ext = res.get("extracted")
+    if not ext:
+        return 0.0
+    lab = drawn.load_label(20e-12)
+    pred = loop.pm_at_load_nodal(res["drawn"][corner]["nodal"], 20e-12)["gm_db"]
+    return pred - ext[corner][lab]["gm_db"]
+
+
+def gmb_needed(res: dict, tables: dict) -> dict:
+    """At each corner, the smallest Gmb for the design centre (sizing/gmb.py), Rb as drawn and with
+    GmbRb kept, and the current account of each."""
+    out = {}
+    for c, f in res["drawn"].items():
+        ex = gm_excess(res, c)
+        row = {"gm_excess": ex, "drawn": gmb.judge(f["nodal"], gm_excess=ex)}
+        for key, keep in (("rb_drawn", False), ("gmbrb_kept", True)):
+            r = gmb.search(f["nodal"], f["mirror"], tables[c], keep, gm_excess=ex)
+            r["account"] = gmb.account(f["mirror"], r["at"]["i8"], f["i_buf"])
+            r.pop("scan")
+            row[key] = r
+        out[c] = row
+    return out
+
+
+def gmb_design(res: dict, tables: dict) -> dict:
+    """The largest Gmb ratio over the corners for each case, and what it costs at tt."""
+    g, out = res["gmb"], {}
+    for key, keep in (("rb_drawn", False), ("gmbrb_kept", True)):
+        found = {c: r[key]["at"]["k"] for c, r in g.items() if r[key]["found"]}
+        if len(found) != len(g):
+            out[key] = None
+            continue
+        corner = max(found, key=found.get)
+        f = res["drawn"]["tt"]
+        _, i8 = gmb.scaled(f["nodal"], f["mirror"], tables["tt"], found[corner], keep)
+        out[key] = {"k": found[corner], "corner": corner, "i8": i8,
+                    "account": gmb.account(f["mirror"], i8, f["i_buf"])}
+    return out
+
+
 def predicted_min(curve: list) -> dict:
     return min(curve, key=lambda r: r["pm_deg"])
 
@@ -166,7 +217,9 @@ def report(res) -> str:
     L.append(f"(13) w_p2 = w_p3 = {gr['k']:.3f} w_mu for PM_LFL = 80 deg; (13)-(14) at w_mu = 1.5 "
              f"GBW and PM_overall 65 deg: GmbRb = {gr['g_ref']:.2f} (the reference: about 4), "
              f"Gmb/Gm1 = {gr['gmb_over_gm1_ref']:.2f} there (DR-10 wants <= 2)")
-    L.append("-- the drawn buffer at each corner, from an ngspice .op (build/sizing/op/<corner>/op.log)")
+    L += wiring_report(res)
+    L.append("-- the drawn buffer at each corner, from an ngspice .op (build/sizing/op/<corner>/op.log), "
+             "node capacitances with the drawn wiring above")
     rows = [("Gm1 uS", "gm1", 1e6), ("Gmb uS", "gmb", 1e6), ("GmL uS", "gml", 1e6),
             ("go1 uS", "go1", 1e6), ("goL uS", "gol", 1e6), ("Rb kohm", "rb", 1e-3),
             ("Cb pF", "cb", 1e12), ("Cp1 pF", "cp1", 1e12), ("Cpb fF", "cpb", 1e15),
@@ -201,33 +254,45 @@ def report(res) -> str:
     L.append(f"buffer supply current at tt {it * 1e6:.1f} uA (with its bias branches) against "
              f"{TARGETS['i_buf_max'] * 1e6:.0f} uA: " + ("met" if it <= TARGETS["i_buf_max"]
                                                           else "NOT met"))
-    L.append("-- phase margin against load: predicted from the drawn circuit's nodal equations "
-             "(sizing/loop.py) and from the reference document's (5)/(8), both with the schematic's .op "
-             "figures, and simulated (buf_loop through signoff sim) on the schematic, which has no "
-             "wiring, and on the extracted core, which the sign-off judges")
+    L.append("-- phase margin against load: predicted by the drawn circuit's nodal equations "
+             "(sizing/loop.py) with the schematic's .op figures alone and with the drawn wiring added, and by the reference "
+             "document's (5)/(8) (with the wiring); simulated (buf_loop through signoff sim) on the "
+             "schematic, which has no wiring, and on the extracted core, which the sign-off judges")
     sim = res.get("simulated")
     ext = res.get("extracted")
+    gaps = {}
     for c in corners:
         cur = ev[c]["pm_curve"]
         pmin = predicted_min(cur)
         ppmin = predicted_min(ev[c]["pm_curve_paper"])
         L.append(f"  {c}: predicted lowest PM {pmin['pm_deg']:.1f} deg at "
-                 f"{drawn.load_label(pmin['cl'])} (nodal; (5)/(8): {ppmin['pm_deg']:.1f} deg at "
-                 f"{drawn.load_label(ppmin['cl'])}; analytic (10)/(11): "
+                 f"{drawn.load_label(pmin['cl'])} (nodal with wiring; schematic alone "
+                 f"{predicted_min(ev[c]['schematic']['pm_curve'])['pm_deg']:.1f} deg; (5)/(8): "
+                 f"{ppmin['pm_deg']:.1f} deg at {drawn.load_label(ppmin['cl'])}; analytic (10)/(11): "
                  f"{ev[c]['pm_min_deg']:.1f} deg at {ev[c]['cl_pm_min'] * 1e12:.0f} pF)")
         loads = sorted(set(LOCKED_LOADS + [pmin["cl"]]))
-        parts = []
+        parts, gparts = [], []
         for cl in loads:
             lab = drawn.load_label(cl)
-            pr = loop.pm_at_load_nodal(ev[c]["nodal"], cl)["pm_deg"]
+            n0 = loop.pm_at_load_nodal(ev[c]["schematic"]["nodal"], cl)
+            nw = loop.pm_at_load_nodal(ev[c]["nodal"], cl)
             pp = loop.pm_at_load({k: ev[c][k] for k in ("gm1", "gmb", "gml", "rb", "cb", "cpb",
                                                           "cp1", "go1", "gol")}, cl)["pm_deg"]
             if sim is None:
-                parts.append(f"{lab} {pr:.1f}/{pp:.1f}/not simulated")
+                parts.append(f"{lab} {n0['pm_deg']:.1f}/{nw['pm_deg']:.1f}/{pp:.1f}/-/-")
+                gparts.append(f"{lab} {n0['gm_db']:.1f}/{nw['gm_db']:.1f}/-/-")
             else:
-                parts.append(f"{lab} {pr:.1f}/{pp:.1f}/{sim[c][lab]['pm_deg']:.1f}/"
-                             f"{ext[c][lab]['pm_deg']:.1f}")
-        L.append("     PM deg nodal/(5)-(8)/schematic/extracted: " + "; ".join(parts))
+                e = ext[c][lab]
+                parts.append(f"{lab} {n0['pm_deg']:.1f}/{nw['pm_deg']:.1f}/{pp:.1f}/"
+                             f"{sim[c][lab]['pm_deg']:.1f}/{e['pm_deg']:.1f}")
+                gparts.append(f"{lab} {n0['gm_db']:.1f}/{nw['gm_db']:.1f}/"
+                              f"{sim[c][lab]['gm_db']:.1f}/{e['gm_db']:.1f}")
+                gaps.setdefault(c, []).append((lab, nw["pm_deg"] - e["pm_deg"],
+                                               n0["pm_deg"] - e["pm_deg"], nw["gm_db"] - e["gm_db"]))
+        L.append("     PM deg nodal schematic/nodal wired/(5)-(8)/sim schematic/sim extracted: "
+                 + "; ".join(parts))
+        L.append("     GM dB  nodal schematic/nodal wired/sim schematic/sim extracted: "
+                 + "; ".join(gparts))
         if sim is not None:
             for what, figs in (("schematic", sim[c]), ("extracted", ext[c])):
                 s_lo = min(figs.items(), key=lambda kv: kv[1]["pm_deg"])
@@ -236,6 +301,14 @@ def report(res) -> str:
                          f"lowest GM {g_lo[1]['gm_db']:.1f} dB at {g_lo[0]}")
     if sim is None:
         L.append("  (--no-sim: buf_loop was not run; `make buf-sweep` sweeps 14 loads)")
+    else:
+        L.append("  prediction less buf_loop on the extracted core, at these loads (PM deg with the wiring; "
+                 "without it; GM dB with it):")
+        for c, g in gaps.items():
+            L.append(f"    {c}: PM {min(x[1] for x in g):+.1f}..{max(x[1] for x in g):+.1f} "
+                     f"(schematic alone {min(x[2] for x in g):+.1f}..{max(x[2] for x in g):+.1f}); "
+                     "GM " + ", ".join(f"{x[0]} {x[3]:+.1f}" for x in g))
+    L += gmb_report(res)
     sw = res["switches"]
     L.append("-- DR-5 at ss_cold: worst Vthn + |Vthp| with body effect over 0..0.8 V: " +
              ", ".join(f"L {r['l_um']:g} um {r['worst_sum_v']:.3f} V" for r in sw["rows"]))
@@ -247,10 +320,119 @@ def report(res) -> str:
     return "\n".join(L)
 
 
+def drawn_wiring(tables: str, layout: str, config: str) -> dict:
+    """Extract the drawn core into <tables>/extracted (emptied first) and read its wiring on the
+    nodes of the nodal model: the four of Revision 3 (v1, vb, g, ng10) and OUT, nf1, nf2."""
+    net = wiring.extract(layout, config, Path(tables) / "extracted")
+    w = wiring.read(net, WIRING_NODES)
+    w["_netlist"] = str(net)
+    return w
+
+
+def wiring_report(res) -> list:
+    """The drawn core's wiring per loop node, and the node capacitance per corner with and without it."""
+    w, ev = res["wiring"], res["drawn"]
+    corners = list(ev)
+    L = [f"-- the drawn core's wiring (signoff extract of build/layout/sar_refbuf.gds, "
+         f"{w['_netlist']}; Magic's capacitance, the same at every corner), fF, summed as to AC "
+         "ground = to VSS + to VDD + to other nets (largest listed)"]
+    for node in WIRING_NODES:
+        r = w[node]
+        big = sorted(((v, n) for n, v in r["to"].items() if n not in ("VSS", "VDD", "0")),
+                     reverse=True)[:3]
+        tied = "".join(f"; with {n} ({v * 1e15:.1f} fF of it, tied on through the refresh's switch "
+                       "while TRK is low)" for n, v in r["tied"].items())
+        L.append(f"  {node:5s} {r['total'] * 1e15:6.1f} = VSS {r['vss'] * 1e15:.1f} + VDD "
+                 f"{r['vdd'] * 1e15:.1f} + nets {r['nets'] * 1e15:.1f} ("
+                 + ", ".join(f"{n} {v * 1e15:.1f}" for v, n in big) + ")" + tied)
+    for c in corners:
+        t = ev[c]["ties"]
+        if t:
+            L.append(f"  {c}: tied wiring behind its switch: " + ", ".join(
+                f"{n} on {x['node']} {x['c'] * 1e15:.0f} fF through {1e-3 / x['g_sw']:.1f} kohm, pole "
+                f"{x['w_pole'] / (2 * math.pi) / 1e6:.0f} MHz" for n, x in t.items()))
+    L.append("  node capacitance to AC ground per corner, pF: schematic .op alone -> with the wiring")
+    names = (("v1 (Cp1n, no Cbat)", "cp1n"), ("vb (Cpb)", "cpb"), ("g (Cg)", "cg"),
+             ("ng10 (Cng)", "cng"), ("nf1", "c_nf1"), ("nf2", "c_nf2"))
+    L.append(f"  {'':20s}" + "".join(f"{c:>18s}" for c in corners))
+    for lab, key in names:
+        L.append(f"  {lab:20s}" + "".join(
+            f"{ev[c]['schematic']['nodal'][key] * 1e12:8.3f} -> {ev[c]['nodal'][key] * 1e12:.3f}"
+            .rjust(18) for c in corners))
+    return L
+
+
+def gmb_report(res) -> list:
+    g = res.get("gmb")
+    if not g:
+        return []
+    L = [f"-- the Gmb the loop needs (sizing/gmb.py): design centre of Revision 3 at each locked "
+         f"corner, PM >= {gmb.PM_MIN_DEG:.0f} deg at every load 20 pF..10 nF ({len(gmb.SEARCH_LOADS)} "
+         f"loads) and GM >= {gmb.GM_MIN_DB:.0f} dB at 20 pF, by the nodal model with the wiring; M7/M8 "
+         "at their drawn 4 x 5/2 um, gm/ID from the corner's table at the new current density"]
+    if res.get("extracted"):
+        L.append("   GM judged as the nodal figure less its excess over buf_loop on the extracted core at "
+                 "20 pF in this run: " + ", ".join(f"{c} {r['gm_excess']:+.1f} dB"
+                                                   for c, r in g.items()))
+    else:
+        L.append("   (--no-sim: GM judged on the nodal figure as it is, which reads high)")
+    for c, r in g.items():
+        d = r["drawn"]
+        f = res["drawn"][c]
+        L.append(f"  {c}: as drawn Gmb {f['gmb'] * 1e6:.0f} uS (M7/M8 {f['mirror']['i8'] * 1e6:.1f} uA "
+                 f"each), Rb {f['rb'] / 1e3:.1f} kohm: lowest PM {d['pm_min']:.1f} deg at "
+                 f"{drawn.load_label(d['cl_pm_min'])}, GM(20p) {d['gm20']:.1f} dB: "
+                 + ("holds" if d["ok"] else "misses"))
+        for key, what in (("rb_drawn", "Rb as drawn"), ("gmbrb_kept", "GmbRb kept")):
+            x = r[key]
+            at, acc = x["at"], x["account"]
+            head = (f"    {what:11s}: " + ("smallest" if x["found"] else "NO Gmb on 0.5-4x holds; best")
+                    + f" Gmb {x['gmb'] * 1e6:.0f} uS ({at['k']:.2f}x), Rb {x['rb'] / 1e3:.1f} kohm, "
+                    f"GmbRb {x['gmbrb']:.2f}: PM {at['pm_min']:.1f} deg at "
+                    f"{drawn.load_label(at['cl_pm_min'])}, GM(20p) {at['gm20']:.1f} dB")
+            w = x["windows"]
+            if x["found"] and len(w) <= 2:
+                head += "; holds on " + ", ".join(f"{a:.2f}-{b:.2f}x" for a, b in w) + \
+                    f" of the {gmb.K_GRID[0]:.2f}-{gmb.K_GRID[-1]:.2f}x grid"
+            elif x["found"]:
+                head += (f"; holds only in {len(w)} pieces of the grid between {w[0][0]:.2f} and "
+                         f"{w[-1][1]:.2f}x: a margin sits at its floor there")
+            if not x["found"]:
+                head += (f"; best PM {x['best_pm']['pm_min']:.1f} deg at {x['best_pm']['k']:.2f}x, "
+                         f"best GM {x['best_gm']['gm20']:.1f} dB at {x['best_gm']['k']:.2f}x")
+            L.append(head)
+            L.append(f"      current: M7/M8 {f['mirror']['i8'] * 1e6:.1f} -> {at['i8'] * 1e6:.1f} uA each, "
+                     f"so M3/M4 {f['mirror']['i3'] * 1e6:.1f} -> {acc['i3_new'] * 1e6:.1f} uA each "
+                     f"(x{acc['m3_ratio']:.2f}; tail unchanged): {acc['di_vdd'] * 1e6:+.1f} uA from VDD, "
+                     f"{acc['units_total']:.1f} IBIAS units of {acc['i_unit'] * 1e6:.2f} uA; made by "
+                     f"{acc['m3_fingers_side']:+.2f} fingers (6.4/4) a side, or Mb4 fed "
+                     f"{acc['mb4_units_new']:.2f} units ({acc['mb4_extra_vdd'] * 1e6:+.1f} uA more); "
+                     f"buffer {f['i_buf'] * 1e6:.1f} -> {acc['i_buf_new'] * 1e6:.1f} uA")
+    d = res.get("gmb_design")
+    if d:
+        L.append("  the design's need, the largest ratio over the three corners (taken as one ratio for "
+                 "every corner), and its account at tt against the "
+                 f"{TARGETS['i_buf_max'] * 1e6:.0f} uA budget:")
+        for key, what in (("rb_drawn", "Rb as drawn"), ("gmbrb_kept", "GmbRb kept")):
+            x = d[key]
+            if x is None:
+                L.append(f"    {what}: no corner's Gmb was found, so none is stated")
+                continue
+            acc = x["account"]
+            L.append(f"    {what}: Gmb x {x['k']:.2f} (set by {x['corner']}); at tt M7/M8 "
+                     f"{x['i8'] * 1e6:.1f} uA each, {acc['di_vdd'] * 1e6:+.1f} uA from VDD "
+                     f"({acc['units_total']:.1f} IBIAS units), buffer {acc['i_buf_new'] * 1e6:.1f} uA: "
+                     + ("within" if acc["i_buf_new"] <= TARGETS["i_buf_max"] else "OVER") + " budget")
+    return L
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="reference buffer sizing (make size)")
     ap.add_argument("--tables", default="build/sizing")
     ap.add_argument("--circuits", default="circuits")
+    ap.add_argument("--layout", default="build/layout/sar_refbuf.gds")
+    ap.add_argument("--config", default="signoff/sar_refbuf.toml",
+                    help="the configuration whose extraction of the drawn core is read")
     ap.add_argument("--no-sim", action="store_true", help="do not run buf_loop (says so)")
     a = ap.parse_args(argv)
     try:
@@ -259,18 +441,31 @@ def main(argv=None) -> int:
         print(f"size: {e}", file=sys.stderr)
         return 2
     try:
-        ev = drawn.evaluate(a.tables, a.circuits)
+        wires = drawn_wiring(a.tables, a.layout, a.config)
+    except (wiring.WiringError, drawn.DrawnError) as e:
+        print(f"size: {e}", file=sys.stderr)
+        return 2
+    try:
+        ev = drawn.evaluate(a.tables, a.circuits,
+                            wiring={k: v for k, v in wires.items() if not k.startswith("_")})
     except drawn.DrawnError as e:
         print(f"size: {e}", file=sys.stderr)
         return 2
     res = {"targets": TARGETS, "loop_choice": choose_g_and_r(), "drawn": ev["corners"],
-           "switches": switches(tables), "vcmt": vcmt(tables), "simulated": None, "extracted": None}
+           "wiring": wires, "switches": switches(tables), "vcmt": vcmt(tables), "simulated": None,
+           "extracted": None}
     if not a.no_sim:
         res["simulated"], res["extracted"] = {}, {}
         for c, f in ev["corners"].items():
             loads = sorted(set(LOCKED_LOADS + [predicted_min(f["pm_curve"])["cl"]]))
             res["simulated"][c] = simulate_loop(c, loads)
             res["extracted"][c] = simulate_loop(c, loads, schematic=False)
+    try:
+        res["gmb"] = gmb_needed(res, tables)
+        res["gmb_design"] = gmb_design(res, tables)
+    except gmid.TableError as e:
+        print(f"size: the Gmb search: {e}", file=sys.stderr)
+        return 2
     print(report(res))
     out = Path(a.tables) / "size.json"
     out.write_text(json.dumps(res, indent=1, default=float))

@@ -11,11 +11,13 @@ tables: $(SIZING_TABLES)
 $(SIZING_TABLES) &: sizing/tables.py sizing/kit.py
 	$(PYTHON) -m sizing.tables --out $(SIZING_DIR)
 
-# the procedure on circuits/sar_refbuf.sp at each corner, with buf_loop at the locked loads beside it
-size: $(SIZING_TABLES)
+# the procedure on circuits/sar_refbuf.sp at each corner, with the drawn core's wiring on the loop nodes
+# from its own extraction (build/sizing/extracted/, emptied first; fails without the layout), buf_loop
+# at the locked loads beside it, and the Gmb the loop needs with its current
+size: $(SIZING_TABLES) build/layout/sar_refbuf.gds
 	$(PYTHON) -m sizing.size --tables $(SIZING_DIR)
 
 # outside CI: buf_loop at 14 loads from 20 pF to 15 nF at the three corners, with make size's
 # prediction: doc/buf_pm_vs_load.md and doc/buf_pm_vs_load.png
-buf-sweep: $(SIZING_TABLES)
+buf-sweep: $(SIZING_TABLES) build/layout/sar_refbuf.gds
 	$(PYTHON) -m sizing.sweep --tables $(SIZING_DIR) --doc doc

@@ -20,7 +20,8 @@ COLORS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 
 
 def run(tables: str) -> dict:
-    ev = drawn.evaluate(tables)["corners"]
+    w = size.drawn_wiring(tables, "build/layout/sar_refbuf.gds", "signoff/sar_refbuf.toml")
+    ev = drawn.evaluate(tables, wiring={k: v for k, v in w.items() if not k.startswith("_")})["corners"]
     out = {}
     for corner, f in ev.items():
         sim = size.simulate_loop(corner, drawn.SWEEP_LOADS, schematic=False)
@@ -33,6 +34,8 @@ def run(tables: str) -> dict:
             rows.append({"load": lab, "cl": cl, "pm_sim": sim[lab]["pm_deg"],
                          "gm_sim": sim[lab]["gm_db"], "ugf_sim_mhz": sim[lab]["ugf_mhz"],
                          "pm_pred": pr["pm_deg"], "ugf_pred_mhz": pr["ugf_hz"] / 1e6,
+                         "gm_pred": pr["gm_db"],
+                         "pm_pred_sch": loop.pm_at_load_nodal(f["schematic"]["nodal"], cl)["pm_deg"],
                          "pm_paper": pp["pm_deg"]})
         out[corner] = {"rows": rows, "pm_min_11": f["pm_min_deg"], "cl_pm_min_10": f["cl_pm_min"]}
     return out
@@ -53,17 +56,19 @@ def write_table(res: dict, path: Path, run_name: str) -> None:
          "injection in the OUT-to-INN tie, sar_bias and the reference string on VREF as schematics, 1 nF "
          "pad route off). Predicted: make size's nodal equations of the circuit (sizing/loop.py), and "
          "the reference document's (5)/(8), both with the gm, gds and capacitances of an ngspice .op of "
-         "the schematic at the same corner (sizing/drawn.py), which lacks the drawn wiring (about "
-         "0.13 pF more on v1, so the prediction reads high). Written by sizing/sweep.py.", ""]
+         "the schematic at the same corner (sizing/drawn.py) and the drawn core's wiring on the loop "
+         "nodes from make size's own extraction (sizing/wiring.py); the nodal figure without the wiring "
+         "beside them. Written by sizing/sweep.py.", ""]
     for corner, r in res.items():
         L.append(f"## {corner}")
         L.append("")
         L.append(f"(10)/(11): lowest PM {r['pm_min_11']:.1f} deg at {r['cl_pm_min_10'] * 1e12:.0f} pF")
         L.append("")
-        L.append("| load | PM simulated (deg) | PM predicted, nodal (deg) | PM (5)/(8) (deg) | GM simulated (dB) | UGF simulated (MHz) | UGF predicted (MHz) |")
-        L.append("|---|---|---|---|---|---|---|")
+        L.append("| load | PM simulated (deg) | PM predicted, nodal (deg) | PM nodal, no wiring (deg) | PM (5)/(8) (deg) | GM simulated (dB) | GM predicted (dB) | UGF simulated (MHz) | UGF predicted (MHz) |")
+        L.append("|---|---|---|---|---|---|---|---|---|")
         for x in r["rows"]:
-            L.append(f"| {x['load']} | {x['pm_sim']:.1f} | {x['pm_pred']:.1f} | {x['pm_paper']:.1f} | {x['gm_sim']:.1f} | "
+            L.append(f"| {x['load']} | {x['pm_sim']:.1f} | {x['pm_pred']:.1f} | {x['pm_pred_sch']:.1f} | "
+                     f"{x['pm_paper']:.1f} | {x['gm_sim']:.1f} | {x['gm_pred']:.1f} | "
                      f"{x['ugf_sim_mhz']:.3g} | {x['ugf_pred_mhz']:.3g} |")
         lo_s = min(r["rows"], key=lambda x: x["pm_sim"])
         lo_p = min(r["rows"], key=lambda x: x["pm_pred"])
@@ -91,7 +96,7 @@ def plot(res: dict, path: Path, run_name: str) -> None:
     ax.text(21, 41, "limit 40 deg", fontsize=7)
     ax.set_xlabel("load on VREF (pF)")
     ax.set_ylabel("phase margin (deg)")
-    ax.set_title("Reference buffer PM against load (extracted core; predictions from the schematic)", fontsize=9)
+    ax.set_title("Reference buffer PM against load (extracted core; predictions with its wiring)", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=3, loc="lower right")
     fig.text(0.01, 0.01, run_name.replace("`", ""), fontsize=6)

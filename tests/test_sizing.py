@@ -165,7 +165,8 @@ def test_switch_worst_over_the_signal_range(order):
 # PM = 180 - atan(99.75) - atan(9.975) = 180 - 89.43 - 84.28 = 6.30 deg.
 TWO_POLE = {"gm1": 100e-6, "gm7": 100e-6, "gmb": 100e-6, "gm9": 50e-6, "gm10": 50e-6, "go_b": 0.0,
             "go1": 1e-6, "gol": 10e-6, "g_r": 0.0, "rb": 10e3, "cb": 0.0, "cpb": 0.0, "cg": 0.0,
-            "cp1n": 1e-12, "cbat": 1e-6, "cng": 0.0, "cout": 0.0}
+            "cp1n": 1e-12, "cbat": 1e-6, "cng": 0.0, "cout": 0.0,
+            "gm5c": 1.0, "g_nf1": 0.0, "c_nf1": 0.0, "gm6c": 1.0, "g_nf2": 0.0, "c_nf2": 0.0}
 
 
 def test_nodal_two_pole_case_solved_by_hand():

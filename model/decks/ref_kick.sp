@@ -27,23 +27,29 @@ Vref_src nref 0 0.8
 Vrst nrst 0 pwl(0 0 1u 0 {1u+20n} {vdd})
 Vtrk ntrk 0 pulse(0 {vdd} 1u 1n 1n 249n 2u)
 * ---- copy A (kicked) ----
-Xbias_a vdd 0 ibias_a sar_bias
+Xbias_a vdd 0 ibias_a idet_a sar_bias
 Rref_a nref inp_a 100
 Rrst_a nrst rst_a 1k
 Rtrk_a ntrk trk_a 1k
-Xbuf_a vdd 0 inp_a outa outa ibias_a rst_a trk_a sar_refbuf
+Xbuf_a vdd 0 inp_a outa outa ibias_a rst_a trk_a hold_n_a sar_refbuf
+Xdet_a vdd 0 idet_a trk_a rst_a hold_n_a sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk_a is static
 Xstr_a 0 outa vcmr_a vcmtr_a sar_refstring
 Xcmb_a vdd 0 outa vcmr_a vcmtr_a vcm_a vcmt_a sar_cmbuf
 Cref_a outa 0 {cref}
 * ---- copy B (quiet) ----
-Xbias_b vdd 0 ibias_b sar_bias
+Xbias_b vdd 0 ibias_b idet_b sar_bias
 Rref_b nref inp_b 100
 Rrst_b nrst rst_b 1k
 Rtrk_b ntrk trk_b 1k
-Xbuf_b vdd 0 inp_b outb outb ibias_b rst_b trk_b sar_refbuf
+Xbuf_b vdd 0 inp_b outb outb ibias_b rst_b trk_b hold_n_b sar_refbuf
+Xdet_b vdd 0 idet_b trk_b rst_b hold_n_b sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk_b is static
 Xstr_b 0 outb vcmr_b vcmtr_b sar_refstring
 Xcmb_b vdd 0 outb vcmr_b vcmtr_b vcm_b vcmt_b sar_cmbuf
 Cref_b outb 0 {cref}
+* operating-point hint: with RST_N low both copies sit in reset and in the hold state; at slow devices,
+* -40 C the DC solution was once not found from zero and ngspice fell back to a transient operating
+* point that left VREF at 0.3 V, which 10 nF does not leave within the run (doc/failures.md 67)
+.nodeset v(outa)=0.8 v(outb)=0.8 v(vcmr_a)=0.4 v(vcmr_b)=0.4 v(vcmtr_a)=0.54 v(vcmtr_b)=0.54
 * ---- the MSB's move: CM switch opens at t_mv - 1 ns, REF switch closes at t_mv (copy A) ----
 Vcm_d ncmd 0 pulse(0 {vdd} {tmv-1n} 0.1n 0.1n 1 2)
 Rcm_d ncmd cmd 50

@@ -14,14 +14,15 @@ ref_noise: the reference pin's noise (estimate from .noise), for the model's ref
 .param cref=20p
 .option gmin=1e-15
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias sar_bias
+Xbias vdd 0 ibias idet sar_bias
 Vref_src nref 0 DC 0.8 AC 1
 Rref nref inp 100
 Vrst nrst 0 {vdd}
 Rrst nrst rst 1k
 Vtrk ntrk 0 0
 Rtrk ntrk trk 1k
-Xbuf vdd 0 inp out out ibias rst trk sar_refbuf
+Xbuf vdd 0 inp out out ibias rst trk hold_n sar_refbuf
+Xdet vdd 0 idet trk rst hold_n sar_clkdet   $ clock-loss detector: HOLD_N low (the buffer's hold path) while trk is static
 Xstr 0 out vcmr vcmtr sar_refstring
 Xcmb vdd 0 out vcmr vcmtr vcm vcmt sar_cmbuf
 Cref out 0 {cref}

@@ -7,7 +7,8 @@ reference buffer. The buffer is a two-stage amplifier with embedded capacitor-mu
 2015): an NMOS-input folded cascode, Rb and a 0.98 pF Cb around the folding mirror, and a class-AB output with a
 battery capacitor and a diode-connected PMOS, the battery refreshed by a flying capacitor while the converter
 tracks, so that the reference pin stays stable from 20 pF to 10 nF and with a 1 nF tester probe on the analog
-test pad. The blocks are hand-written SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control
+test pad. With the clock stopped (in either phase, for any time) or before the first clock edge after reset,
+a clock-loss detector (sar_clkdet) puts the buffer into a hold state that conduction defines. The blocks are hand-written SPICE on the kit's sg13_lv MOS, rppd and cap_cmim, and the SAR control
 is SystemVerilog synthesised onto the kit's cells. The buffer's core is drawn (layout/sar_refbuf.py, from the
 kit's PCells), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted
 netlist; the other blocks are schematics. A Python model of the conversion (model/) takes its parameters
@@ -22,6 +23,7 @@ stock OpenROAD flow. The datasheet is doc/datasheet.md.
  VREF_IN ──►┌──────────┐ VREF (pin: 20 pF..10 nF)     TEST_AMUX ─► TG ──────────► ATEST_REF (pad)
  (0.8 V)    │sar_refbuf│◄─┐ INN tied to OUT here           └──► TG + 2 Mohm ──► ATEST_CM  (pad)
  sar_bias ─►│ (CM comp)├──┴──┬─────────────┐
+ sar_clkdet►│  HOLD_N  │     │             │   (sar_clkdet: SMP and RST_N in, bias from sar_bias)
             └──────────┘     │ sar_refstring taps (VREF/2, 27/40 VREF) ─► sar_cmbuf ─► VCM 0.40 V, VCMT 0.54 V
  VINP/VINN ─► sar_sampler ─► VSP/VSN ─► sar_cdac (9 bits + dummy a side, 4-way switches) ─► XP/XN ─► sar_comp
  (TEST_CONV: VCM / VSS)        (TGs, top-plate switches)                                    (StrongARM + SR)
@@ -130,6 +132,12 @@ Model bench `model` in the same sign-off run (model/bench.py: 16 parts with CDAC
 | top-plate drift at VCMT-0.45 V (mV/us) | 0.0192 | 0.0007939 | 2.316 |
 <!-- model:end -->
 
+<!-- power:begin -->
+<!-- power:end -->
+
+<!-- stop:begin -->
+<!-- stop:end -->
+
 The tables above are the reports of the last whole sign-off run, `.ci/run` on a fresh clone of commit
 38d398f with an empty HOME (CI wall time 2495 s on this 8-core machine; signoff/sar_adc.toml SIGNOFF OPEN:
 the one item that fails, cmp_offset_sigma, is on signoff/pending; its three planted faults caught;
@@ -181,8 +189,12 @@ over the rows with Metal4 drops in the gap between their two columns. What the c
   top plate on M10's gate (the reference document's Section III-A); Cfly over the mirror and input-pair
   rows; Cb at the upper right, its top plate on g (over the mirror it cost the 20 pF falling step at
   ff_hot its margin: doc/failures.md 48); a Metal4 shield on VSS under every bottom plate that is not VSS;
+- the hold path's Mh (0.15/30 um, a 2-5 Mohm resistor) upright in the free column right of the bias row,
+  in a well of its own on nb3 with a tie at each end joined by a Metal1 strap (LU.a), and Mswhb among the
+  PMOS switches; HOLD_N, driven by sar_clkdet outside the core, goes straight to both PMOS gates (an
+  inverter in the core took it over its area budget: doc/failures.md 61);
 - the loop's high-impedance nets (v1, vb, g, ng10, nb3g, cft, cfb, nb3, nf1, nf2, vq) each between quiet
-  tracks and trunks, and the logic lines (TRK, trkb, RST_N) at the far end of each channel behind a rail,
+  tracks and trunks, and the logic lines (TRK, trkb, RST_N, HOLD_N) at the far end of each channel behind a rail,
   their trunks left of the rows where no MIM lies (doc/failures.md 46-48);
 - substrate ties in every NMOS row at most 20 um from any N+ (LU.b, measured by rules/own_rules.drc) and
   NWell ties in every PMOS row; every port labelled on Metal4 in the top cell, and the inner nets that
@@ -225,12 +237,13 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
                      # doc/sar_refbuf_layout.png
     make test        # the project's tests (pytest): sizing, RTL bench, measurement helpers, the own rules
                      # script's cases and the script on the drawn core
-    make size        # the buffer's design figures from an .op of circuits/sar_refbuf.sp at each corner, the
-                     # reference document's equations, the circuit's nodal PM prediction beside buf_loop on
-                     # the schematic (no wiring) and on the extracted core
+    make size        # the buffer's design figures from an .op of circuits/sar_refbuf.sp at each corner with the
+                     # drawn core's wiring from its own extraction, the reference document's equations, the
+                     # circuit's nodal PM and GM prediction beside buf_loop on the schematic and on the
+                     # extracted core, and the Gmb that the design centre needs with its current account
     make buf-sweep   # outside CI: buf_loop on the extracted core at 14 loads, 20 pF-15 nF, three corners,
                      # against make size's prediction: doc/buf_pm_vs_load.md and .png
-    make crossings   # outside CI: each block's shortest bench at the four crossings: doc/crossings.md
+    make crossings   # outside CI: each block's shortest bench at the five crossings: doc/crossings.md
     make logic       # the logic bench: tests/rtl/tb_sar_ctrl.sv and tb_sar_ctrl_reset.sv on the RTL and on
                      # the kit-cell netlist (rtl/logic_bench.py, a few seconds; logs in build/logic)
     make flow        # sar_ctrl through the kit's stock OpenROAD flow to a routed block, then its setup slack

@@ -1,72 +1,72 @@
 # Reference buffer: phase margin against load
 
-Run: `make buf-sweep` on 2026-12-26, tree 2e3c06d-dirty. Simulated: buf_loop on the buffer's extracted core (Tian's double injection in the OUT-to-INN tie, sar_bias and the reference string on VREF as schematics, 1 nF pad route off). Predicted: make size's nodal equations of the circuit (sizing/loop.py), and the reference document's (5)/(8), both with the gm, gds and capacitances of an ngspice .op of the schematic at the same corner (sizing/drawn.py), which lacks the drawn wiring (about 0.13 pF more on v1, so the prediction reads high). Written by sizing/sweep.py.
+Run: `make buf-sweep` on 2026-12-26, tree d8aab3b-dirty. Simulated: buf_loop on the buffer's extracted core (Tian's double injection in the OUT-to-INN tie, sar_bias and the reference string on VREF as schematics, 1 nF pad route off). Predicted: make size's nodal equations of the circuit (sizing/loop.py), and the reference document's (5)/(8), both with the gm, gds and capacitances of an ngspice .op of the schematic at the same corner (sizing/drawn.py) and the drawn core's wiring on the loop nodes from make size's own extraction (sizing/wiring.py); the nodal figure without the wiring beside them. Written by sizing/sweep.py.
 
 ## tt
 
-(10)/(11): lowest PM 38.1 deg at 113 pF
+(10)/(11): lowest PM 30.3 deg at 85 pF
 
-| load | PM simulated (deg) | PM predicted, nodal (deg) | PM (5)/(8) (deg) | GM simulated (dB) | UGF simulated (MHz) | UGF predicted (MHz) |
-|---|---|---|---|---|---|---|
-| 20p | 59.7 | 74.2 | 71.6 | 11.8 | 9.98 | 13.7 |
-| 33p | 53.0 | 67.0 | 58.1 | 15.9 | 7.4 | 9.64 |
-| 47p | 49.0 | 62.0 | 49.7 | 19.3 | 6.08 | 7.81 |
-| 68p | 46.0 | 58.0 | 42.0 | 21.9 | 4.97 | 6.33 |
-| 100p | 44.1 | 55.3 | 35.1 | 25.4 | 4.03 | 5.1 |
-| 220p | 44.7 | 54.7 | 49.2 | 32.5 | 2.61 | 3.23 |
-| 470p | 50.6 | 60.0 | 56.5 | 38.3 | 1.66 | 2 |
-| 1n | 60.6 | 69.0 | 66.9 | 44.9 | 0.991 | 1.14 |
-| 2.2n | 72.3 | 78.2 | 77.1 | 51.8 | 0.525 | 0.581 |
-| 3.3n | 77.3 | 81.7 | 80.9 | 55.3 | 0.364 | 0.398 |
-| 4.7n | 80.7 | 84.0 | 83.4 | 58.4 | 0.262 | 0.284 |
-| 6.8n | 83.4 | 85.8 | 85.4 | 60.0 | 0.183 | 0.198 |
-| 10n | 85.5 | 87.1 | 86.8 | 60.0 | 0.126 | 0.136 |
-| 15n | 87.0 | 88.1 | 87.9 | 60.0 | 0.0843 | 0.0909 |
+| load | PM simulated (deg) | PM predicted, nodal (deg) | PM nodal, no wiring (deg) | PM (5)/(8) (deg) | GM simulated (dB) | GM predicted (dB) | UGF simulated (MHz) | UGF predicted (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 20p | 62.4 | 62.6 | 76.1 | 54.8 | 15.2 | 18.8 | 8.31 | 8.16 |
+| 33p | 55.2 | 55.3 | 67.5 | 43.5 | 19.2 | 23.0 | 6.46 | 6.37 |
+| 47p | 51.6 | 51.6 | 63.1 | 36.9 | 22.6 | 25.8 | 5.39 | 5.32 |
+| 68p | 49.3 | 49.2 | 60.1 | 30.9 | 25.1 | 29.1 | 4.44 | 4.39 |
+| 100p | 48.4 | 48.2 | 58.6 | 41.7 | 28.6 | 32.5 | 3.61 | 3.58 |
+| 220p | 51.3 | 50.9 | 60.9 | 45.7 | 35.6 | 39.0 | 2.3 | 2.29 |
+| 470p | 59.3 | 58.8 | 68.1 | 54.4 | 42.3 | 45.7 | 1.41 | 1.4 |
+| 1n | 70.0 | 69.5 | 76.7 | 65.9 | 48.9 | 52.3 | 0.792 | 0.794 |
+| 2.2n | 79.9 | 79.6 | 83.9 | 76.7 | 54.9 | 59.1 | 0.396 | 0.397 |
+| 3.3n | 83.8 | 83.6 | 86.6 | 80.7 | 58.4 | 60.0 | 0.27 | 0.271 |
+| 4.7n | 86.6 | 86.5 | 88.7 | 83.3 | 60.0 | 60.0 | 0.192 | 0.192 |
+| 6.8n | 89.2 | 89.1 | 90.7 | 85.3 | 60.0 | 60.0 | 0.133 | 0.134 |
+| 10n | 91.9 | 91.8 | 92.9 | 86.8 | 60.0 | 60.0 | 0.0908 | 0.0911 |
+| 15n | 95.0 | 94.9 | 95.7 | 87.9 | 60.0 | 60.0 | 0.0602 | 0.0604 |
 
-Lowest simulated PM 44.1 deg at 100p; lowest predicted 54.7 deg at 220p.
+Lowest simulated PM 48.4 deg at 100p; lowest predicted 48.2 deg at 100p.
 
 ## ss_cold
 
-(10)/(11): lowest PM 33.9 deg at 96 pF
+(10)/(11): lowest PM 27.0 deg at 89 pF
 
-| load | PM simulated (deg) | PM predicted, nodal (deg) | PM (5)/(8) (deg) | GM simulated (dB) | UGF simulated (MHz) | UGF predicted (MHz) |
-|---|---|---|---|---|---|---|
-| 20p | 55.5 | 68.8 | 62.2 | 15.4 | 7.33 | 9.64 |
-| 33p | 48.8 | 61.1 | 50.4 | 20.2 | 5.57 | 7.14 |
-| 47p | 45.2 | 56.7 | 43.1 | 22.6 | 4.62 | 5.85 |
-| 68p | 42.5 | 53.4 | 36.3 | 25.9 | 3.8 | 4.77 |
-| 100p | 41.1 | 51.4 | 44.1 | 29.4 | 3.09 | 3.86 |
-| 220p | 42.4 | 52.3 | 47.3 | 35.5 | 2.01 | 2.45 |
-| 470p | 48.7 | 58.7 | 55.4 | 42.1 | 1.28 | 1.52 |
-| 1n | 59.2 | 68.4 | 66.5 | 48.7 | 0.771 | 0.865 |
-| 2.2n | 71.4 | 78.0 | 77.0 | 55.6 | 0.409 | 0.438 |
-| 3.3n | 76.6 | 81.6 | 80.9 | 59.1 | 0.285 | 0.3 |
-| 4.7n | 80.2 | 83.9 | 83.4 | 60.0 | 0.205 | 0.213 |
-| 6.8n | 83.1 | 85.7 | 85.4 | 60.0 | 0.143 | 0.149 |
-| 10n | 85.2 | 87.1 | 86.8 | 60.0 | 0.0983 | 0.102 |
-| 15n | 86.8 | 88.1 | 87.9 | 60.0 | 0.0659 | 0.0682 |
+| load | PM simulated (deg) | PM predicted, nodal (deg) | PM nodal, no wiring (deg) | PM (5)/(8) (deg) | GM simulated (dB) | GM predicted (dB) | UGF simulated (MHz) | UGF predicted (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 20p | 59.7 | 59.8 | 72.8 | 52.4 | 17.3 | 21.1 | 6.77 | 6.72 |
+| 33p | 52.5 | 52.5 | 64.3 | 41.6 | 22.1 | 25.2 | 5.3 | 5.27 |
+| 47p | 48.9 | 48.8 | 59.9 | 35.2 | 24.5 | 27.9 | 4.43 | 4.41 |
+| 68p | 46.5 | 46.4 | 56.8 | 29.5 | 27.8 | 31.3 | 3.67 | 3.65 |
+| 100p | 45.4 | 45.2 | 55.3 | 39.1 | 31.3 | 34.2 | 2.99 | 2.98 |
+| 220p | 47.9 | 47.5 | 57.2 | 42.7 | 37.4 | 41.1 | 1.93 | 1.93 |
+| 470p | 55.5 | 55.0 | 64.5 | 50.9 | 44.1 | 47.8 | 1.2 | 1.2 |
+| 1n | 66.4 | 65.9 | 73.8 | 62.5 | 50.6 | 54.3 | 0.692 | 0.696 |
+| 2.2n | 77.2 | 76.9 | 81.9 | 74.3 | 57.5 | 60.0 | 0.352 | 0.355 |
+| 3.3n | 81.5 | 81.2 | 84.8 | 78.9 | 60.0 | 60.0 | 0.241 | 0.243 |
+| 4.7n | 84.5 | 84.3 | 86.9 | 82.0 | 60.0 | 60.0 | 0.172 | 0.173 |
+| 6.8n | 87.0 | 86.9 | 88.7 | 84.4 | 60.0 | 60.0 | 0.12 | 0.121 |
+| 10n | 89.3 | 89.2 | 90.5 | 86.2 | 60.0 | 60.0 | 0.0819 | 0.0826 |
+| 15n | 91.7 | 91.6 | 92.5 | 87.4 | 60.0 | 60.0 | 0.0547 | 0.0552 |
 
-Lowest simulated PM 41.1 deg at 100p; lowest predicted 51.4 deg at 100p.
+Lowest simulated PM 45.4 deg at 100p; lowest predicted 45.2 deg at 100p.
 
 ## ff_hot
 
-(10)/(11): lowest PM 40.1 deg at 83 pF
+(10)/(11): lowest PM 31.6 deg at 71 pF
 
-| load | PM simulated (deg) | PM predicted, nodal (deg) | PM (5)/(8) (deg) | GM simulated (dB) | UGF simulated (MHz) | UGF predicted (MHz) |
-|---|---|---|---|---|---|---|
-| 20p | 55.6 | 69.8 | 65.5 | 11.4 | 11.1 | 15.2 |
-| 33p | 50.5 | 64.4 | 52.9 | 15.5 | 8.14 | 10.6 |
-| 47p | 47.6 | 60.6 | 45.1 | 18.9 | 6.66 | 8.56 |
-| 68p | 45.7 | 57.8 | 38.0 | 21.4 | 5.42 | 6.89 |
-| 100p | 45.0 | 56.3 | 48.7 | 25.0 | 4.38 | 5.5 |
-| 220p | 47.9 | 58.3 | 53.1 | 32.0 | 2.78 | 3.41 |
-| 470p | 55.9 | 65.4 | 61.9 | 37.8 | 1.72 | 2.03 |
-| 1n | 66.8 | 74.4 | 72.3 | 44.4 | 0.983 | 1.11 |
-| 2.2n | 77.4 | 82.0 | 80.7 | 51.3 | 0.497 | 0.541 |
-| 3.3n | 81.4 | 84.7 | 83.6 | 54.8 | 0.34 | 0.367 |
-| 4.7n | 84.1 | 86.5 | 85.5 | 57.9 | 0.242 | 0.26 |
-| 6.8n | 86.3 | 88.0 | 86.8 | 60.0 | 0.169 | 0.181 |
-| 10n | 88.1 | 89.2 | 87.8 | 60.0 | 0.115 | 0.124 |
-| 15n | 89.8 | 90.5 | 88.6 | 60.0 | 0.0772 | 0.0827 |
+| load | PM simulated (deg) | PM predicted, nodal (deg) | PM nodal, no wiring (deg) | PM (5)/(8) (deg) | GM simulated (dB) | GM predicted (dB) | UGF simulated (MHz) | UGF predicted (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 20p | 60.0 | 61.0 | 74.4 | 52.1 | 13.5 | 17.2 | 10 | 9.77 |
+| 33p | 54.0 | 54.6 | 66.8 | 41.3 | 17.5 | 21.4 | 7.67 | 7.52 |
+| 47p | 51.1 | 51.6 | 63.1 | 34.9 | 20.9 | 24.7 | 6.34 | 6.24 |
+| 68p | 49.6 | 49.8 | 60.8 | 29.3 | 23.5 | 27.5 | 5.19 | 5.12 |
+| 100p | 49.4 | 49.6 | 60.1 | 43.0 | 27.0 | 31.0 | 4.19 | 4.14 |
+| 220p | 53.8 | 53.6 | 63.6 | 48.3 | 34.0 | 38.0 | 2.63 | 2.61 |
+| 470p | 62.8 | 62.5 | 71.4 | 58.0 | 40.6 | 44.6 | 1.57 | 1.56 |
+| 1n | 73.4 | 73.2 | 79.5 | 69.5 | 46.4 | 50.7 | 0.859 | 0.857 |
+| 2.2n | 82.6 | 82.4 | 86.0 | 79.2 | 53.3 | 57.6 | 0.42 | 0.419 |
+| 3.3n | 86.2 | 86.1 | 88.5 | 82.5 | 56.8 | 60.0 | 0.284 | 0.284 |
+| 4.7n | 89.0 | 88.9 | 90.7 | 84.7 | 59.9 | 60.0 | 0.201 | 0.201 |
+| 6.8n | 91.8 | 91.7 | 93.0 | 86.3 | 60.0 | 60.0 | 0.139 | 0.139 |
+| 10n | 95.0 | 95.0 | 95.9 | 87.5 | 60.0 | 60.0 | 0.0944 | 0.0943 |
+| 15n | 99.3 | 99.2 | 99.9 | 88.3 | 60.0 | 60.0 | 0.0619 | 0.0618 |
 
-Lowest simulated PM 45.0 deg at 100p; lowest predicted 56.3 deg at 100p.
+Lowest simulated PM 49.4 deg at 100p; lowest predicted 49.6 deg at 100p.

@@ -18,8 +18,8 @@ by `make datasheet` from the same run's folders; each plot's title names its run
 | VDDA | supply | comparator, sampler drivers, test routes |
 | VDDD | supply | clock buffer, phase generator, CDAC drivers, SAR control |
 | VSS | ground | common ground |
-| CLK | digital in | 16 MHz conversion clock; 32 cycles a conversion (500 kS/s) |
-| RST_N | digital in | active-low asynchronous reset; released through a two-flop synchroniser. Low: the SAR control clears (tracking), the buffer's class-AB battery is reset to its bias (MR shorted) |
+| CLK | digital in | 16 MHz conversion clock; 32 cycles a conversion (500 kS/s); may stop in either phase and restart (the operating range below) |
+| RST_N | digital in | active-low asynchronous reset; released through a two-flop synchroniser. Low: the SAR control clears (tracking), the buffer's class-AB battery is reset to its bias (MR shorted) and the buffer is held (sar_clkdet) until the clock runs after the release |
 | VINP, VINN | analog in | differential input, +-VREF full scale (+-0.8 V) around a 0.3-0.5 V common mode; tracked for 4 cycles (250 ns), sampled when SMP falls (cycle 4) |
 | VREF_IN | analog in | 0.8 V reference from the board (high impedance: the buffer's input pair) |
 | VREF | analog out | the buffer's output, the converter's reference; 20 pF to 10 nF to ground on the board |
@@ -38,6 +38,17 @@ by `make datasheet` from the same run's folders; each plot's title names its run
   latched at cycle 30, DONE in cycle 31. Latency: a code is on DOUT 1.69 us after its sampling instant.
 - The first conversion after RST_N rises is valid once the reference is ready (rows wake_20p and
   wake_10n below: the time from the end of the supply ramp).
+- The clock may stop in either phase, for any time, and restart; RST_N may rise before the first clock
+  edge. A clock-loss detector (sar_clkdet, biased from sar_bias) puts the reference buffer into a hold
+  state 3-10 us after SMP's last edge, in reset, and after reset until the clock runs: the buffer's
+  class-AB gate (M10's) is then held at its replica's by conduction (a weak 2-5 Mohm path and a switch)
+  instead of floating on its battery capacitor, and its loop is the running one (rows buf_hold_ng10,
+  buf_pm_stopped_trk_hi, buf_gm_stopped_trk_hi and the locked loop rows, all judged in that state).
+  The detector releases the hold about 0.1 us after SMP's first edge. Conversions lost after a stop
+  (rows conv_stop_tracking and conv_stop_bit_cycles):
+
+<!-- stop:begin -->
+<!-- stop:end -->
 
 ## Results of the sign-off run
 
@@ -204,6 +215,9 @@ The 200 mV steps of buf_step (extracted core), 20 pF and 10 nF, three corners:
 The power row's run (conv8 at tt with 20 pF, the logic on kit-cell transistors), split by supply:
 
 ![power split](ds_power.png)
+
+<!-- power:begin -->
+<!-- power:end -->
 
 ## The drawn core
 

@@ -432,3 +432,113 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     PHI_TOP opens. Fix: hold.sp measures Rtop (2.15 kohm at tt) and model/sampler.py adds Rtop Cx to the
     lag. A constant lag is a phase: the model's 4096-point SNDR does not move with it, but the 64-point
     record's codes now match the transistors' sample by sample within 1 code.
+
+## The buffer in every pin state, its margins, the common-mode followers' currents (Revision 3)
+
+57. **A short hold path read the loop optimistic** (buf_loop in the hold state on the schematic, tt;
+    explore runs with Mh's size as a parameter): with Mh 0.3/4 um (about 0.2 Mohm) the 100 pF phase
+    margin read 63.2 deg against 53.6 with 0.3/30 um and 52-53 deg as its resistance grows; 1 nF and
+    10 nF moved the same way. Cause: a resistor from M10's gate to an AC ground, behind Cbat, damps v1
+    (admittance 1/R_h at the crossover), which the running buffer does not have (while it converts,
+    Cbat sits beside Cfly with no path to ground). Fix: Mh long enough that R_h (Cbat + Cfly) lies far
+    below the 10 nF crossover: 0.15/30 um, 2-5 Mohm.
+58. **A long, wide hold path held M10's gate off by its own gate leakage** (same explore runs): 0.3/300 um
+    left ng10 12.5 mV below its replica's at tt; 0.15/1000 um left it 98 mV below at tt and 125 mV at fast
+    devices, -40 C, 1.32 V, where the 20 pF loop had a negative phase margin, the failure of design
+    review R3-1 again. Cause: Mh's gate tunnelling grows with its area and flows through R_h. Fix:
+    minimum width (the leakage goes with W L, R_h with L/W): 0.15/30 um leaves 0.01-0.6 mV.
+59. **The refreshed M10 gate sat 5-8 mV below its replica's** (buf_loop's new transient on the extracted
+    core: ng10 - nb3g 20 conversions after the clock starts, -5.5/-7.7/-1.9 mV at tt/ss_cold/ff_hot,
+    -7.6 at slow, -40 C, 1.08 V, best-case passives), so the hold state (0 mV) stood 5.4-7.7 mV off the
+    running one, outside the 5 mV of Revision 3. Cause: the refresh sets Cbat to nb3g - vq with vq the
+    diode of a finger fed with 2 units (5.2 uA at tt), while M9's fingers carry (I_Mb3 - I_string)/2
+    (4.75 uA): v1 idles 5.3 mV below vq (7.5 at ss_cold). Fix: Mq 2.05/4 um (1.64 units), which centres
+    v1 - vq over the corners: the hold state's offset from the running one is now -4.4..+4.0 mV over the
+    locked corners and the five crossings (the string's current does not scale with IBIAS, so no
+    ratio nulls it at every corner).
+60. **VREF kicked 3.3 mV as the hold was released** (buf_step on the extracted core, tt, 20 pF: the
+    rising step's settling read 0.64 us against 0.11 before). The bench released RST_N at 1 us and its
+    first TRK edge came at 2.5 us, after the first step at 2 us: the buffer was still held (sar_clkdet
+    holds it from reset until TRK's first edge) and its release, about 0.1 us after that edge, moved
+    M10's gate by the hold devices' channel charge while VREF settled. Fix in the bench: TRK's first
+    edge at 1.2 us, as the macro's first sampling edge follows its reset; the steps now judge the
+    running buffer (0.08 us). The release's kick itself stays: conv_stop counts the conversions it
+    costs after a stop.
+61. **The hold devices took the core over its area budget** (make layout: 90.5 x 110.7 um, 10,011 um2):
+    an inverter for HOLD in the core put two more logic lines on tracks in three channels and a trunk.
+    Fix: the detector drives the active-low HOLD_N that the PMOS hold devices take directly (its own
+    output inverter): 9,623 um2, and 9,759 um2 with M10's wider fingers (entry 63).
+62. **The design centre at the locked corners, three attempts** (buf_loop on the extracted core, both
+    TRK states of the hold, 20 pF and 100 pF; make size's Gmb search had put the need at ss_cold,
+    Gmb x 1.25 with GmbRb kept, +7 uA): (1) M3/M4 2 x 8/4 um a side (12.8x Mb4) and Rb 20 um: lowest PM
+    44.3 deg (ss_cold, 100 pF, TRK low; 44.2 near 100 pF in a 47-470 pF sweep), lowest GM 13.5 dB;
+    (2) Rb 22 um: PM 47.4 deg, GM 11.6 dB (ff_hot, TRK high, 20 pF); (3) Rb 21 um: PM 45.4 deg, GM
+    12.7 dB (with M10's 8 um fingers): kept. The buffer's current at tt is 88.7 uA with its bias
+    branches (make size), inside the 90 uA of RV2-5.
+63. **The 10 nF rising step at fast devices, 105 C, 1.08 V stays slow, three attempts** (buf_step on
+    the extracted core, crossing ff_hot_lv, 10 nF): with Gmb x 1.25 alone 32.2 us (peak sourcing
+    146 uA); (1) M10 and Mb3 in 8 um fingers (6 x 8/0.3 um): 27.5 us, 183 uA; (2) L 0.2 um: 24.9 us,
+    228 uA, but M10 then copies Mb3 worse at their different drain voltages (the hold state stood
+    6.4 mV off the running one at ff_hot) and the 20 pF gain margin at ff_hot, TRK high, fell to
+    11.6 dB: not kept; (3) M10's quiescent current 5 units of IBIAS (Mb7 x 5, Mq 2.56 um): 21.3 us,
+    243 uA, but the buffer's current rises about 5 uA at tt over its 90 uA budget (RV2-5): not kept.
+    Cause: at 1.08 V M10 sources with 0.18-0.4 V across it and the step settles at the 10 nF loop's
+    rate, C/(A1 GmL) with A1 lowest at 105 C (an exponential of about 5 us), not on a slew. Kept: (1),
+    27.0 us with the design centre's sizes. Still open: a higher A1 at 105 C, or the output current
+    with a budget for it; signoff/pending.
+64. **The clock-loss detector's own failures** (benches/clkdet.sp, schematic, while sizing sar_clkdet):
+    (a) its mirror ratio drifted over the corners (a 0.5 um NMOS finger against 2 um input fingers gave
+    I0/I1 17.7-40.9, t_det 2.8-9.7 us): one 1/8 um unit finger for both (14:1), 11.5-13.3; (b) leakage
+    lengthened t_det at 105 C (one 0.5/0.5 um reset NMOS leaked 13 nA against Ic 40 nA, 8.2 us for
+    5.65): a stack of three 0.5/1 um devices and 0.3/3 um pass switches, 7.0 us; (c) HOLD fell slowly
+    (0.35-0.44 V 20 ns after its crossing at -40 C): positive feedback Mfb, 0.3/4 um (0.5/2 um stopped
+    ss_cold with "timestep too small"); (d) the first conversion's ramp after a stop started 26 mV high
+    (det's charge onto C1): the comparator pair cut to 1/0.5 um, +17 mV left; (e) bench: vectors of one
+    op were lost at the next (a new plot): kept as `set` variables.
+65. **The common-mode followers' current cut** (cmbuf_kick and conv_fs, schematic): (a) a 2-3 uA tail
+    on VCM's single 1/4 um mirror finger put its systematic offset at -2 to -4 mV (ff_hot): one mirror
+    finger per 0.5 uA of a side's current, then the sink width retuned; (b) Rz of 300-400 kohm made
+    VCMT ring in the bit cycles (-3 to -8 mV dips) and 200 kohm with a proportional gain of 4.6 left
+    VCM 48 deg and 9.7 % overshoot at fast devices, -40 C: the pole at the sink's gate, 1/(Rz C), met
+    the output pole; Rz 175 kohm (VCM) and 250 kohm (VCMT).
+66. **make size read the loop 10 deg high, then 3-7 deg** (make size against buf_loop on the extracted
+    core): the schematic's .op has no wiring; with v1's own wiring alone it still read 3-7 deg high,
+    because Cfly's bottom plate (cfb, 0.12 pF) sits on v1 through Ms4 and cft on ng10 through Ms3 while
+    TRK is low. Fix: make size extracts the drawn core itself and counts a net switched onto a node as
+    part of it; the folding nodes' poles (nf1, nf2) are in the nodal model. Its gain margin still reads
+    3-4 dB high (a path not yet found); the excess is measured in each run and subtracted where the Gmb
+    search judges gain margin.
+67. **The model bench stopped at slow devices, -40 C** (model in the fresh-clone CI of b043c83: "6.78
+    hits per inner code on average: need at least 10"). Its 10 nF ref_kick run had VREF at 0.30 V over
+    the period it takes as the running reference: ngspice had found no DC solution from zero (both
+    copies in reset and in the hold state, with the cut common-mode followers of entry 68) and fell
+    back to a transient operating point, which 10 nF does not leave within the run; the model then
+    read a reference 2.7 times too small. Fix: a .nodeset of VREF and the string's taps in the deck
+    (the model at ss_cold then 59.67 dB; with the earlier followers it converged without it).
+68. **The cut common-mode followers stopped two converter runs** (the same CI: conv8 at ss_cold with
+    20 pF and conv_fs at tt ended with "Timestep too small" 2 ns after a comparator strobe, at 5.45 and
+    5.95 us, the same instants when run again alone). With the followers as they were before entry 65's
+    cut (and the buffer of this revision) the same two runs go through (signoff sim on a copy of the
+    tree with the earlier sar_cmbuf.sp). Cause not found: the cut followers' loops are less damped (VCM
+    55-67 deg against 120-131) and the strobe's kick reaches VCM through the CDAC. Kept: the earlier
+    followers; the cut (15.9 uA) stays undone, and the power budget of Revision 3 with it
+    (signoff/pending budget_power). Not enough: with the earlier followers, conv_fs at tt with 1.08 V, a
+    combination no row runs, stops the same way (5.82 us), and in the fresh-clone CI of 1af4613 the power
+    row's own run, conv8 at tt with 20 pF and the logic on kit-cell transistors, stopped at 11.95 us,
+    2 ns after the rising clock edge of the tenth strobe ("Timestep too small ... trouble with node
+    clk"; the codes before it were right). With this revision's buffer and detector the converter runs'
+    integration fails at the strobes in some runs at every corner (entry 55 was one such case before);
+    the cause is not found and this revision does not land until it is mended. Two tries on conv8 at
+    tt with 20 pF alone (signoff sim on copies of the tree of 2bde590): a 2 ns largest step in place of
+    4 ns stopped earlier, at 6.64 us on a clock edge ("trouble with node dout9"); trtol 7 in place of 10
+    (4 ns) went through: codes within 1 LSB, power 189.4 uW, model_agree 0, but ref_recovery 1.84 LSB
+    (entry 69). trtol 7 costs about 20 % more Newton iterations (entry 43).
+69. **The hold's release kicked the reference in the first conversion** (conv8 in the fresh-clone CI of
+    1af4613: ref_err_lsb 0.90 LSB at ff_hot with 20 pF, row ref_recovery 0.5 LSB; 0.38 at ss_cold, 0.34
+    with 10 nF at ff_hot). conv8 starts from the operating point, where the detector holds the buffer
+    (RST_N low); SMP's first edge after reset is the sampling instant, and the release comes about
+    0.1 us later, inside conversion 0's bit cycles, where it moves VREF by about 3 mV at 20 pF (entry
+    60). Not mended. The fix to try first: let sar_clkdet release the hold only while TRK is high (a
+    latch set by the lost clock or reset and cleared by "running and TRK high"), so the release always
+    falls in a tracking phase, where the reference carries no charge; the hold state is benign for a
+    conversion (R_h (Cbat + Cfly) is 10-20 us, far longer than the bit cycles).
