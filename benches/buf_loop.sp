@@ -13,7 +13,8 @@ buf_loop: reference buffer loop gain, Tian double injection in the OUT-to-INN ti
 * How that state compares with the running one (runs with ng10tran = 1, the row buf_hold_ng10's): after
 * the AC runs a transient starts from the same
 * operating point with TRK running as the macro drives it (250 ns high every 2 us), so the detector
-* releases the hold at the first edge and the flying capacitor refreshes Cbat; 20 conversions later
+* releases the hold in the first TRK-high phase (at 1 us with trk = 0, at 2.75 us with trk = 1, whose
+* first edge falls) and the flying capacitor refreshes Cbat; 20 conversions later
 * (the refresh halves Cbat's error each conversion) ng10 - nb3g is read 20 ns before a TRK rise.
 *   ng10_op_mv   ng10 - nb3g at the operating point (hold)
 *   ng10_run_mv  ng10 - nb3g refreshed (the running state's value)

@@ -3,7 +3,9 @@ buf_loop (drawn core): reference buffer loop gain on the drawn core alone, Tian 
 * benches/buf_loop.sp (benches/inc/buf_loop_probe.sp), with the buffer's core as the only block under
 * test. Its bias and its load are the neighbours' own netlists, read here as bench fixtures (they are
 * not drawn yet, so the configuration of the drawn core does not list them as cells): IBIAS from
-* sar_bias (constant-gm, 2.45/1.55/3.86 uA at tt/ss_cold/ff_hot) and the reference string on VREF.
+* sar_bias (constant-gm, 2.45/1.55/3.86 uA at tt/ss_cold/ff_hot), the reference string on VREF, and the
+* clock-loss detector (sar_clkdet) on sar_bias's IDET, whose HOLD_N is low with TRK static, as in the
+* macro with its clock stopped: the state of the operating point that the loop is judged at.
 * VREF_IN through 100 ohm, cref on VREF; no pad route (buf_pm_pad is a converter-level row).
 * Prints pm_deg, gm_db, ugf_mhz, wall_s. Hand-written.
 .param cref=20p trk=0
@@ -11,6 +13,7 @@ buf_loop (drawn core): reference buffer loop gain on the drawn core alone, Tian 
 .option gmin=1e-15
 .include $ROOT/circuits/sar_bias.sp
 .include $ROOT/circuits/sar_refstring.sp
+.include $ROOT/circuits/sar_clkdet.sp
 
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ibias idet sar_bias

@@ -4,7 +4,7 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 * through 1 kohm; TRK driven as the macro drives it while it converts (250 ns high every 2 us: the
 * Cbat refresh, doc/failures.md 36), its first edge after the reset at 1.2 us, as the macro's first
 * sampling edge follows its reset: the clock-loss detector (sar_clkdet) holds the buffer in its hold
-* state from the reset until that edge and releases it about 0.1 us later, before the first step at
+* state from the reset until that (rising) edge and releases it about 0.1 us later, before the first step at
 * 2 us, so the steps judge the running buffer; VREF loaded by cref and the reference string. Each step gets a window long enough
 * for the load (5 us at 20 pF, 80 us above 1 nF); the settling time is from the start of the step
 * to the last time VREF leaves a 2 mV band (1% of 200 mV) around its target: the rising step's

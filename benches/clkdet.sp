@@ -1,8 +1,8 @@
 clkdet: the clock-loss detector (sar_clkdet) on its bias, clock stopped high and low, restarted and reset
 * Judges items 1-5 of the detector: HOLD low while TRK runs (250 ns high every 2 us), HOLD high 3-10 us
 * after TRK's last edge whichever level TRK stops at, HOLD high in reset and after RST_N rises until
-* TRK makes an edge, HOLD falling soon after the clock (re)starts, HOLD a clean rail in the DC operating
-* point with TRK static, and the current.
+* TRK makes an edge, HOLD falling soon after the clock (re)starts and only while TRK is high, HOLD a
+* clean rail in the DC operating point with TRK static, and the current.
 * Circuit: sar_bias (schematic) feeds the detector's IBIAS from IDET through a 0 V ammeter; its IBUF goes
 * into an NMOS diode 2/2 um (the buffer's input diode stands in); RST_N and TRK come from bench sources
 * through 1 kohm (TRK with 1 ns edges); the HOLD_N pin is loaded with 10 fF (the buffer's gates; the
@@ -32,7 +32,10 @@ clkdet: the clock-loss detector (sar_clkdet) on its bias, clock stopped high and
 *     windows with the edges (~1 ns coupling spikes from the switches' gates) included;
 *   n_release: TRK pulses from a restart until HOLD falls (a TRK level held high at the restart is
 *     pulse 1), worst of the four restarts (n_release_a..d); HOLD falling before the restart's first
-*     edge gives 99;
+*     edge gives 99; the release latch lets HOLD fall only while TRK is high, so a restart from TRK held
+*     high releases at pulse 2;
+*   trk_at_release_min: TRK at the instant HOLD falls (50 %) as a fraction of VDD, lowest of the four
+*     releases: near 1 when the release falls in a tracking phase, as it must (never in the bit cycles);
 *   t_rst_hold_ns: RST_N's fall (50 %) to HOLD's rise with the clock running;
 *   hold_stop_min_v: lowest HOLD after reset release before the clock, in each stop after HOLD has
 *     risen, and from the mid-run reset until TRK's first edge after it (stays high);
@@ -162,6 +165,12 @@ echo "n_release_b = $&n_b"
 echo "n_release_c = $&n_c"
 echo "n_release_d = $&n_d"
 echo "n_release = $&n_release"
+meas tran tk_a find v(trk) at=$&hf_a
+meas tran tk_b find v(trk) at=$&hf_b
+meas tran tk_c find v(trk) at=$&hf_c
+meas tran tk_d find v(trk) at=$&hf_d
+let trk_at_release_min = min(min(tk_a, tk_b), min(tk_c, tk_d))/v(vdd)[0]
+echo "trk_at_release_min = $&trk_at_release_min"
 * running windows: det's value 2 ns before each TRK edge (the ramp's end in each phase), from the second
 * edge after each restart to the last edge before the next stop or the run's end; and its highest value
 * over the same windows, edges included (the switches' gate coupling puts a spike of ~1 ns on det at

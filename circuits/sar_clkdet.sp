@@ -3,11 +3,12 @@
 *
 * Function: HOLD goes high when TRK (the converter's SMP: 250 ns high every 2 us at 500 kS/s) has made
 * no edge for t_det (3-10 us), whichever level it stopped at, and at once while RST_N is low. After
-* RST_N rises HOLD stays high until TRK makes an edge; with the clock running it falls at TRK's first
-* edge.
+* RST_N rises HOLD stays high until TRK makes an edge; HOLD falls only while TRK is high (tracking), so
+* the buffer leaves its hold state in a tracking phase and never inside a conversion's bit cycles: at the
+* first TRK-high phase after the clock (re)starts.
 * Ports: VDD VSS; IBIAS: sar_bias's IDET SOURCES I0 (~0.7 uA at tt, constant-gm) INTO this pin; TRK;
-*   RST_N (active low); HOLD_N (low = clock lost: the buffer's hold path on; the inner node HOLD
-*   through an output inverter), ~5 fF of the buffer's gates plus Cw_holdn.
+*   RST_N (active low); HOLD_N (low = clock lost: the buffer's hold path on; the release latch's
+*   output, HOLD its complement inside), ~5 fF of the buffer's gates plus Cw_holdn.
 *
 * Circuit: an edge timer with two integrating capacitors, in place of the charge-pump missing-pulse
 *   detector first suggested. C1 integrates while TRK is low and is reset to VSS while TRK is high; C2
@@ -30,15 +31,19 @@
 *   100 mV there. The first conversion after a stop starts C1 with det's charge (det sat at
 *   VDD - V_TN), which a small pair (5 fF) keeps to ~17 mV at tt.
 *   Release: the capacitor that takes over at a restarted clock's first edge has just been held at
-*   VSS, so HOLD falls at that edge.
+*   VSS, so the hold request hreq falls at that edge. The release latch passes it on at once if TRK is
+*   high, else at TRK's next rising edge (1.75 us later): leaving the hold moves ng10 by a few mV and
+*   VREF by ~3 mV at 20 pF, harmless in tracking, an error in the bit cycles. The hold state itself
+*   serves a conversion (ng10's hold time constant is 10-20 us, far longer than the bit cycles).
 *   RST_N low: Mq1/Mq2 preset both capacitors to VDD and Mr1b/Mr2b open their reset paths; the NAND
-*   forces HOLD high at once. After RST_N rises a capacitor is reset only in its own TRK phase, and det
+*   forces hreq, and through the latch HOLD, high at once. After RST_N rises a capacitor is reset only in its own TRK phase, and det
 *   is the other, still at VDD: HOLD stays high until TRK makes an edge.
 *   DC operating point with TRK static (any time stopped): the integrating capacitor sits at VDD (its
 *   source in triode), the other at VSS (reset on), det at VDD - V_TN through its pass switch, all held
-*   by conduction: comparator fully tipped (its tail then carries nothing), x at VSS, HOLD at VDD.
+*   by conduction: comparator fully tipped (its tail then carries nothing), x at VSS, hreq and HOLD at
+*   VDD (the latch has this one state while hreq is high).
 *   No gate parks near its threshold: det and vs drive the bias-limited pair, out a CS stage with a
-*   25 nA load, and x, TRK, RST_N (rails at rest) the logic. Mfb makes HOLD's fall regenerative (x
+*   25 nA load, and x, TRK, RST_N (rails at rest) the logic. Mfb makes hreq's fall regenerative (x
 *   otherwise rises on 25 nA).
 * Currents at tt: I0 0.70 uA (sar_bias's XMP4, the bias share) + I1 50 nA + 2 x Ic 25 nA + comparator
 *   tail 50 nA (running) or CS load 25 nA (stopped) = ~0.9 uA.
@@ -85,20 +90,33 @@ XMpa da det ct VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMpb out vs ct VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pair, reference side
 XMnla da da VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ mirror load, diode
 XMnlb out da VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ mirror load: out near VSS while det < vs, up to ct, then VDD, when det > vs
-* ---- second stage and output: x high = clock running; HOLD = !(x & RST_N) ----
+* ---- second stage: x high = clock running; hreq = !(x & RST_N), the hold request ----
 XMncs x out VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ CS stage: off with out near VSS, strongly on with out at ct or VDD
 XMpl2 x pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 25 nA load: x a clean rail either way, one unit standing in hold
-XMfb x HOLD VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ positive feedback: once HOLD starts to fall it pulls x up, so HOLD falls sharply; ~0.2 uA, which Mncs (out at VDD) overcomes when the clock is lost
-XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ TRK inverter: drives Ms1 and the C2 reset stack (~3 fF)
+XMfb x hreq VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ positive feedback: once hreq starts to fall it pulls x up, so hreq falls sharply; ~0.2 uA, which Mncs (out at VDD) overcomes when the clock is lost
+XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ TRK inverter: drives Ms1, the C2 reset stack and the latch (~4 fF)
 XMti_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ TRK inverter, NMOS half
-XMh_p1 HOLD x VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ NAND2: HOLD up when the clock is lost ...
-XMh_p2 HOLD RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ ... or in reset; ~20 fF load, edges of a few ns
-XMh_n1 HOLD x nh VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ NAND2, series NMOS
-XMh_n2 nh RST_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ NAND2, series NMOS
+XMr_p1 hreq x VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ NAND2: hreq up when the clock is lost ...
+XMr_p2 hreq RST_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ... or in reset; drives the latch's two gates and Mfb (~3 fF)
+XMr_n1 hreq x nh VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ NAND2, series NMOS
+XMr_n2 nh RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ NAND2, series NMOS
+* ---- release latch: HOLD = hreq + HOLD*!TRK, so HOLD rises at once with hreq but falls only while TRK
+*      is high (tracking, where the reference carries no charge), never inside the bit cycles ----
+*   AOI21 HOLD_N = !(hreq + HOLD*trkb) drives the pin; the inverter Mo makes HOLD from it and closes the
+*   loop. With TRK high the latch is transparent (HOLD = hreq); with TRK low it can only be set. In a DC
+*   operating point with the clock stopped hreq is high, so the latch has one state (HOLD high) at either
+*   TRK level; it holds a state by its own feedback only while the clock runs and TRK is low.
+XMa_pa pa hreq VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ AOI21 pull-up, hreq in series with (HOLD || trkb): 2 um for the pin's ~15 fF in a few ns
+XMa_pb HOLD_N HOLD pa VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ AOI21 pull-up, HOLD branch
+XMa_pc HOLD_N trkb pa VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ AOI21 pull-up, trkb branch
+XMa_na HOLD_N hreq VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ AOI21 pull-down, hreq: sets the hold at once
+XMa_nb HOLD_N HOLD na VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ AOI21 pull-down, HOLD and trkb in series: keeps the hold through the bit cycles
+XMa_nc na trkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ (series NMOS)
+XMo_p HOLD HOLD_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ latch inverter: HOLD from the pin, the latch's feedback (~2 fF load)
+XMo_n HOLD HOLD_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ latch inverter, NMOS half
 * ---- estimated wire loads ----
-XMo_p HOLD_N HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ output inverter: HOLD_N low in hold, for the buffer's PMOS hold devices (Mh, Mswhb: ~5 fF of gates)
-XMo_n HOLD_N HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ output inverter, NMOS half
-Cw_hold HOLD VSS 1f      $ wire estimate: local, NAND to the output inverter
+Cw_hold HOLD VSS 1f      $ wire estimate: local, latch inverter to the AOI
+Cw_hreq hreq VSS 1f      $ wire estimate: local, NAND to the AOI
 Cw_holdn HOLD_N VSS 10f  $ wire estimate: ~100 um Metal2 to the buffer's hold devices
 Cw_ibias IBIAS VSS 10f $ wire estimate: ~100 um Metal2 from sar_bias
 Cw_trk TRK VSS 5f      $ wire estimate: ~50 um Metal2 from SMP

@@ -217,11 +217,12 @@ def stop_table(spec_dir):
     lines = ["The clock stopped for 12 us and restarted, in the same sign-off run (conv_stop: DC input, "
              "20 pF; clkdet: the detector on its bias):", "",
              "| corner | stop while tracking: conversions lost | stop in the bit cycles: conversions "
-             "lost | hold after TRK's last edge, high / low (us) | released after (TRK edges) |",
-             "|---|---|---|---|---|"]
+             "lost | hold after TRK's last edge, high / low (us) | released after (TRK edges) | TRK at "
+             "the release (of VDD) |",
+             "|---|---|---|---|---|---|"]
     for c in CORNERS:
         det = case_figures(spec_dir, "clkdet", c)
-        for key in ("t_hold_hi_us", "t_hold_lo_us", "n_release"):
+        for key in ("t_hold_hi_us", "t_hold_lo_us", "n_release", "trk_at_release_min"):
             if key not in det:
                 sys.exit(f"results_table: the {c} clkdet run lacks {key}")
         if (spec_dir / "conv_stop" / c / "run.log").is_file():
@@ -235,7 +236,8 @@ def stop_table(spec_dir):
         else:
             trk = bit = "not in the sign-off (signoff/pending: conv_stop_corners)"
         lines.append(f"| {c} | {trk} | {bit} | {det['t_hold_hi_us']:.2f} / "
-                     f"{det['t_hold_lo_us']:.2f} | {det['n_release']:.0f} |")
+                     f"{det['t_hold_lo_us']:.2f} | {det['n_release']:.0f} | "
+                     f"{det['trk_at_release_min']:.2f} |")
     return "\n".join(lines)
 
 

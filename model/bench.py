@@ -80,6 +80,8 @@ def run_load(p, rundir):
 def main():
     t0 = time.time()
     header, netlist, rundir = spice.corner_env()
+    for cref in LOADS[1:]:
+        params.prefetch(rundir / "blocks", cref, header, netlist)   # the other load's runs start first
     p20 = params.extract(rundir / "blocks", LOADS[0], header=header, netlist=netlist, noise=True)
     res = {}
     for cref in LOADS:

@@ -13,7 +13,11 @@ sign-off's header and netlist: the corner's kit models, the buffer's extracted c
     model/decks/ref_noise.sp (cref)   the reference pin's noise (estimate from .noise)
     the netlist's sar_cdac            units per group and side, unit W and L, bottom-plate straps
 Nothing is read from another bench's output: each call simulates what it uses.
+The block runs go to a pool of three workers (each one ngspice process on one thread, in its own run
+folder) in the order they are asked for; a run asked for again (same deck, folder and parameters) is not
+repeated. prefetch() asks for a load's reference runs early, so that they overlap the others.
 """
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +32,31 @@ RSRC = 1e3          # ohm: the bench's input source resistance (benches/inc/adc_
 CPIN = 1e-12        # F: pin, bond wire and probe at each input (adc_rig.sp)
 T_KICK = 9.40625e-6  # s: the kick's move in ref_kick.sp (fifth period's cycle 6 falling edge)
 T_PERIOD0 = T_KICK - 2.40625e-6   # s: start (cycle 0) of the period before the kick
+WORKERS = 3         # block runs side by side: the 10 nF kick run (the longest) beside the rest
+
+_pool = ThreadPoolExecutor(max_workers=WORKERS)
+_runs = {}
+
+
+def _submit(deck, workdir, header, netlist, params=None):
+    """Starts a block run (or finds the one already started) and returns its future."""
+    key = (str(deck), str(workdir), str(header), str(netlist), tuple(sorted((params or {}).items())))
+    if key not in _runs:
+        _runs[key] = _pool.submit(spice.run_deck, deck, workdir, header, netlist, params=params)
+    return _runs[key]
+
+
+def _run(deck, workdir, header, netlist, params=None):
+    """A block run's figures (raises its SpiceError)."""
+    return _submit(deck, workdir, header, netlist, params).result()
+
+
+def prefetch(workdir, cref, header, netlist, noise=True):
+    """Starts the reference runs of one load (ref_kick, and ref_noise when noise is on) without waiting."""
+    workdir = Path(workdir)
+    _submit(DECKS / "ref_kick.sp", workdir / f"ref_kick_{cref}", header, netlist, {"cref": cref})
+    if noise:
+        _submit(DECKS / "ref_noise.sp", workdir / f"ref_noise_{cref}", header, netlist, {"cref": cref})
 
 
 @dataclass
@@ -102,8 +131,8 @@ def kick_response(wave_txt, t_kick=T_KICK, t0=T_PERIOD0, t_conv=2e-6):
 
 def reference_at(workdir, cref, header, netlist):
     """The running reference and the kick response with cref on the pin (ref_kick.sp)."""
-    kick = spice.run_deck(DECKS / "ref_kick.sp", Path(workdir) / f"ref_kick_{cref}", header, netlist,
-                          params={"cref": cref})
+    kick = _run(DECKS / "ref_kick.sp", Path(workdir) / f"ref_kick_{cref}", header, netlist,
+                {"cref": cref})
     spice.need(kick, ["vref_run_v", "q_kick_pc"], "ref_kick")
     (bt, bv), (kt, kh), q0 = kick_response(Path(workdir) / f"ref_kick_{cref}" / "wave.txt")
     return kick, Reference(bt, bv, kt, kh), q0
@@ -111,8 +140,8 @@ def reference_at(workdir, cref, header, netlist):
 
 def ref_noise_at(workdir, cref, header, netlist):
     """The reference pin's rms noise with cref on it (ref_noise.sp), in V."""
-    f = spice.run_deck(DECKS / "ref_noise.sp", Path(workdir) / f"ref_noise_{cref}", header, netlist,
-                       params={"cref": cref})
+    f = _run(DECKS / "ref_noise.sp", Path(workdir) / f"ref_noise_{cref}", header, netlist,
+             {"cref": cref})
     return spice.need(f, ["vn_ref_uv"], "ref_noise")["vn_ref_uv"] * 1e-6
 
 
@@ -142,8 +171,16 @@ def extract(workdir, cref, header=None, netlist=None, noise=True, corner_info=No
     arr = cdac.parse_array(Path(netlist).read_text())
     figs = {}
 
-    hold = spice.run_deck(DECKS / "hold.sp", workdir / "hold", header, netlist,
-                          params={"wu": f"{arr['w_um']}u", "lu": f"{arr['l_um']}u"})
+    hold_p = {"wu": f"{arr['w_um']}u", "lu": f"{arr['l_um']}u"}
+    # every run of this load started at once (the kick run first: the longest), then read in turn
+    prefetch(workdir, cref, header, netlist, noise)
+    _submit(BENCHES / "cmp_offset.sp", workdir / "cmp_offset", header, netlist)
+    if noise:
+        _submit(BENCHES / "cmp_noise.sp", workdir / "cmp_noise", header, netlist)
+    _submit(DECKS / "hold.sp", workdir / "hold", header, netlist, hold_p)
+    _submit(BENCHES / "sampler_ron.sp", workdir / "sampler_ron", header, netlist)
+
+    hold = _run(DECKS / "hold.sp", workdir / "hold", header, netlist, hold_p)
     h = spice.need(hold, ["cx_ff", "cu_ff", "rtop_ohm"], "hold")
     c_unit = h["cu_ff"] * 1e-15
     cx = h["cx_ff"] * 1e-15
@@ -152,15 +189,15 @@ def extract(workdir, cref, header=None, netlist=None, noise=True, corner_info=No
     if cp["p"] < 0:
         raise spice.SpiceError(f"hold: Cx {cx:.3e} F below the array's own {c_unit * sum(arr['units']['p']):.3e} F")
 
-    ron = spice.run_deck(BENCHES / "sampler_ron.sp", workdir / "sampler_ron", header, netlist)
+    ron = _run(BENCHES / "sampler_ron.sp", workdir / "sampler_ron", header, netlist)
     cpl = spice.need(ron, ["ctot_pf"], "sampler_ron")["ctot_pf"] * 1e-12
     rt = np.asarray(spice.read_columns(workdir / "sampler_ron" / "ron.txt", 4))
 
-    off = spice.run_deck(BENCHES / "cmp_offset.sp", workdir / "cmp_offset", header, netlist)
+    off = _run(BENCHES / "cmp_offset.sp", workdir / "cmp_offset", header, netlist)
     cmp_offset = spice.need(off, ["offset_mv"], "cmp_offset")["offset_mv"] * 1e-3
     cmp_sigma = ref_sigma = 0.0
     if noise:
-        nz = spice.run_deck(BENCHES / "cmp_noise.sp", workdir / "cmp_noise", header, netlist)
+        nz = _run(BENCHES / "cmp_noise.sp", workdir / "cmp_noise", header, netlist)
         cmp_sigma = spice.need(nz, ["vn_mv_rms"], "cmp_noise")["vn_mv_rms"] * 1e-3
         ref_sigma = ref_noise_at(workdir, cref, header, netlist)
 

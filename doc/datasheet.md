@@ -19,7 +19,7 @@ by `make datasheet` from the same run's folders; each plot's title names its run
 | VDDD | supply | clock buffer, phase generator, CDAC drivers, SAR control |
 | VSS | ground | common ground |
 | CLK | digital in | 16 MHz conversion clock; 32 cycles a conversion (500 kS/s); may stop in either phase and restart (the operating range below) |
-| RST_N | digital in | active-low asynchronous reset; released through a two-flop synchroniser. Low: the SAR control clears (tracking), the buffer's class-AB battery is reset to its bias (MR shorted) and the buffer is held (sar_clkdet) until the clock runs after the release |
+| RST_N | digital in | active-low asynchronous reset; released through a two-flop synchroniser. Low: the SAR control clears (tracking), the buffer's class-AB battery is reset to its bias (MR shorted) and the buffer is held (sar_clkdet) until the clock runs after the release and SMP is high |
 | VINP, VINN | analog in | differential input, +-VREF full scale (+-0.8 V) around a 0.3-0.5 V common mode; tracked for 4 cycles (250 ns), sampled when SMP falls (cycle 4) |
 | VREF_IN | analog in | 0.8 V reference from the board (high impedance: the buffer's input pair) |
 | VREF | analog out | the buffer's output, the converter's reference; 20 pF to 10 nF to ground on the board |
@@ -44,7 +44,10 @@ by `make datasheet` from the same run's folders; each plot's title names its run
   class-AB gate (M10's) is then held at its replica's by conduction (a weak 2-5 Mohm path and a switch)
   instead of floating on its battery capacitor, and its loop is the running one (rows buf_hold_ng10,
   buf_pm_stopped_trk_hi, buf_gm_stopped_trk_hi and the locked loop rows, all judged in that state).
-  The detector releases the hold about 0.1 us after SMP's first edge. Conversions lost after a stop
+  The detector releases the hold only while SMP is high (tracking), never inside a conversion's bit
+  cycles: at the first tracking phase after the clock restarts (row clkdet_release_tracking); the
+  conversion that a restart from a stop in tracking begins runs in the hold state, which serves it.
+  Conversions lost after a stop
   (rows conv_stop_tracking and conv_stop_bit_cycles):
 
 <!-- stop:begin -->

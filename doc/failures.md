@@ -536,9 +536,14 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
 69. **The hold's release kicked the reference in the first conversion** (conv8 in the fresh-clone CI of
     1af4613: ref_err_lsb 0.90 LSB at ff_hot with 20 pF, row ref_recovery 0.5 LSB; 0.38 at ss_cold, 0.34
     with 10 nF at ff_hot). conv8 starts from the operating point, where the detector holds the buffer
-    (RST_N low); SMP's first edge after reset is the sampling instant, and the release comes about
+    (RST_N low); SMP's first edge after reset is the sampling instant, and the release came about
     0.1 us later, inside conversion 0's bit cycles, where it moves VREF by about 3 mV at 20 pF (entry
-    60). Not mended. The fix to try first: let sar_clkdet release the hold only while TRK is high (a
-    latch set by the lost clock or reset and cleared by "running and TRK high"), so the release always
-    falls in a tracking phase, where the reference carries no charge; the hold state is benign for a
-    conversion (R_h (Cbat + Cfly) is 10-20 us, far longer than the bit cycles).
+    60). Fix: sar_clkdet releases the hold only while TRK is high. A latch after the detector's own
+    decision (an AOI21 and an inverter: HOLD = hreq + HOLD*!TRK) passes a hold request on at once but
+    its end only in a tracking phase, where the reference carries no charge; after a restart from TRK
+    held high the release moves from the first falling edge to the next rising one (pulse 2), and
+    conversion 0 runs in the hold state (R_h (Cbat + Cfly) is 10-20 us, far longer than its bit
+    cycles). New row clkdet_release_tracking (TRK at the release, at least 0.8 VDD): 0.97 / 1.00 /
+    0.84 of VDD at tt / ss_cold / ff_hot (signoff sim clkdet on the working tree); conv8 with 20 pF then
+    gave ref_err_lsb 0.14 LSB at tt (the logic on transistors) and 0.38 at ss_cold (signoff sim on the
+    working tree).
