@@ -282,7 +282,7 @@ that every item still failing is on signoff/pending, the list of rows not met an
 | flow/ | the OpenROAD flow's design configuration, SDC, timing script and runner for sar_ctrl (`make flow`) |
 | rules/ | own_rules.drc: the project's own LU.b and wide-metal spacing measure (KLayout) |
 | sizing/ | gm/ID and gate-delay tables, the buffer's figures and PM prediction (`make size`, `make buf-sweep`) |
-| crossings/ | the four crossings as extra corners, and their runner (`make crossings`) |
+| crossings/ | the five crossings as extra corners, and their runner (`make crossings`) |
 | signoff/ | sar_adc.toml and sar_refbuf.toml, the lock's copies, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches), rtl/ (the logic bench and the reset test) |
 | doc/ | datasheet.md and its plots ds_*.png (written by datasheet.py), design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above and the datasheet's) |
