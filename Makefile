@@ -49,7 +49,7 @@ sine-tt: rtl layout
 	$(PYTHON) benches/conv_sine.py --jobs $(JOBS) --corner tt --config $(SIGNOFF_CFG) --out build/sine
 
 # Convert the eight levels (conv8) at CORNER with 20 pF and print the codes. At tt this is the run with
-# the logic on kit-cell transistors (the power row's): about 32 minutes (1914 s in the fresh-clone CI of ec87b37).
+# the logic on kit-cell transistors (the power row's): about 36 minutes (2262 s in the fresh-clone CI of f3ac306).
 conv8: rtl
 	signoff sim $(SIGNOFF_CFG) conv8 --corner $(CORNER) --at cref=20p
 

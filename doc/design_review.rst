@@ -96,12 +96,12 @@ benches at one corner.
      - The power row cannot see the logic while it runs in d_cosim.
      - medium
      - conv8 at tt with 20 pF has the synthesised logic on kit-cell transistors.
-     - conv8.power_uw (locked power row) with its split. Shown: power 177.6 uW at tt with 20 pF (VDDR 149.8, VDDA 1.5, VDDD 26.3 uW; sign-off runs of 2e3c06d and 38d398f, extracted buffer; doc/ds_power.png); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry (signoff/pending: budget_power).
+     - conv8.power_uw (locked power row) with its split. Shown: power 189.4 uW at tt with 20 pF (VDDR 161.5, VDDA 1.5, VDDD 26.3 uW; fresh-clone CI of f3ac306, extracted buffer; doc/ds_power.png; the standing VDDR power by block from power_split beside it in README.md); the plan's 175 uW budget is missed by the common-mode followers, which it did not carry, and by Revision 3's faster local loop and detector (signoff/pending: budget_power).
    * - DR-13
      - CI time: converter runs with no time line.
      - medium
      - Logic view chosen per run (RTL in d_cosim except the power run); short converter decks.
-     - every bench prints wall_s; README's run times. The fresh-clone CI of 38d398f took 2495 s (the model, logic and flow benches, conv8's agreement post and two more planted faults added since the 2164 s of 2e3c06d), conv8 at tt with the logic on transistors and the extracted buffer 1943 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the plan's 30 minutes is missed and is on signoff/pending (ci_time).
+     - every bench prints wall_s; README's run times. The fresh-clone CI of f3ac306 took 3045 s (the clock-stop bench, the detector and the hold-state loop rows added since the 2495 s of 38d398f), conv8 at tt with the logic on transistors and the extracted buffer 2262 s of it (at most 4 ns a step and trtol 10, doc/failures.md 43); the runs add up to about 20,500 s on one core each; the plan's 30 minutes and the aim of 45 are missed and are on signoff/pending (ci_time; doc/failures.md 70).
    * - DR-14
      - Class-AB headroom budgeted at 0.8 V, not at the step's 0.9 V top.
      - medium
@@ -197,7 +197,7 @@ benches at one corner.
        point), TRK low and high.
      - Rows buf_pm/buf_gm (TRK low), buf_pm_stopped_trk_hi/buf_gm_stopped_trk_hi, buf_hold_ng10,
        clkdet_*, conv_stop_hold/tracking/bit_cycles, every corner; make crossings at the five crossings.
-       Shown: in the fresh-clone CI of 1af4613 (extracted buffer), which failed on conv8 at tt (doc/failures.md 68): lowest PM 45.4 deg (ss_cold, 100 pF, TRK low), 49.1 with TRK high; lowest GM 12.7 dB (ff_hot, 20 pF, TRK high); clkdet hold 4.7/5.3/6.8 us (ff_hot/tt/ss_cold); conv_stop at tt loses no conversion (ss_cold and ff_hot the same in signoff sim on a210874); at fast, -40 C, 1.32 V (make crossings on d8aab3b) 20 pF PM 66.1 deg, GM 14.5 dB with TRK low. Not landed: the hold's release kick (doc/failures.md 69).
+       Shown: fresh-clone CI of f3ac306 (extracted buffer): lowest PM 45.4 deg (ss_cold, 100 pF, TRK low), 49.1 with TRK high; lowest GM 13.5 dB (ff_hot, 20 pF, TRK low), 12.7 dB with TRK high; clkdet hold 4.7/5.3/6.8 us (ff_hot/tt/ss_cold), released at the second TRK edge after a restart and only while TRK is high (0.84-1.00 of VDD: the release latch of doc/failures.md 69, which took the release's kick out of the bit cycles: ref_recovery 0.41 LSB at ff_hot against 0.90 before); conv_stop at tt loses no conversion (code 704 five times), and the same at ss_cold and ff_hot in signoff sim on 558168c; at fast, -40 C, 1.32 V (make crossings on 7783497 with 558168c's changes) 20 pF PM 66.9 deg, GM 14.0 dB with TRK low.
    * - R3-2
      - Margins: 1 deg to spare at the locked corners (41.1 deg at ss_cold, 100 pF; ref_recovery
        0.47 LSB) and missed at crossings (36.7 deg, 7.95 dB, buf_settle_10n 31.1 us).
@@ -206,7 +206,7 @@ benches at one corner.
        21 um, M10/Mb3 in 8 um fingers for the 10 nF sourcing at 1.08 V; three attempts each recorded
        (doc/failures.md 62, 63).
      - Own rows buf_pm_centre (>= 45 deg) and buf_gm_centre (>= 12 dB) at the locked corners, TRK low
-       and high; buf_loop and buf_step at the five crossings (make crossings). Shown: buf_pm_centre/buf_gm_centre met in the CI of 1af4613 (45.4 deg, 12.7 dB); make crossings on d8aab3b: every loop row at the five crossings (lowest 40.7 deg at ss_cold_bcs, 100 pF), buf_settle_10n 27.0 us at ff_hot_lv (pending). Not landed.
+       and high; buf_loop and buf_step at the five crossings (make crossings). Shown: buf_pm_centre/buf_gm_centre and their TRK-high rows met in the CI of f3ac306 (45.4 deg, 12.7 dB); make crossings on 7783497 with 558168c's changes: every locked loop row at the five crossings (lowest 40.7 deg at ss_cold_bcs, 100 pF, where the design centre is not held: pending), buf_settle_10n 27.0 us at ff_hot_lv (pending); ref_recovery 0.14/0.38/0.41 LSB (tt/ss_cold/ff_hot, CI of f3ac306).
    * - R3-4
      - Power past the plan: 177.6 uW at tt, of which 33 uA in the common-mode followers, outside the
        budget; no room for a faster local loop or a preamplifier.
@@ -217,7 +217,7 @@ benches at one corner.
        the cut is undone. The buffer's mirror took its room anyway (within the buffer's 90 uA); the split
        is printed by block (bench power_split). Not mended: the power aim of Revision 3.
      - Rows power, buf_current_budget (90 uA at tt), vcm/vcmt_follower_kick, vcm/vcmt_held; the power
-       split in README.md and doc/datasheet.md. Shown: power_split at tt in the CI of 1af4613: buffer 89.0 uA, bias 8.6 uA, followers 36.8 uA, detector 0.18 uA; conv8 at tt 189.3 uW before it stopped (189.4 uW complete with trtol 7, signoff sim on c6b3b2f's parent tree). Not landed.
+       split in README.md and doc/datasheet.md. Shown: power_split at tt in the CI of f3ac306: buffer 89.0 uA, bias 8.6 uA, followers 36.8 uA, detector 0.19 uA; conv8 at tt 189.4 uW (VDDR 161.5, VDDA 1.5, VDDD 26.3 uW). The aim of 185 uW is missed (budget_power on pending).
    * - RV3-1
      - A stronger MR cannot hold M10's gate with the clock stopped (both failures below nb3, where MR is
        off; its zero-bias current swings ~3000x over the corners).
@@ -227,16 +227,16 @@ benches at one corner.
        refreshed value, for which vq's diode now carries M9's finger current (Mq 2.05/4 um,
        doc/failures.md 59).
      - Own row buf_hold_ng10 (+-5 mV: the operating point against buf_loop's own transient 20
-       conversions after the clock starts), every corner and crossing. Shown: buf_hold_ng10 -4.4/+0.7/+4.0 mV (ff_hot/tt/ss_cold, CI of 1af4613); -3.4..+3.7 mV at the crossings (make crossings on d8aab3b). Not landed.
+       conversions after the clock starts), every corner and crossing. Shown: buf_hold_ng10 -4.4/+0.7/+4.0 mV (ff_hot/tt/ss_cold, CI of f3ac306); within +-5 mV at the five crossings (make crossings on 7783497 with 558168c's changes).
    * - RV3-2
      - The 10 nF step at fast devices, 105 C, 1.08 V was left failing (31.1 us).
      - high
      - M10's sourcing sized there: 8 um fingers (27.5 us); shorter L and more quiescent current tried and
        not kept (doc/failures.md 63). The step settles at the 10 nF loop's own rate there, not on a slew.
-     - buf_settle_10n at the crossing ff_hot_lv (make crossings). Shown: 27.0 us (make crossings on d8aab3b; pending). Not landed.
+     - buf_settle_10n at the crossing ff_hot_lv (make crossings). Shown: 27.0 us (make crossings on 7783497 with 558168c's changes; pending, not met).
    * - RV3-3
      - The faster local loop had no power budget.
      - medium
      - make size states the Gmb that the design centre needs at each corner and where its current comes
        from (M3/M4, the bias units); the followers' cut came first.
-     - make size in CI (its "Gmb the loop needs" section); row buf_current_budget. Shown: make size in the CI of 1af4613 printed the need (Gmb x 1.00 of the drawn one, set by ss_cold) and the buffer at 88.7 uA against 90. Not landed.
+     - make size in CI (its "Gmb the loop needs" section); row buf_current_budget. Shown: make size in the CI of f3ac306 printed the need (Gmb x 0.94/1.00/0.91 of the drawn one at tt/ss_cold/ff_hot, set by ss_cold) and the buffer at 88.7 uA against 90; buf_current_budget 89.0 uA (power_split).

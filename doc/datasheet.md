@@ -51,64 +51,95 @@ by `make datasheet` from the same run's folders; each plot's title names its run
   (rows conv_stop_tracking and conv_stop_bit_cycles):
 
 <!-- stop:begin -->
+The clock stopped for 12 us and restarted, in the same sign-off run (conv_stop: DC input, 20 pF; clkdet: the detector on its bias):
+
+| corner | stop while tracking: conversions lost | stop in the bit cycles: conversions lost | hold after TRK's last edge, high / low (us) | released after (TRK edges) | TRK at the release (of VDD) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 5.34 / 5.28 | 2 | 0.97 |
+| ss_cold | not in the sign-off (signoff/pending: conv_stop_corners) | not in the sign-off (signoff/pending: conv_stop_corners) | 6.85 / 6.72 | 2 | 1.00 |
+| ff_hot | not in the sign-off (signoff/pending: conv_stop_corners) | not in the sign-off (signoff/pending: conv_stop_corners) | 4.75 / 4.74 | 2 | 0.84 |
 <!-- stop:end -->
+
+Outside the sign-off, conv_stop at ss_cold and ff_hot (`signoff sim signoff/sar_adc.toml conv_stop`, tree
+558168c, the same circuits and bench): code 704 in all five conversions, no conversion lost after either
+stop. In these runs no stop cost a conversion: the conversion that a stop in tracking delays samples after
+the restart, and the one that a stop in the bit cycles cuts held its top plates through the 12 us stop and
+still read right; a longer stop in the bit cycles was not run and may lose that one conversion (row
+conv_stop_bit_cycles allows one).
 
 ## Results of the sign-off run
 
 The sign-off command (`signoff run signoff/sar_adc.toml`) runs every bench at the three corners and
 judges each row; its last line is its verdict, and only SIGNOFF PASS is signed off. Rows not met yet are
 listed in signoff/pending with their reasons. The tables and plots below come from the fresh-clone CI of
-tree 38d398f (`.ci/run`, 2495 s; sar_adc SIGNOFF OPEN with cmp_offset_sigma open, sar_refbuf SIGNOFF
-PASS); later commits change documents and the outside-CI sine runner only.
+tree f3ac306 (`.ci/run`, 3045 s; sar_adc SIGNOFF OPEN with cmp_offset_sigma open, sar_refbuf SIGNOFF
+PASS); later commits change documents, comments and signoff/pending only.
 
 <!-- results:begin -->
 Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. The model rows come from the Python model (model/) with parameters from block runs at the same corner (the buffer extracted); model_agree compares its codes with conv8's transistor codes at each run's corner and load. 'open' rows are on signoff/pending.
 
 | row | what | limit | worst figure, where | status | source |
 |---|---|---|---|---|---|
-| buf_pm | buffer phase margin, unity-gain loop, reference pin load | >= 40 deg | 41.1102 deg (at least 40) at ss_cold cref=100p; 12 values from 41.11 to 88.112 | pass | extracted buffer, other blocks schematic |
-| buf_pm_pad | buffer phase margin with 1 nF on the analog test pad | >= 40 deg | 87.5723 deg (at least 40) at ss_cold cpad=1n cref=10n; 6 values from 87.572 to 103.92 | pass | extracted buffer, other blocks schematic |
-| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 11.3748 dB (at least 10) at ff_hot cref=20p; 12 values from 11.375 to 60 | pass | extracted buffer, other blocks schematic |
-| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 18.0734 dB (at least 10) at tt cpad=1n cref=20p; 6 values from 18.073 to 60 | pass | extracted buffer, other blocks schematic |
-| buf_pm_stretch | stretch: buffer phase margin | >= 50 deg | 41.1102 deg (at least 50) at ss_cold cref=100p; 12 values from 41.11 to 88.112, 3 outside | stretch (gates nothing) | extracted buffer, other blocks schematic |
-| buf_pm_pad_stretch | stretch: buffer phase margin with 1 nF on the analog test pad | >= 50 deg | 87.5723 deg (at least 50) at ss_cold cpad=1n cref=10n; 6 values from 87.572 to 103.92 | stretch (gates nothing) | extracted buffer, other blocks schematic |
-| buf_settle_20p | 1% settling of a 200 mV step, worse of rising and falling, 20 pF | <= 1 us | 0.208632 us (at most 1) at ss_cold cref=20p; 3 values from 0.106 to 0.20863 | pass | extracted buffer, other blocks schematic |
-| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 14.5089 us (at most 20) at ff_hot cref=10n; 3 values from 9.474 to 14.509 | pass | extracted buffer, other blocks schematic |
-| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 1.90428 mV (at most 2.5) at tt, sigma of 30 samples | pass | extracted buffer, other blocks schematic |
-| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.17889 us (at most 20) at ss_cold; 3 values from 0 to 0.17889 | pass | extracted buffer, other blocks schematic |
+| buf_pm | buffer phase margin, unity-gain loop, reference pin load | >= 40 deg | 45.4258 deg (at least 40) at ss_cold cref=100p; 12 values from 45.426 to 95.038 | pass | extracted buffer, other blocks schematic |
+| buf_pm_pad | buffer phase margin with 1 nF on the analog test pad | >= 40 deg | 91.5599 deg (at least 40) at ss_cold cpad=1n cref=10n; 6 values from 91.56 to 107.81 | pass | extracted buffer, other blocks schematic |
+| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 13.4757 dB (at least 10) at ff_hot cref=20p; 12 values from 13.476 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 20.8277 dB (at least 10) at ff_hot cpad=1n cref=20p; 6 values from 20.828 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_pm_stretch | stretch: buffer phase margin | >= 50 deg | 45.4258 deg (at least 50) at ss_cold cref=100p; 12 values from 45.426 to 95.038, 3 outside | stretch (gates nothing) | extracted buffer, other blocks schematic |
+| buf_pm_pad_stretch | stretch: buffer phase margin with 1 nF on the analog test pad | >= 50 deg | 91.5599 deg (at least 50) at ss_cold cpad=1n cref=10n; 6 values from 91.56 to 107.81 | stretch (gates nothing) | extracted buffer, other blocks schematic |
+| buf_settle_20p | 1% settling of a 200 mV step, worse of rising and falling, 20 pF | <= 1 us | 0.127671 us (at most 1) at ss_cold cref=20p; 3 values from 0.0792 to 0.12767 | pass | extracted buffer, other blocks schematic |
+| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 16.0729 us (at most 20) at ff_hot cref=10n; 3 values from 10.318 to 16.073 | pass | extracted buffer, other blocks schematic |
+| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 1.918055 mV (at most 2.5) at tt, sigma of 30 samples | pass | extracted buffer, other blocks schematic |
+| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.20318 us (at most 20) at ss_cold; 3 values from 0 to 0.20318 | pass | extracted buffer, other blocks schematic |
 | cmp_noise | comparator input-referred noise, an estimate from .noise | <= 0.5 mV | 0.301971 mV (at most 0.5) at ff_hot; 3 values from 0.17056 to 0.30197 | pass | schematic |
-| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 0 LSB (at most 4) at tt cref=20p | pass | extracted buffer, other blocks schematic |
-| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt cref=10n; 6 values from 0 to 1 | pass | extracted buffer, other blocks schematic |
-| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.472245 LSB (at most 0.5) at ss_cold cref=20p; 3 values from 0.25018 to 0.47225 | pass | extracted buffer, other blocks schematic |
-| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 177.608 uW (at most 200) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 2 LSB (at most 4) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 2 LSB (at most 4) at tt cref=20p; 6 values from 1 to 2 | pass | extracted buffer, other blocks schematic |
+| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.414014 LSB (at most 0.5) at ff_hot cref=20p; 3 values from 0.13585 to 0.41401 | pass | extracted buffer, other blocks schematic |
+| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 189.397 uW (at most 200) at tt cref=20p | pass | extracted buffer, other blocks schematic |
 | test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | extracted buffer, other blocks schematic |
-| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 1 LSB (at most 1) at tt cref=20p; 6 values from 1 to 1 | pass | model (conv8's post: block runs at the run's corner and load) against transistors (extracted buffer, other blocks schematic) |
-| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | 58.766 dB (at least 56) at ff_hot; 3 values from 58.766 to 59.879 | pass | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
-| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | 58.766 dB (at least 59) at ff_hot; 3 values from 58.766 to 59.879, 1 outside | stretch (gates nothing) | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 1 LSB (at most 1) at tt cref=20p; 6 values from 0 to 1 | pass | model (conv8's post: block runs at the run's corner and load) against transistors (extracted buffer, other blocks schematic) |
+| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | 58.552 dB (at least 56) at ff_hot; 3 values from 58.552 to 59.672 | pass | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | 58.552 dB (at least 59) at ff_hot; 3 values from 58.552 to 59.672, 1 outside | stretch (gates nothing) | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
 | logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
 | logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
 | flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | 0 (at most 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | 9.1365 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | 0.1321 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | extracted buffer, other blocks schematic |
+| conv_stop_hold (own row) | clock stopped for 12 us in each phase of a conversion (conv_stop): HOLD_N's highest level in the last 4 us of either stop, so the buffer is in its hold state | <= 0.1 V | 2.78618e-07 V (at most 0.1) at tt | pass | extracted buffer, other blocks schematic |
+| conv_stop_tracking (own row) | clock stopped for 12 us while the converter tracks, then restarted: conversions completed after the restart before the codes are back within 1 LSB of the converter before the stop (the delayed conversion samples after the restart, so none may be lost) | <= 0 | 0 (at most 0) at tt | pass | extracted buffer, other blocks schematic |
+| conv_stop_bit_cycles (own row) | clock stopped for 12 us in a conversion's bit cycles, then restarted: conversions completed after the restart before the codes are back within 1 LSB of the converter before the stop (the cut conversion has held its top plates for the stop and may be lost; the next one is valid) | <= 1 | 0 (at most 1) at tt | pass | extracted buffer, other blocks schematic |
 | tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | extracted buffer, other blocks schematic |
 | phases_order (own row) | end-of-sampling sequence PHI_TOP fall, PHI_IN fall, PHI_CM rise: smallest gap between successive edges | >= 0.1 ns | 0.544 ns (at least 0.1) at ff_hot; 3 values from 0.544 to 0.947 | pass | schematic |
 | phases_first_dac (own row) | PHI_CM rise to the first DAC step (EN8): at least one clock (DR-3) | >= 62.5 ns | 153.943 ns (at least 62.5) at ss_cold; 3 values from 153.94 to 155 | pass | schematic |
-| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.51841 % (at least -10, at most 10) at ss_cold cref=20p; 6 values from -0.0025331 to 1.5184 | pass | extracted buffer, other blocks schematic |
-| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | 1.07802 mV (at least -1.5, at most 1.5) at ff_hot; 3 values from -0.4358 to 1.078 | pass | extracted buffer, other blocks schematic |
+| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.14457 % (at least -10, at most 10) at ff_hot cref=10n; 6 values from 0.028336 to 1.1446 | pass | extracted buffer, other blocks schematic |
+| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | -1.25801 mV (at least -1.5, at most 1.5) at ss_cold; 3 values from -1.258 to -0.79574 | pass | extracted buffer, other blocks schematic |
 | cmp_decision (own row) | comparator decision time at 0.8 mV (0.5 LSB), worse polarity | <= 20 ns | 1.7124 ns (at most 20) at ss_cold; 3 values from 0.69927 to 1.7124 | pass | schematic |
 | cmp_power (own row) | comparator power at 16 MHz strobes | <= 8 uW | 4.34482 uW (at most 8) at ff_hot; 3 values from 2.6947 to 4.3448 | pass | schematic |
-| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.38886 us (at most 10) at ss_cold cref=20p; 3 values from 2.3772 to 6.3889 | pass | extracted buffer, other blocks schematic |
-| wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 45.0428 us (at most 100) at ff_hot cref=10n; 3 values from 16 to 45.043 | pass | extracted buffer, other blocks schematic |
-| conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 3 LSB (at most 4) at ff_hot; 3 values from 0 to 3 | pass | extracted buffer, other blocks schematic |
-| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 4 LSB (at most 4) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
-| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.22815 mV (at most 2) at ff_hot; 3 values from 0.81033 to 1.2282 | pass | extracted buffer, other blocks schematic |
-| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.24133 mV (at most 2) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.39609 us (at most 10) at ss_cold cref=20p; 3 values from 2.3798 to 6.3961 | pass | extracted buffer, other blocks schematic |
+| wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 48.6629 us (at most 100) at ff_hot cref=10n; 3 values from 12 to 48.663 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt; 3 values from 1 to 1 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 2 LSB (at most 4) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.70245 mV (at most 2) at ff_hot; 3 values from 0.60843 to 1.7025 | pass | extracted buffer, other blocks schematic |
+| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.68192 mV (at most 2) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
 | vcm_follower_kick (own row) | VCM's follower alone (cmbuf_kick): worst deviation at ten strobes after the plates' +0.24 pC kick at PHI_CM and the strobes' own kicks, as conv_fs takes them at the 0.5 V input common mode | <= 2 mV | 0.1452 mV (at most 2) at ff_hot; 3 values from 0.1365 to 0.1452 | pass | schematic |
 | vcmt_follower_kick (own row) | VCMT's follower alone (cmbuf_kick): VCMT at the sampling instant, 245 ns after the top plates come back with their bottoms on an input common mode 0.2 V higher, against VCMT before | >= -2 and <= 2 mV | -0.7394 mV (at least -2, at most 2) at ff_hot; 3 values from -0.7394 to -0.4818 | pass | schematic |
-| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.30264 mV (at most 2) at ss_cold; 3 values from 0.60935 to 1.3026 | pass | extracted buffer, other blocks schematic |
+| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.36929 mV (at most 2) at ff_hot; 3 values from 0.35944 to 1.3693 | pass | extracted buffer, other blocks schematic |
 | sampler_ron (own row) | sampling path (input TG and the CDAC's IN switches): Ctot x (Ron_max - Ron_min) over 0-0.8 V (DR-4: tracking distortion near Nyquist) | <= 1 ns | 0.71008 ns (at most 1) at ss_cold; 3 values from 0.10549 to 0.71008 | pass | schematic |
 | cmp_offset_sigma (own row) | comparator input offset, sigma over 30 fixed-seed mismatch samples. Limit from the code-accuracy budget (architecture.md): the comparator's offset line is 1 LSB of the 4 LSB code error, and an untrimmed random offset must stay inside it at 3 sigma: sigma <= 1.5625 mV / 3 = 0.52 mV | <= 0.52 mV | 3.643947 mV (at most 0.52) at tt, sigma of 30 samples | fail | schematic |
+| clkdet_detect_hi (own row) | clock-loss detector: TRK stopped high (the converter's SMP held high while tracking); time from TRK's last edge to HOLD high. At least 3 us: one and a half conversions, so a running clock never trips it; at most 10 us: five conversions, so the buffer's hold path is on before leakage moves Cbat (architecture.md Revision 3) | >= 3 and <= 10 us | 4.74529 us (at least 3, at most 10) at ff_hot; 3 values from 4.7453 to 6.8493 | pass | schematic |
+| clkdet_detect_lo (own row) | clock-loss detector: TRK stopped low (the clock stopped while converting); time from TRK's last edge to HOLD high, the same window | >= 3 and <= 10 us | 4.73938 us (at least 3, at most 10) at ff_hot; 3 values from 4.7394 to 6.7209 | pass | schematic |
+| clkdet_running (own row) | clock-loss detector, clock running (250 ns high every 2 us): the detector's node det stays below the comparator's trip point in effect by at least this margin (det's highest value in the running windows against det where the comparator decides in the two stops) | >= 100 mV | 136.379 mV (at least 100) at ss_cold; 3 values from 136.38 to 246.95 | pass | schematic |
+| clkdet_release (own row) | clock-loss detector: TRK pulses from the clock's restart until HOLD falls, worst of the restart after a stop high, after a stop low and after reset released before the clock (a level held high at the restart counts as the first pulse) | <= 3 | 2 (at most 3) at tt; 3 values from 2 to 2 | pass | schematic |
+| clkdet_release_tracking (own row) | clock-loss detector: TRK's level at the instant HOLD falls as a fraction of VDD, lowest of the four releases; the release latch lets the buffer leave its hold only in a tracking phase (TRK high), where the reference carries no charge, never inside a conversion's bit cycles | >= 0.8 | 0.841882 (at least 0.8) at ff_hot; 3 values from 0.84188 to 1 | pass | schematic |
+| clkdet_current (own row) | clock-loss detector: average current from VDD, the detector plus IDET (its branch of sar_bias), higher of clock running and clock stopped | <= 1 uA | 0.896021 uA (at most 1) at tt | pass | schematic |
+| buf_pm_stopped_trk_hi (own row) | buffer phase margin with the clock stopped while the converter tracks (TRK high, RST_N high: the hold state that sar_clkdet sets), reference pin load; the locked rows judge the same state with TRK low | >= 40 deg | 49.1369 deg (at least 40) at ss_cold cref=100p trk=1; 12 values from 49.137 to 102.18 | pass | extracted buffer, other blocks schematic |
+| buf_gm_stopped_trk_hi (own row) | buffer gain margin with the clock stopped while the converter tracks (TRK high, the hold state), reference pin load | >= 10 dB | 12.7422 dB (at least 10) at ff_hot cref=20p trk=1; 12 values from 12.742 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_hold_ng10 (own row) | M10's gate in the clockless operating point (the hold state, where every buf_loop row is judged) against its refreshed value with the clock running: ng10 - nb3g at the operating point less the same 20 conversions after the clock starts (buf_loop's transient), TRK low and high. The 20 pF gain margin moves 2-3 dB per 10 mV of it | >= -5 and <= 5 mV | -4.41796 mV (at least -5, at most 5) at ff_hot cref=20p ng10tran=1 trk=0; 6 values from -4.418 to 4.0443 | pass | extracted buffer, other blocks schematic |
+| buf_pm_centre (own row) | design centre of the buffer's phase margin (architecture.md Revision 3): 5 deg above the locked 40 deg at the locked corners, clock stopped with TRK low (the locked rows' runs), reference pin load | >= 45 deg | 45.4258 deg (at least 45) at ss_cold cref=100p; 12 values from 45.426 to 95.038 | pass | extracted buffer, other blocks schematic |
+| buf_pm_centre_trk_hi (own row) | design centre of the buffer's phase margin as buf_pm_centre, clock stopped with TRK high (buf_pm_stopped_trk_hi's runs) | >= 45 deg | 49.1369 deg (at least 45) at ss_cold cref=100p trk=1; 12 values from 49.137 to 102.18 | pass | extracted buffer, other blocks schematic |
+| buf_gm_centre (own row) | design centre of the buffer's gain margin (architecture.md Revision 3): 2 dB above the locked 10 dB at the locked corners, clock stopped with TRK low (the locked rows' runs), reference pin load | >= 12 dB | 13.4757 dB (at least 12) at ff_hot cref=20p; 12 values from 13.476 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm_centre_trk_hi (own row) | design centre of the buffer's gain margin as buf_gm_centre, clock stopped with TRK high (buf_gm_stopped_trk_hi's runs) | >= 12 dB | 12.7422 dB (at least 12) at ff_hot cref=20p trk=1; 12 values from 12.742 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_current_budget (own row) | the buffer's supply current with its bias branches, the converter's TRK running (power_split), against the plan's budget of 90 uA (RV2-5); the split of the reference side's power by block is printed beside it | <= 90 uA | 89.0105 uA (at most 90) at tt | pass | extracted buffer, other blocks schematic |
 
 The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report build/signoff/sar_refbuf/report.json): SIGNOFF PASS.
 
@@ -118,10 +149,10 @@ The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report build/s
 | lvs | pass, 1 of 1 items passed | layout |
 | pex | pass, 1 of 1 items passed | layout |
 | faults | pass, 1 of 1 items passed | layout |
-| buf_pm_drawn | pass: 41.1109 deg (at least 40) at ss_cold cref=100p; 12 values from 41.111 to 88.112 | extracted core |
+| buf_pm_drawn | pass: 45.4259 deg (at least 40) at ss_cold cref=100p; 12 values from 45.426 to 95.038 | extracted core |
 | corners | pass: tt, ss_cold, ff_hot | extracted core |
-| sar_refbuf.area_um2 | 9317.7 | layout |
-| sar_refbuf.wiring_fF | 856.7 | layout |
+| sar_refbuf.area_um2 | 9758.7 | layout |
+| sar_refbuf.wiring_fF | 893.0 | layout |
 <!-- results:end -->
 
 ## The model
@@ -140,20 +171,20 @@ Model bench `model` in the same sign-off run (model/bench.py: 16 parts with CDAC
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, worst part and load (dB) | 59.34 | 59.88 | 58.77 |
-| SNDR 20 pF (dB) | 59.34 | 59.88 | 58.77 |
-| SNDR 10 nF (dB) | 59.5 | 59.96 | 58.92 |
-| SNDR median part (dB) | 59.81 | 60.34 | 59.25 |
-| SFDR, worst part (dB) | 72.79 | 72.63 | 71.02 |
-| ENOB, worst | 9.565 | 9.654 | 9.469 |
-| DNL, largest magnitude (LSB) | 0.4994 | 0.5626 | 0.5008 |
-| INL end-point, largest magnitude (LSB) | 0.8023 | 0.7189 | 0.6871 |
+| SNDR, worst part and load (dB) | 59.3 | 59.67 | 58.55 |
+| SNDR 20 pF (dB) | 59.3 | 59.67 | 58.55 |
+| SNDR 10 nF (dB) | 59.42 | 59.76 | 58.74 |
+| SNDR median part (dB) | 59.78 | 60.26 | 59.22 |
+| SFDR, worst part (dB) | 71.97 | 71.55 | 70.95 |
+| ENOB, worst | 9.558 | 9.62 | 9.434 |
+| DNL, largest magnitude (LSB) | 0.5026 | 0.5646 | 0.5616 |
+| INL end-point, largest magnitude (LSB) | 0.7547 | 0.7222 | 0.7306 |
 | missing codes | 0 | 0 | 0 |
 | comparator noise (mV rms, .noise estimate) | 0.2323 | 0.1706 | 0.302 |
 | comparator offset, nominal (mV) | -0.006104 | 0.006104 | 0.006104 |
-| VREF noise 20 pF (uV rms, .noise estimate) | 151.6 | 121.2 | 173.3 |
-| VREF noise 10 nF (uV rms, .noise estimate) | 22.41 | 18.22 | 25.16 |
-| VREF running, 20 pF (V) | 0.80043 | 0.80004 | 0.80111 |
+| VREF noise 20 pF (uV rms, .noise estimate) | 149.9 | 126.7 | 176.1 |
+| VREF noise 10 nF (uV rms, .noise estimate) | 22.74 | 19.53 | 26.09 |
+| VREF running, 20 pF (V) | 0.79874 | 0.79902 | 0.79828 |
 | top plate Cx (fF) | 1261 | 1371 | 1150 |
 | top-plate parasitic (fF) | 56.65 | 56.5 | 56.46 |
 | CDAC unit (fF) | 2.352 | 2.567 | 2.137 |
@@ -220,6 +251,19 @@ The power row's run (conv8 at tt with 20 pF, the logic on kit-cell transistors),
 ![power split](ds_power.png)
 
 <!-- power:begin -->
+Power at tt, 500 kS/s, in the same sign-off run: the converter's supplies from conv8 (20 pF, the SAR control on kit-cell transistors), and the reference side's standing power by block from power_split (TRK running; the CDAC's reference charge, which conv8's VDDR figure holds, left out):
+
+| part | uW |
+|---|---|
+| converter, all supplies (conv8: power row) | 189.4 |
+| VDDR: reference side, converting (conv8) | 161.5 |
+| VDDA: comparator, sampler drivers, test routes (conv8) | 1.5 |
+| VDDD: clock buffer, phases, CDAC drivers, SAR control (conv8) | 26.3 |
+| VDDR standing, by block (power_split): sar_refbuf, the string's current through VREF (2.52 uA) included | 106.8 |
+| VDDR standing: sar_bias (its IDET branch feeds the detector) | 10.3 |
+| VDDR standing: sar_cmbuf (VCM and VCMT followers) | 44.1 |
+| VDDR standing: sar_clkdet | 0.2 |
+| VDDR standing, sum | 161.4 |
 <!-- power:end -->
 
 ## The drawn core
@@ -228,6 +272,26 @@ The reference buffer's core, drawn from the kit's PCells by layout/sar_refbuf.py
 kit's deck and LVS-matched to circuits/sar_refbuf.sp in `signoff run signoff/sar_refbuf.toml`):
 
 ![the drawn core](sar_refbuf_layout.png)
+
+## Crossings of the operating range
+
+Beside the three locked corners, `make crossings` (outside CI) runs each block's shortest bench at the
+five crossings of the specification's ranges (crossings/crossings.toml; the buffer extracted, the other
+blocks schematic). From its run on tree 7783497 with the changes committed in 558168c (doc/crossings.md
+holds every figure and verdict):
+
+| crossing | devices, supply, temperature, passives | buffer: lowest PM / GM (deg / dB) | 1 % settling 20 pF / 10 nF (us) | hold after TRK's last edge, high / low (us) | self-test code |
+|---|---|---|---|---|---|
+| ss_cold_hv | slow, 1.32 V, -40 C, worst case | 52.4 / 14.2 | 0.12 / 9.3 | 6.24 / 6.11 | 768 |
+| ff_hot_lv | fast, 1.08 V, 105 C, best case | 49.4 / 14.2 | 0.14 / 27.0 (limit 20: not met) | 5.37 / 5.36 | 766 |
+| ss_cold_bcs | slow, 1.08 V, -40 C, best case | 40.7 / 15.6 | 0.11 / 9.7 | 4.72 / 4.63 | 768 |
+| ff_hot_wcs | fast, 1.32 V, 105 C, worst case | 55.7 / 12.3 | 0.13 / 19.8 | 7.00 / 6.97 | 766 |
+| ff_cold_hv | fast, 1.32 V, -40 C, best case | 49.4 / 12.2 | 0.08 / 9.8 | 3.92 / 3.85 | 768 |
+
+The locked loop rows (40 deg, 10 dB) hold at every crossing, with the clock stopped and TRK low or high;
+the design centre (45 deg) does not at ss_cold_bcs (40.7 deg at 100 pF). The 10 nF step at ff_hot_lv
+(27.0 us against 20) and the detector's 1 uA at the two fast, hot crossings (1.35 and 1.17 uA) are on
+signoff/pending.
 
 ## Not covered here
 

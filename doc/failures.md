@@ -532,7 +532,10 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     tt with 20 pF alone (signoff sim on copies of the tree of 2bde590): a 2 ns largest step in place of
     4 ns stopped earlier, at 6.64 us on a clock edge ("trouble with node dout9"); trtol 7 in place of 10
     (4 ns) went through: codes within 1 LSB, power 189.4 uW, model_agree 0, but ref_recovery 1.84 LSB
-    (entry 69). trtol 7 costs about 20 % more Newton iterations (entry 43).
+    (entry 69). trtol 7 costs about 20 % more Newton iterations (entry 43). With the detector's release
+    latch (entry 69) the same run, unchanged otherwise (4 ns, trtol 10), went through in signoff sim
+    (2149 s) and in the fresh-clone CI of f3ac306 (2262 s), as did every other converter run there; the
+    stops' cause is still not found, so a change of any block may bring one back.
 69. **The hold's release kicked the reference in the first conversion** (conv8 in the fresh-clone CI of
     1af4613: ref_err_lsb 0.90 LSB at ff_hot with 20 pF, row ref_recovery 0.5 LSB; 0.38 at ss_cold, 0.34
     with 10 nF at ff_hot). conv8 starts from the operating point, where the detector holds the buffer
@@ -546,4 +549,16 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     cycles). New row clkdet_release_tracking (TRK at the release, at least 0.8 VDD): 0.97 / 1.00 /
     0.84 of VDD at tt / ss_cold / ff_hot (signoff sim clkdet on the working tree); conv8 with 20 pF then
     gave ref_err_lsb 0.14 LSB at tt (the logic on transistors) and 0.38 at ss_cold (signoff sim on the
-    working tree).
+    working tree); in the fresh-clone CI of f3ac306 0.14/0.38/0.41 LSB with 20 pF (tt/ss_cold/ff_hot).
+70. **The CI ran past its 45 minutes** (fresh-clone CI of 1af4613: 3356 s with conv8 at tt stopped
+    early; of f3ac306: 3045 s). The sign-off's runs add up to about 20,500 s on one core each, and
+    tmode_rec's two 30-minute runs start 13 minutes in, behind the locked rows' benches. Tried: (1) the
+    model's block runs three at a time (model/params.py; the tries below are signoff sim on copies of
+    the tree that became 558168c): the model 128-145 s a corner against 232-240,
+    the planted faults 211 s against 441: kept; (2) 'set xtrtol=7' in the RTL-view runs, where XSPICE
+    forces trtol to 1: conv8 at ss_cold 868 s against 1225, but codes moved by up to 3 LSB (52 184 311
+    443 580 ... against 50 182 314 446 577 ...) and model_agree 3 LSB: not kept; (3) 'set xtrtol=3':
+    1.3-1.4 times faster (conv_fs at tt 474 s against 666), but conv8 at ss_cold read 445/578 for
+    446/577 and tmode's input at the middle of code 512 read 513 with the route off (a 0.5 LSB shift):
+    not kept. A 2 ns largest step saved 4 % (2.2 us of conv8 at ss_cold, 7233 accepted steps, 80 % of
+    the time in the devices' load). Not mended: signoff/pending ci_time.
