@@ -14,7 +14,7 @@
 XMP1 nn np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ feeds MN1
 XMP2 np np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ diode, matched to MP1
 XMP3 IBUF np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ output, 1:1: ~2.45 uA into the buffer at tt
-XMP4 IDET np VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ output, 1:4 by width (0.5 of 2 um, same L): the detector's share, ~0.7 uA at tt with its drain at the detector's diode (channel-length modulation lifts it above 1/4)
+XMP4 IDET np VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ output, 1:4 by width (0.5 of 2 um, same L): the detector's share, ~0.7 uA at tt (clkdet bench: a 0.29 ratio, not 0.25: the narrow finger and its drain at the detector's diode, not at the buffer's, are not matched to MP3)
 * ---- NMOS core: MN1 one unit, MN2 eight units, same 2/2 um finger ----
 XMN1 nn nn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ diode, moderate inversion at ~2.45 uA
 XMN2_1 np nn nr VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 8 units: density 1/8, dVgs = n UT ln 8 ~ 70 mV
