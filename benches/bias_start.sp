@@ -10,7 +10,8 @@ bias_start: start-up of the self-biased reference (sar_bias) into its load, the 
 
 Vdd nsup 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
 Rsup nsup vdd 10                      $ supply source impedance
-Xbias vdd 0 ibuf idet sar_bias
+Xbias vdd 0 ibuf idet icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Vam ibuf ibias 0                      $ ammeter: the bias current into the buffer
 Vref_src nref 0 0.8
 Rref_src nref inp 100

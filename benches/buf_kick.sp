@@ -14,7 +14,8 @@ buf_kick: reference recovery at 20 pF after the CDAC's MSB move (buffer-only sta
 .option gmin=1e-15
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias idet sar_bias
+Xbias vdd 0 ibias idet icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Vref_src nref 0 0.8
 Rref_src nref inp 100                 $ bench reference source impedance
 Vrst nrst 0 {vdd}

@@ -27,7 +27,8 @@ buf_step: reference buffer 1% settling of a 200 mV step, rising (0.7 -> 0.9 V) a
 
 Vdd vdd 0 {vdd}
 Vddb vdd vddb 0                       $ ammeter: the buffer's own supply current
-Xbias vdd 0 ibias_s idet_s sar_bias
+Xbias vdd 0 ibias_s idet_s icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Vib ibias_s ibias 0                   $ ammeter: IBIAS
 Vref_src nref 0 pwl(0 0.7 2u 0.7 2.02u 0.9 {2u+tw} 0.9 {2u+tw+20n} 0.7)
 Rref_src nref inp 100                 $ bench reference source impedance

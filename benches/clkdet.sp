@@ -53,7 +53,8 @@ clkdet: the clock-loss detector (sar_clkdet) on its bias, clock stopped high and
 .option gmin=1e-15
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibuf idet_s sar_bias
+Xbias vdd 0 ibuf idet_s icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 XMbd ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ the buffer's input diode stands in
 Vib idet_s ibias 0                    $ ammeter: IDET into the detector
 Vddd vdd vddd 0                       $ ammeter: the detector's own supply current

@@ -21,7 +21,8 @@ Vibi vdd vdd_bias 0                   $ ammeter: sar_bias
 Vidt vdd vdd_det 0                    $ ammeter: sar_clkdet
 Vibf vdd vdd_buf 0                    $ ammeter: sar_refbuf
 Vicm vdd vdd_cmb 0                    $ ammeter: sar_cmbuf
-Xbias vdd_bias 0 ibias idet sar_bias
+Xbias vdd_bias 0 ibias idet icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Vref_src nref 0 0.8
 Rref_src nref inp 1k                  $ bench reference source impedance
 Vrst nrst 0 {vdd}

@@ -36,9 +36,13 @@ Vinn VINN 0 0.4
 Xsmp VDD 0 VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN sar_sampler
 Xdac VDD 0 VREF VCM VSP VSN XP XN PHI_IN PHI_CM low low low low low low low low low
 + low low low low low low low low low sar_cdac
-* comparator load on the top plates (its input pair's gates), as in the top
-Xcmp VDD 0 XP XN clkc outp outn sar_comp
+* comparator load on the top plates (its preamplifier's input pair), as in the top: tracking, so its
+* storage phase (PHI = PHI_TOP high), biased from sar_bias's ICMP share
+Xcmp VDD 0 XP XN clkc PHI_TOP VCMT icmp outp outn sar_comp
 Vclkc clkc 0 0
+Xbias VDD 0 ibuf idet icmp sar_bias
+XMLb ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ the buffer's IBIAS diode (sar_refbuf XMb1)
+XMLd idet idet 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ stands for the detector's IBIAS input
 * the plates held 1 mV above VINP (bench only)
 Eplt pltf 0 VINP 0 1
 Vd pltf plt DC 1m AC 1

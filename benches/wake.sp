@@ -42,7 +42,8 @@ wake: power-up of the reference (sar_bias, sar_refbuf, sar_refstring) from VDD =
 Vsup nsup 0 pwl(0 {dcop*vdd} 1u {dcop*vdd} {trel} {vdd})
 Rsup nsup vdd 1
 Vddb vdd vddb 0                        $ ammeter: the buffer's own supply current
-Xbias vdd 0 ibias idet sar_bias
+Xbias vdd 0 ibias idet icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 * ---- reference input: 0.8 V on the same supply, through 1 kohm ----
 Vref_src nref 0 pwl(0 {dcop*0.8} 1u {dcop*0.8} {1u+tramp*0.8/vdd} 0.8)
 Rref_src nref inp 1k

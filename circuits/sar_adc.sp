@@ -10,7 +10,7 @@
 .subckt sar_adc VDDR VDDA VDDD VSS CLK RST_N VINP VINN VREF_IN VREF ATEST_REF ATEST_CM TEST_AMUX
 + TEST_CONV DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
 * ---- reference: bias, buffer, string, test routes ----
-Xbias  VDDR VSS ibias idet sar_bias
+Xbias  VDDR VSS ibias idet icmp sar_bias
 Xbuf   VDDR VSS VREF_IN VREF VREF ibias RST_N SMP HOLD_N sar_refbuf   $ TRK = SMP: Cbat refreshed while the converter tracks
 * clock-loss detector: HOLD_N low (the buffer's hold state, M10's gate held by conduction) a few
 * conversions after SMP's last edge, in reset, and after reset until the clock runs
@@ -25,7 +25,8 @@ Xatest VDDA VSS TEST_AMUX VREF VCM ATEST_REF ATEST_CM sar_atest
 Xsmp  VDDA VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN sar_sampler
 Xdac  VDDD VSS VREF VCM VSP VSN XP XN PHI_IN PHI_CM
 + EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 sar_cdac
-Xcmp  VDDA VSS XP XN CLKC OUTP OUTN sar_comp
+* comparator: its preamplifier stores its offset while PHI_TOP is high (the top plates at VCMT)
+Xcmp  VDDA VSS XP XN CLKC PHI_TOP VCMT icmp OUTP OUTN sar_comp
 * clock input buffer: the pin sees one cell input whatever the customer's edge, and the flip-flops'
 * own clock inverters see a fast edge (a 1 ns edge straight into 20 flip-flops stalls ngspice,
 * doc/failures.md); buf_8 for the ~150 fF of the clock net
@@ -42,12 +43,13 @@ Cw_vcmr  VCMR  VSS 10f   $ wire estimate: ~100 um Metal2 string tap to sar_cmbuf
 Cw_vcmtr VCMTR VSS 10f   $ wire estimate: ~100 um Metal2 string tap to sar_cmbuf
 Cw_ibias ibias VSS 10f   $ wire estimate: ~100 um Metal2 bias line
 Cw_idet  idet  VSS 5f    $ wire estimate: ~50 um Metal2 bias line to the detector
+Cw_icmp  icmp  VSS 10f   $ wire estimate: ~100 um Metal2 bias line to the comparator
 Cw_holdn HOLD_N VSS 5f   $ wire estimate: ~50 um Metal2 detector to the buffer
 Cw_outp  OUTP  VSS 5f    $ wire estimate: comparator to logic
 Cw_outn  OUTN  VSS 5f    $ wire estimate: comparator to logic
 Cw_clki  CLKI  VSS 20f   $ wire estimate: ~200 um Metal2 clock net to the logic and the phases
 Cw_clkc  CLKC  VSS 5f    $ wire estimate: phases to comparator
-Cw_ptop  PHI_TOP VSS 10f $ wire estimate: phases to sampler
+Cw_ptop  PHI_TOP VSS 12f $ wire estimate: phases to sampler and comparator
 Cw_pin   PHI_IN  VSS 20f $ wire estimate: phases to sampler and CDAC
 Cw_pcm   PHI_CM  VSS 15f $ wire estimate: phases to CDAC
 .ends sar_adc

@@ -9,12 +9,13 @@
 * line down and starts the loop; once nn rises MS3 pulls ns to VSS and MS1 is off. Static cost
 * ~0.2 uA. Currents: 2 core branches + output + start-up = about 7.6 uA at tt (budget 10 uA).
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
-.subckt sar_bias VDD VSS IBUF IDET
+.subckt sar_bias VDD VSS IBUF IDET ICMP
 * ---- PMOS mirror (L = 2 um for output resistance) ----
 XMP1 nn np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ feeds MN1
 XMP2 np np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ diode, matched to MP1
 XMP3 IBUF np VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ output, 1:1: ~2.45 uA into the buffer at tt
 XMP4 IDET np VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ output, 1:4 by width (0.5 of 2 um, same L): the detector's share, ~0.7 uA at tt (clkdet bench: a 0.29 ratio, not 0.25: the narrow finger and its drain at the detector's diode, not at the buffer's, are not matched to MP3)
+XMP5 ICMP np VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ output, 1:4 by width (as MP4): the comparator's share (sar_comp mirrors it 1:4 into its preamplifier's tail)
 * ---- NMOS core: MN1 one unit, MN2 eight units, same 2/2 um finger ----
 XMN1 nn nn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ diode, moderate inversion at ~2.45 uA
 XMN2_1 np nn nr VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 8 units: density 1/8, dVgs = n UT ln 8 ~ 70 mV
@@ -34,4 +35,5 @@ Cw_np np VSS 2f     $ wire estimate: ~20 um Metal2, PMOS gate line
 Cw_nn nn VSS 2f     $ wire estimate: ~20 um Metal2, NMOS gate line
 Cw_ns ns VSS 1f     $ wire estimate: local
 Cw_ibuf IBUF VSS 10f $ wire estimate: ~100 um Metal2 to the buffer
+Cw_icmp ICMP VSS 10f $ wire estimate: ~100 um Metal2 to the comparator
 .ends sar_bias

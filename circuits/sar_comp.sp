@@ -1,39 +1,95 @@
-* sar_comp: NMOS-input StrongARM comparator with a NAND SR latch (IHP SG13G2, sg13_lv).
-* Fires on CLKC rising, resets (all internal nodes to VDD) while CLKC is low. The NAND latch holds
-* the decision until the next one. OUTP = 1 when V(XP) > V(XN).
-* Input common mode VCMT = 0.54 V (sar_refstring: every top plate >= 50 mV inside both rails at 1.08 V).
-* Each input sees the CDAC top plate (about 1.2 pF).
-* Nodes: TAIL (tail drain), DP/DN (input pair drains, integration nodes), QN/QP (latch outputs,
-* reset high; QN falls first when XP > XN), SNB/RNB (buffered QN/QP, the SR latch's inputs).
+* sar_comp: comparator of the SAR ADC: a low-gain preamplifier with output offset storage ahead of an
+* NMOS-input StrongARM latch and a NAND SR latch (IHP SG13G2, sg13_lv). Hand-written.
+*
+* Ports
+*   XP, XN      CDAC top plates (about 1.2 pF each); both at VCMT while PHI is high
+*   CLKC        strobe: the latch fires on CLKC rising and resets (inner nodes to VDD) while it is low
+*   PHI         storage phase (PHI_TOP): high while the converter tracks
+*   VCMT        the top plates' common mode (0.54 V), the latch inputs' level during storage
+*   IBIAS       bias current sunk from sar_bias (constant-gm share) into the diode MB
+*   OUTP, OUTN  NAND latch outputs, held between strobes; OUTP = 1 when V(XP) > V(XN)
+*
+* Offset storage (output offset storage, OOS). While PHI is high the top plates sit at VCMT, the
+* preamplifier amplifies its own offset Vos1 to A1*Vos1 at OP/ON, and the switches SWP/SWN hold the latch
+* inputs LP/LN at VCMT: Cc stores A1*Vos1 (and the preamplifier's systematic output difference). When PHI
+* falls the latch inputs float on Cc, and a top-plate difference vin reaches the latch as
+*   v(LP) - v(LN) = A1 * a * vin,   a = Cc / (Cc + Cin2 + Cpar)   (the coupling's division)
+* so the input-referred offset is what storage cannot remove:
+*   Vos = Vos2 / (A1 a)  +  dQinj / (Cc A1 a)
+* Vos2 the latch's own offset, dQinj the two storage switches' injection mismatch. Vos1 drops out.
+* Preamplifier gain with diode loads MD and cross-coupled loads MX (same L, W ratio k = Wx/Wd):
+*   A1 = gm1 / (gmd - gmx) = (gm/ID)_1 (1 + k) / ((gm/ID)_d (1 - k))      k < 1: no hysteresis
+* (each side's current I splits I/(1+k) into MD, kI/(1+k) into MX), and its output time constant
+* tau = C_OP / (gmd - gmx) rises with A1. From a small-signal start each bit settles in a few tau
+* within the 94 ns from the DAC's move to the next strobe; from a saturated output (the previous
+* bit's residue, up to the MSB's) it would take far longer, so an equalizer zeroes OM-OPL after
+* every decision (below).
+* Noise: the preamplifier's white noise appears twice (stored at PHI's fall, and at the decision) and
+* the switches' kT/Cc once, both divided by A1 a at the input; the latch's own noise is divided by A1 a.
 * Junction data on every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u), ng = 1.
-.subckt sar_comp VDD VSS XP XN CLKC OUTP OUTN
-* tail switch: narrow, so that TAIL falls over about 0.5 ns: the input pair's Cgs kicks both top plates
-* by about 18 mV, and at 4 um the kick came faster than the CDAC bottom plates could follow, 11 mV apart
-* on the two sides (doc/failures.md); at 1 um the decision takes 0.77 ns at 0.5 LSB at tt (cmp_noise)
+.subckt sar_comp VDD VSS XP XN CLKC PHI VCMT IBIAS OUTP OUTN
+* ---- preamplifier ----
+* bias diode: takes sar_bias's share (a quarter of its core current); 0.5 um of the tail's 2 um: the
+* tail carries four times the share, so the bias line costs VDDR a quarter of the preamplifier's current
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tail: long, so that it stays saturated with ~0.15 V across it at VCMT (weak inversion)
+XMT PT IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair: weak inversion (gm/ID near 20) at ~1.2 uA a side; L = 0.5 um (low Vth by the reverse
+* short-channel effect) leaves the tail its headroom at VCMT; W = 8 um: 4 um2 of gate on each top
+* plate (part of its parasitic, which scales input and DAC alike); its own offset is stored
+XM1 OM XP PT VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 OPL XN PT VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* loads: diode MD and cross-coupled MX, k = Wx/Wd = 0.9, same L (k is a width ratio, so it holds over
+* process and temperature). L = 1 um puts the PMOS nearer strong inversion than the input pair (lower
+* gm/ID: more gain) while the output's common mode, VDD - Vsg, leaves the pair in saturation at 1.08 V;
+* k = 0.9 gives A1 (1+k)/(1-k) = 19 times the pair-to-load gm/ID ratio; recovery from a saturating step
+* slows as 1/(1-k), which the equalizer below takes out of the decisions
+XMD1 OM OM VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2 OPL OPL VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX1 OM OPL VDD VDD sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMX2 OPL OM VDD VDD sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* ---- storage: Cc and the switches ----
+* Cc: 400 fF (16.3 x 16.3 um cap_cmim), large against the latch pair's gate (a near 0.9) and against
+* the charge the strobe kicks into the floating latch inputs through that pair; the preamplifier sees
+* Cc in series with LP's own ~20 fF, so a larger Cc costs area, not speed. Top plate (PLUS, the
+* low-parasitic side) on the floating latch input. OPL (XN's drain) drives LP: the pair inverts.
+XCCP LP OPL cap_cmim w=16.3u l=16.3u
+XCCN LN OM cap_cmim w=16.3u l=16.3u
+* storage switches: small transmission gates (0.3/0.13 um), so that their injection and its mismatch stay
+* a small fraction of a mV on Cc; on for the whole tracking phase (560 ns against ~0.1 ns of R Cc)
+XSWPN LP PHI VCMT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSWPP LP PHIB VCMT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSWNN LN PHI VCMT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSWNP LN PHIB VCMT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* PHI's complement for the PMOS halves: one small inverter
+XIP PHIB PHI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIN PHIB PHI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- StrongARM latch on LP/LN ----
+* tail switch: narrow, so that TAIL falls over about 0.5 ns and the kick on LP/LN stays small
 XM0 TAIL CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input pair: L = 0.5 um from the ss_cold sweep (reverse short-channel: Vth 0.39 V at ss_cold
-* against 0.54 V at 0.13 um); W = 8 um for gm/ID about 9 at VCMT and the input-referred noise
-XM1 DP XP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2 DN XN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* cross-coupled NMOS: minimum length for regeneration speed, 2 um for gm/C
-XM3 QN QP DP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 QP QN DN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair: L = 0.5 um (reverse short-channel: low Vth at VCMT), W = 8 um for gm/ID about 9
+XM3 DP LP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 DN LN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cross-coupled NMOS: 2/0.3 um: the latch's own offset falls with their area (Vth sigma ~ A_VT/sqrt(WL))
+* and the preamplifier's gain leaves the decision time (CLKC rise to output) far inside its row
+XM5 QN QP DP VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 QP QN DN VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cross-coupled PMOS: same size as the NMOS pair; restores the high output to VDD
-XM5 QN QP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 QP QN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7 QN QP VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM8 QP QN VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * reset switches: 1 um resets 40 fF to VDD in well under the 31 ns low half of a 16 MHz strobe
-XM7 QN CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM8 QP CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM9 DP CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM10 DN CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* integration capacitors: 30 fF each (4.4 x 4.4 um cap_cmim, top plate on the node): with the
-* ~15 fF of junctions and gates they set the integration time, and with it the noise
-* (vn^2 ~ 4kT gamma / ((gm/ID) Cx Vthn), about 0.3 mV rms) at 2 x 45 fF x VDD^2 a decision
-XCXP DP VSS cap_cmim w=4.4u l=4.4u
-XCXN DN VSS cap_cmim w=4.4u l=4.4u
-* buffers: two inverters a side, so that QN and QP see one fixed, state-independent inverter
-* input each (a NAND input's load depends on the latch state and tipped 0.8 mV decisions); first
-* stage small (0.5/0.75 um) to load QN/QP little, second at kit inverter size to drive the latch
+XM9 QN CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM10 QP CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM11 DP CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM12 DN CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* integration capacitors: 15 fF each (3.1 x 3.1 um cap_cmim): with the ~15 fF of junctions and gates
+* they set the integration time and the latch's own noise, vn^2 ~ 4kT gamma / ((gm/ID) Cx Vthn), which
+* reaches the input divided by A1 a; each decision costs 2 (Cx + Cj) VDD^2
+XCXP DP VSS cap_cmim w=3.1u l=3.1u
+XCXN DN VSS cap_cmim w=3.1u l=3.1u
+* buffers: two inverters a side, so that QN and QP see one fixed, state-independent inverter input each
+* (a NAND input's load depends on the latch state); first stage small to load QN/QP little, second at
+* kit inverter size to drive the latch
 XB1P QNB QN VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XB1N QNB QN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB2P SNB QNB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
@@ -42,9 +98,8 @@ XB3P QPB QP VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.1
 XB3N QPB QP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB4P RNB QPB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XB4N RNB QPB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-* NAND SR latch (own devices, kit inverter sizes 0.74/1.12 um at 0.13 um): active-low set SNB
-* (follows QN), reset RNB (follows QP); both high during the comparator's reset: decision held
-* OUTP = NAND(SNB, OUTN)
+* NAND SR latch (kit inverter sizes 0.74/1.12 um at 0.13 um): active-low set SNB (follows QN), reset RNB
+* (follows QP); both high during the comparator's reset: decision held. OUTP = NAND(SNB, OUTN)
 XL1P OUTP SNB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XL2P OUTP OUTN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XL1N OUTP SNB SP VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -54,12 +109,34 @@ XL3P OUTN RNB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps
 XL4P OUTN OUTP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XL3N OUTN RNB SN VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 XL4N SN OUTP VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-* wire estimates
+* ---- preamplifier equalizer: shorts OM-OPL from the decision until CLKC falls ----
+* The DAC moves at CLKC's fall, so the preamplifier starts every bit from zero difference rather than
+* from the last bit's saturated output (which it would leave at its slow 1/(1-k) rate): no memory of the
+* previous residue. EQ = NAND(SNB, RNB): high once the latch has decided (one of SNB/RNB low), low in
+* the reset phase, so it never acts during the integration that reads OM-OPL. Minimum-size gates and
+* a 0.3 um transmission gate: ~10 kohm against ~20 fF, shorted within the strobe's high half.
+XEQ1P EQ SNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEQ2P EQ RNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEQ1N EQ SNB EQS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEQ2N EQS RNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEQIP EQB EQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEQIN EQB EQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSEQN OM EQ OPL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSEQP OM EQB OPL VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- wire estimates ----
+Cw_PT   PT   VSS 1f $ wire estimate: ~10 um Metal1
+Cw_OM   OM   VSS 3f $ wire estimate: ~30 um Metal1/Metal2 to Cc and the equalizer
+Cw_OPL  OPL  VSS 3f $ wire estimate: ~30 um Metal1/Metal2 to Cc and the equalizer
+Cw_LP   LP   VSS 2f $ wire estimate: ~20 um Metal2 Cc to the latch pair
+Cw_LN   LN   VSS 2f $ wire estimate: ~20 um Metal2 Cc to the latch pair
+Cw_PHIB PHIB VSS 1f $ wire estimate: ~10 um Metal1
+Cw_EQ   EQ   VSS 1f $ wire estimate: ~10 um Metal1
+Cw_EQB  EQB  VSS 1f $ wire estimate: ~10 um Metal1
 Cw_TAIL TAIL VSS 1f $ wire estimate: ~10 um Metal1
-Cw_DP DP VSS 1f $ wire estimate: ~10 um Metal1
-Cw_DN DN VSS 1f $ wire estimate: ~10 um Metal1
-Cw_QN QN VSS 2f $ wire estimate: ~20 um Metal2
-Cw_QP QP VSS 2f $ wire estimate: ~20 um Metal2
+Cw_DP   DP   VSS 1f $ wire estimate: ~10 um Metal1
+Cw_DN   DN   VSS 1f $ wire estimate: ~10 um Metal1
+Cw_QN   QN   VSS 2f $ wire estimate: ~20 um Metal2
+Cw_QP   QP   VSS 2f $ wire estimate: ~20 um Metal2
 Cw_OUTP OUTP VSS 2f $ wire estimate: ~20 um Metal2
 Cw_OUTN OUTN VSS 2f $ wire estimate: ~20 um Metal2
 .ends sar_comp

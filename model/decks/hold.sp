@@ -2,7 +2,9 @@ hold: the CDAC's top plate during the conversion: its total capacitance and the 
 * Hand-written; the model's top-plate parasitic and leakage come from it (model/cdac.py).
 * The P side of the macro's sampling path as in the top, in the conversion phase: sar_sampler with
 * PHI_TOP and PHI_IN low, PHI_CM high, TEST_CONV low; sar_cdac with every EN low (all bottom plates on
-* VCM through their CM switches); sar_comp on XP/XN with CLKC low (its reset phase, as between strobes).
+* VCM through their CM switches); sar_comp on XP/XN with CLKC low (its reset phase, as between strobes) and PHI = PHI_TOP low (its
+* latch inputs floating on Cc: this deck holds XP only; the latch side plays no part in XP's figures),
+* its preamplifier biased from sar_bias's ICMP share.
 * Controls from bench sources through 1 kohm (static); VCM 0.4 V, VCMT 0.54 V, VREF 0.8 V from bench
 * sources (the followers' outputs); inputs VINP = VINN = 0.4 V.
 * XP is held by a bench source at VCMT + dx; every node here is held by a source or a conducting switch
@@ -36,7 +38,10 @@ Vinn VINN 0 0.4
 Xsmp VDD 0 VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN sar_sampler
 Xdac VDD 0 VREF VCM VSP VSN XP XN PHI_IN PHI_CM low low low low low low low low low
 + low low low low low low low low low sar_cdac
-Xcmp VDD 0 XP XN clkc outp outn sar_comp
+Xcmp VDD 0 XP XN clkc PHI_TOP VCMT icmp outp outn sar_comp
+Xbias VDD 0 ibuf idet icmp sar_bias
+XMLb ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ the buffer's IBIAS diode (sar_refbuf XMb1)
+XMLd idet idet 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ stands for the detector's IBIAS input
 Xlp outp_b outp VDD 0 sg13g2_inv_1
 Xln outn_b outn VDD 0 sg13g2_inv_1
 Vxp XP n1 DC 0 AC 1

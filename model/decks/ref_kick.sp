@@ -27,7 +27,8 @@ Vref_src nref 0 0.8
 Vrst nrst 0 pwl(0 0 1u 0 {1u+20n} {vdd})
 Vtrk ntrk 0 pulse(0 {vdd} 1u 1n 1n 249n 2u)
 * ---- copy A (kicked) ----
-Xbias_a vdd 0 ibias_a idet_a sar_bias
+Xbias_a vdd 0 ibias_a idet_a icmp_a sar_bias
+XMBc_a icmp_a icmp_a 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Rref_a nref inp_a 100
 Rrst_a nrst rst_a 1k
 Rtrk_a ntrk trk_a 1k
@@ -37,7 +38,8 @@ Xstr_a 0 outa vcmr_a vcmtr_a sar_refstring
 Xcmb_a vdd 0 outa vcmr_a vcmtr_a vcm_a vcmt_a sar_cmbuf
 Cref_a outa 0 {cref}
 * ---- copy B (quiet) ----
-Xbias_b vdd 0 ibias_b idet_b sar_bias
+Xbias_b vdd 0 ibias_b idet_b icmp_b sar_bias
+XMBc_b icmp_b icmp_b 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Rref_b nref inp_b 100
 Rrst_b nrst rst_b 1k
 Rtrk_b ntrk trk_b 1k

@@ -14,7 +14,8 @@ ref_noise: the reference pin's noise (estimate from .noise), for the model's ref
 .param cref=20p
 .option gmin=1e-15
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias idet sar_bias
+Xbias vdd 0 ibias idet icmp sar_bias
+XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ICMP's load as in the top: the comparator's bias diode (sar_comp MB)
 Vref_src nref 0 DC 0.8 AC 1
 Rref nref inp 100
 Vrst nrst 0 {vdd}
