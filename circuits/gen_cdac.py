@@ -12,7 +12,7 @@ UNIT_W = UNIT_L = 1.2    # um; cap_cmim unit 1.44 um2 (MIM.f 1.3 um2, MIM.a 1.14
 def mos(name, d, g, s, b, kind, w, l, why):
     """One kit MOS with explicit junction data (as=ad=W*0.34um, ps=pd=2(W+0.34um)). PMOS wider than
     8 um is drawn in 8 um fingers (ng): the kit's PMOS model loses current in fingers above 12-15 um
-    (doc/failures.md 1), which made the MSB's IN switch a poor conductor at mid range."""
+    (doc/failures.md 1), which would make the MSB's IN switch a poor conductor at mid range."""
     area = w * 0.34
     perim = 2 * (w + 0.34)
     ng = max(1, round(w / 8)) if kind == "pmos" else 1
@@ -24,17 +24,18 @@ def sizes(k):
     """Switch widths (um) of bit k, scaled with its 2^k units so that every bit settles alike."""
     frac = 2 ** k / 256
     return {
-        # IN TG NMOS, L 0.5 um (DR-5 dead band); MSB 16 um with a 64 um PMOS: the array's IN switches
-        # in parallel peak near 0.5 kohm at ss_cold, half of what 8/16 um gave (sampler_ron, DR-4)
+        # IN TG NMOS, L 0.5 um (DR-5 dead band); MSB 16 um with a 64 um PMOS (4x: mid-range Ron at
+        # ss_cold): with the sampler's TGs, Ctot x (Ron_max - Ron_min) <= 1 ns over 0-0.8 V at ss_cold
+        # (DR-4; row sampler_ron; doc/failures.md 72)
         "in_n": max(0.5, round(16 * frac, 2)),
         # CM NMOS at 0.4 V, L 0.5 um. Off while tracking, it conducts from VCM into plates at or below
-        # ground at 105 C (gate at 0 V): with 8 um at the MSB (18 um a side) 4.4 uA into the N plates at
-        # -0.09 V (ff_hot), which the input's 1 kohm source turns into a 4-5 LSB full-scale error. Its
-        # only duty is to settle the plates on VCM (PHI_CM to the first strobe, >= 160 ns) and after
-        # each DAC step: MSB 1.5 um is ~11 kohm at ss_cold, tau 8 ns on 0.75 pF (20 tau); 4.7x less leak
+        # ground at 105 C (gate at 0 V), which the input's 1 kohm source turns into a full-scale error
+        # (doc/failures.md 32), and its leak goes with its width. Its only duty is to settle the plates
+        # on VCM (PHI_CM to the first strobe, >= 160 ns) and after each DAC step: MSB 1.5 um is
+        # ~11 kohm at ss_cold, tau 8 ns on 0.75 pF (20 tau)
         "cm_n": max(0.15, round(1.5 * frac, 2)),
         # REF and GND hold the bottom plates against the comparator's common-mode kick: unequal
-        # on-resistances turn it into a differential error (11 mV with REF at 4 um, doc/failures.md),
+        # on-resistances turn it into a differential error (doc/failures.md 23),
         # so REF (PMOS at 0.8 V, only 0.8 V of drive) is sized to the GND NMOS's resistance
         "ref_p": max(0.3, round(14 * frac, 2)),  # REF PMOS, L 0.13 um; MSB 14 um: 368 ohm at tt
         "gnd_n": max(0.3, round(2 * frac, 2)),   # GND NMOS, full gate drive; MSB 2 um: 333 ohm at tt

@@ -6,35 +6,37 @@
 * RST_N rises HOLD stays high until TRK makes an edge; HOLD falls only while TRK is high (tracking), so
 * the buffer leaves its hold state in a tracking phase and never inside a conversion's bit cycles: at the
 * first TRK-high phase after the clock (re)starts.
-* Ports: VDD VSS; IBIAS: sar_bias's IDET SOURCES I0 (~0.7 uA at tt, constant-gm) INTO this pin; TRK;
+* Ports: VDD VSS; IBIAS: sar_bias's IDET SOURCES I0 (about a quarter of the buffer's unit, a 1:4
+*   mirror in sar_bias; constant-gm) INTO this pin; TRK;
 *   RST_N (active low); HOLD_N (low = clock lost: the buffer's hold path on; the release latch's
 *   output, HOLD its complement inside), ~5 fF of the buffer's gates plus Cw_holdn.
 *
-* Circuit: an edge timer with two integrating capacitors, in place of the charge-pump missing-pulse
-*   detector first suggested. C1 integrates while TRK is low and is reset to VSS while TRK is high; C2
+* Circuit: an edge timer with two integrating capacitors, rather than a charge-pump missing-pulse
+*   detector (why: below). C1 integrates while TRK is low and is reset to VSS while TRK is high; C2
 *   the other way round. Each is charged by its own current Ic (PMOS mirror), so the capacitor that
 *   integrates holds the time since TRK's last edge, V = Ic*t/C. A pass switch puts that capacitor on
 *   det; a comparator (PMOS pair) compares det with vs, the voltage that IBIAS itself makes across Rt
 *   under the input diode. det > vs means no edge for t_det:
 *     vs    = (I0 + I1)*Rt                      I1 = I0/14 (one unit finger of the input diode's 14)
 *     Ic    = I1/2                              (PMOS diode 2 units, each source 1 unit)
-*     t_det = C*vs/Ic = 2*(I0/I1 + 1)*Rt*C = 30*Rt*C    Rt 385 kohm, C 0.49 pF: ~5.5 us at tt
-*   t_det does not follow the bias current (IDET 0.43 uA at ss_cold, 1.13 uA at ff_hot) nor VDD; it
-*   moves with rppd and MIM (0.81x..1.21x from bcs to wcs), the NMOS ratio I0/I1 (11.5-13.3 over the
-*   eight corners and crossings, through Mn1's drain voltage) and, at 105 C, the switches' leakage out
-*   of the integrating capacitor. A charge pump (det on Cdet pulled up by I, an SC resistor Cs to VSS,
-*   det into a Schmitt trigger) times Cdet*Vtrip/I, which follows the 2.6x of I and VDD (3.2x of
-*   C/I alone over the corners, against the 3.3x the 3-10 us window allows), leaves Cs on Cdet in one
-*   stopped state and not the other, and its running level follows I as well.
+*     t_det = C*vs/Ic = 2*(I0/I1 + 1)*Rt*C = 30*Rt*C    Rt 385 kohm, C 0.49 pF: ~5.5 us (nominal)
+*   t_det does not follow the bias current (which spreads over the corners) nor VDD; it moves with
+*   rppd and MIM (0.81x..1.21x from bcs to wcs), the NMOS ratio I0/I1 (off its geometric 14 through
+*   Mn1's drain voltage) and, at 105 C, the switches' leakage out of the integrating capacitor. A
+*   charge pump (det on Cdet pulled up by I, an SC resistor Cs to VSS, det into a Schmitt trigger)
+*   times Cdet*Vtrip/I, which follows the spread of I and VDD (C/I alone spreads over the corners
+*   nearly as wide as the 3.3x the 3-10 us window allows), leaves Cs on Cdet in one stopped state and
+*   not the other, and its running level follows I as well.
 *   Running: det's ramp ends each phase at Ic*1.75us/C, the same every conversion (no memory); margin
 *   vs*(1 - 1.75us/t_det); vs = I0*Rt is PTAT (I0 ~ 1/rppd), smallest at -40 C, so Rt is sized for
 *   100 mV there. The first conversion after a stop starts C1 with det's charge (det sat at
-*   VDD - V_TN), which a small pair (5 fF) keeps to ~17 mV at tt.
+*   VDD - V_TN), which a small pair (5 fF on det) keeps small against vs (doc/failures.md 64).
 *   Release: the capacitor that takes over at a restarted clock's first edge has just been held at
 *   VSS, so the hold request hreq falls at that edge. The release latch passes it on at once if TRK is
-*   high, else at TRK's next rising edge (1.75 us later): leaving the hold moves ng10 by a few mV and
-*   VREF by ~3 mV at 20 pF, harmless in tracking, an error in the bit cycles. The hold state itself
-*   serves a conversion (ng10's hold time constant is 10-20 us, far longer than the bit cycles).
+*   high, else at TRK's next rising edge (1.75 us later): leaving the hold moves ng10 by the hold
+*   devices' channel charge and kicks VREF (doc/failures.md 60, 69), harmless in tracking, an error in
+*   the bit cycles. The hold state itself serves a conversion (ng10's hold time constant
+*   R_h (Cbat + Cfly) is 10-20 us, far longer than the bit cycles).
 *   RST_N low: Mq1/Mq2 preset both capacitors to VDD and Mr1b/Mr2b open their reset paths; the NAND
 *   forces hreq, and through the latch HOLD, high at once. After RST_N rises a capacitor is reset only in its own TRK phase, and det
 *   is the other, still at VDD: HOLD stays high until TRK makes an edge.
@@ -43,14 +45,14 @@
 *   by conduction: comparator fully tipped (its tail then carries nothing), x at VSS, hreq and HOLD at
 *   VDD (the latch has this one state while hreq is high).
 *   No gate parks near its threshold: det and vs drive the bias-limited pair, out a CS stage with a
-*   25 nA load, and x, TRK, RST_N (rails at rest) the logic. Mfb makes hreq's fall regenerative (x
-*   otherwise rises on 25 nA).
-* Currents at tt: I0 0.70 uA (sar_bias's XMP4, the bias share) + I1 50 nA + 2 x Ic 25 nA + comparator
-*   tail 50 nA (running) or CS load 25 nA (stopped) = ~0.9 uA.
+*   one-unit (Ic) load, and x, TRK, RST_N (rails at rest) the logic. Mfb makes hreq's fall
+*   regenerative (x otherwise rises on Ic alone).
+* Currents: I0 (sar_bias's XMP4, the bias share) + I1 (the PMOS diode) + 2 x Ic + the comparator's
+*   tail 2 Ic (running) or the CS load Ic (stopped): at most I0 (1 + 3/14) (row clkdet_current).
 * Every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u).
 .subckt sar_clkdet VDD VSS IBIAS TRK RST_N HOLD_N
 * ---- bias: IBIAS into an NMOS diode whose source sits on Rt: vs = (I0 + I1)*Rt ----
-XMn0_1 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ input diode, 14 x 1/8 um: weak inversion at 0.7 uA; Mn1's unit finger, so I0/I1 = 14 by geometry
+XMn0_1 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ input diode, 14 x 1/8 um: weak inversion at I0; Mn1's unit finger, so I0/I1 = 14 by geometry
 XMn0_2 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ (finger 2 of 14)
 XMn0_3 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ (finger 3 of 14)
 XMn0_4 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ (finger 4 of 14)
@@ -64,17 +66,17 @@ XMn0_11 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68
 XMn0_12 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ (finger 12 of 14)
 XMn0_13 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ (finger 13 of 14)
 XMn0_14 IBIAS IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ (finger 14 of 14)
-XMn1 pg IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ I1 = I0/14, one unit finger: 50 nA at tt (a 0.5 um finger against 2 um ones gave I0/I1 17.7-40.9 over the corners; L = 8 um rather than 4 for less drain (VDD) dependence)
-XRt vs VSS VSS rppd w=0.5u l=740u b=0   $ ~385 kohm (1480 squares): vs 0.28 V at tt, 0.19 V at -40 C (PTAT): the running margin there; t_det = 30*Rt*C
-XMp0_1 pg pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ PMOS diode, 2 units of 0.5/8 um (25 nA each, the unit of every PMOS source): long L for output resistance
+XMn1 pg IBIAS vs VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ I1 = I0/14, one unit finger of the input diode's (the ratio by geometry over the corners: doc/failures.md 64); L = 8 um rather than 4 for less drain (VDD) dependence
+XRt vs VSS VSS rppd w=0.5u l=740u b=0   $ ~385 kohm (1480 squares): vs = (I0 + I1)*Rt is PTAT, lowest at -40 C, where it sets the 100 mV running margin; t_det = 30*Rt*C
+XMp0_1 pg pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ PMOS diode, 2 units of 0.5/8 um (Ic = I1/2 each, the unit of every PMOS source): long L for output resistance
 XMp0_2 pg pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ (unit 2 of 2)
 * ---- integrators: Ic into C1 / C2, reset by TRK's phase (and never while RST_N is low) ----
 XMpc1 c1 pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ Ic = I1/2 (one unit) into C1
 XMpc2 c2 pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ Ic = I1/2 into C2
-XC1 c1 VSS cap_cmim w=18u l=18u   $ 0.49 pF (18 x 18 um): with Rt, t_det ~ 5.5 us at tt, the middle of 3-10 us on a log scale
+XC1 c1 VSS cap_cmim w=18u l=18u   $ 0.49 pF (18 x 18 um): with Rt, t_det = 30*Rt*C ~ 5.5 us (nominal), the middle of 3-10 us on a log scale
 XC2 c2 VSS cap_cmim w=18u l=18u   $ matched to C1: the same t_det for TRK stopped high or low
 XMr1a c1 TRK nr1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ resets C1 while TRK is high: three 0.5/1 um in series, ~90 kohm at ss_cold, tau ~50 ns in the 250 ns phase
-XMr1c nr1 TRK nr1b VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ two off in series while C1 integrates (stack): one 0.5/0.5 um alone leaked ~13 nA at 105 C against Ic ~40 nA
+XMr1c nr1 TRK nr1b VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ two off in series while C1 integrates (stack): little leak out of C1 at 105 C against Ic (doc/failures.md 64)
 XMr1b nr1b RST_N VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ ... and only while RST_N is high
 XMr2a c2 trkb nr2 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ resets C2 while TRK is low, as C1's
 XMr2c nr2 trkb nr2b VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ (stack, as C1's)
@@ -84,7 +86,7 @@ XMq2 c2 RST_N VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMs1 det trkb c1 VSS sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ det = C1 while TRK is low (passes 0-0.45 V into det's ~8 fF, tau ~ns); narrow and long: off, it leaks det into the reset capacitor
 XMs2 det TRK c2 VSS sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ det = C2 while TRK is high
 * ---- comparator: det against vs, PMOS pair (inputs 0-0.45 V) ----
-XMpt_1 ct pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ tail 2 units = 50 nA at tt
+XMpt_1 ct pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ tail 2 units (2 Ic = I1)
 XMpt_2 ct pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ (finger 2 of 2)
 XMpa da det ct VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pair, weak inversion; 0.5 um2 a side: ~5 fF on det, whose charge (det up to VDD - V_TN in a stop) lands on C1 at the restart; offset sigma ~7 mV against the 100 mV margin
 XMpb out vs ct VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pair, reference side
@@ -92,7 +94,7 @@ XMnla da da VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMnlb out da VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ mirror load: out near VSS while det < vs, up to ct, then VDD, when det > vs
 * ---- second stage: x high = clock running; hreq = !(x & RST_N), the hold request ----
 XMncs x out VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ CS stage: off with out near VSS, strongly on with out at ct or VDD
-XMpl2 x pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 25 nA load: x a clean rail either way, one unit standing in hold
+XMpl2 x pg VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ one-unit (Ic) load: x a clean rail either way, one unit standing in hold
 XMfb x hreq VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ positive feedback: once hreq starts to fall it pulls x up, so hreq falls sharply; ~0.2 uA, which Mncs (out at VDD) overcomes when the clock is lost
 XMti_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ TRK inverter: drives Ms1, the C2 reset stack and the latch (~4 fF)
 XMti_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ TRK inverter, NMOS half

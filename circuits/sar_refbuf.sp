@@ -4,7 +4,7 @@
 *
 * Ports. INP = VREF_IN (0.8 V); OUT = VREF (pin, 20 pF .. 10 nF); INN is the inverting input, tied to
 * OUT in the top (a port of its own so that the loop bench can break the tie with a probe). IBIAS:
-* sar_bias sources one unit (2.45 uA at tt, constant-gm) INTO this pin (Mb1, an NMOS diode, takes it to
+* sar_bias sources one unit (constant-gm, n*UT*ln(8)/Rs) INTO this pin (Mb1, an NMOS diode, takes it to
 * VSS). RST_N low shorts MR and its replica MRb (Cbat at its bias, DR-7). TRK: high while the
 * converter tracks (the top ties it to SMP: 250 ns every 2 us); it runs the Cbat refresh. HOLD_N: low
 * when the clock is lost (sar_clkdet: a few conversions after TRK's last edge, in reset, and after
@@ -39,26 +39,23 @@
 * - The 10 nF loop is the output pole's: its bandwidth is A1*GmL/(2 pi CL) (the bandwidth identity
 *   of make size), and the 10 nF step settles at that rate once the class-AB peak has slewed it.
 * Gate leakage: the kit models gate tunnelling; tens of pA flow into M10's gate. A lone diode-connected
-* MR would lift M10's gate by 0.04-0.14 V in the DC state, so Mb3 is a full replica of M10 (same
-* fingers, current, leakage), made diode-connected through a replica MRb: both gates sit the same step
-* above nb3, and M10 mirrors Mb3 1:1 in the DC state. MR/MRb are 4/0.3 um with their well on their
-* source (the gate-side node), so the two steps agree.
+* MR carries it only with M10's gate lifted off its bias in the DC state (doc/failures.md 2), so Mb3
+* is a full replica of M10 (same fingers, current, leakage), made diode-connected through a replica
+* MRb: both gates sit the same step above nb3, and M10 mirrors Mb3 1:1 in the DC state. MR/MRb are
+* 4/0.3 um with their well on their source (the gate-side node), so the two steps agree.
 * Cbat refresh (Revision 2 (b)), a flying capacitor: while TRK is high, Cfly is charged between nb3g
 * (the replica's gate, tied to nb3 by Mswtb then) and vq (v1's rest level: a diode of M9's finger fed
 * with M9's finger current at rest, (I_Mb3 - I_string)/2); while TRK is low, Cfly sits across Cbat.
 * Each conversion moves Cbat's voltage half-way to nb3g - vq whatever v1 is doing, so charge lost
 * through MR in a falling slew or to leakage is restored within a few conversions, and M10 keeps its
-* class-AB drive through a long rising slew (a refresh that shorted M10's gate to nb3 re-biased Cbat
-* at v1's slewing level: doc/failures.md 36). With v1 = vq at rest the refreshed M10 gate sits on its
+* class-AB drive through a long rising slew (a short from M10's gate to nb3 would set Cbat at v1's
+* slewing level: doc/failures.md 36). With v1 = vq at rest the refreshed M10 gate sits on its
 * replica's, the value the hold state holds (buf_loop's ng10 rows).
 * Hold state (HOLD_N low): without a clock nothing refreshes Cbat, and with TRK static Cbat (and Cfly
 * beside it, TRK low) floats: M10's gate would ride on leakage (design review R3-1). Mswhb makes Mb3 a
 * plain diode (nb3g = nb3) and Mh, a weak resistor, ties M10's gate to it, so M10 mirrors Mb3 1:1 by
-* conduction whatever TRK does. R_h = L/(W mu_p Cox (V_SG - |V_tp|)), 2-5 Mohm over the corners:
-* R_h (Cbat + Cfly) far below the 10 nF crossover so that the hold state's loop is the running one (a
-* shorter Mh damps v1 through Cbat and reads several degrees optimistic at 100 pF), and the gate
-* leakage on ng10 (Mh's own grows with its area) times R_h well inside the 5 mV that M10's gate may
-* stand off its refreshed value. The loop benches are judged in this state (their DC operating point).
+* conduction whatever TRK does; Mh's equation and bounds are at the device below. The loop benches are
+* judged in this state (their DC operating point).
 * Bias and currents: NMOS sinks are 2/2 um units of IBIAS; M10's quiescent current is Mb3's (4
 * units), M9's is that less the string's 2 uA; the PMOS sources mirror Mb4 (one unit). make size
 * prints the buffer's current with its bias branches against the 90 uA budget (RV2-5).
@@ -136,28 +133,30 @@ XCbat ng10 v1 cap_cmim w=36.5u l=36.5u   $ 2 pF battery, top plate on M10's gate
 XMR nb3 nb3 ng10 ng10 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ diode-connected MR (gate and drain on nb3): conducts when ng10 rises; sized to hold ng10 within 10 mV of the replica
 XMsw ng10 RST_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MR while RST_N is low (DR-7)
 * ---- Cbat refresh by a flying capacitor (Revision 2 (b)) ----
-* TRK high: Cfly between nb3g and vq; TRK low: Cfly across Cbat (see the header). Switch widths:
-* 0.5/1 um TGs took more than 250 ns to charge 2 pF at ss_cold (nb3g near 0.6 V); 2/4 um put a
-* 1 mV VREF glitch on 20 pF at every TRK edge and moved the .op's Cbat through their leakage.
+* TRK high: Cfly between nb3g and vq; TRK low: Cfly across Cbat (see the header). Switches 1/2 um:
+* wide enough to charge Cfly within TRK's 250 ns at ss_cold, narrow enough that their channel charge
+* at TRK's edges and their leakage leave VREF and Cbat's operating point alone (doc/failures.md 36;
+* rows wake_20p, buf_settle_20p, buf_sys_offset).
 XMq vq pb3 VDD VDD sg13_lv_pmos w=2.05u l=4u ng=1 as=0.697p ad=0.697p ps=4.78u pd=4.78u   $ 1.64 units of Mb4 into the vq diode: M9's finger current at rest, (I_Mb3 - I_string)/2, so that v1 = vq and the refreshed M10 gate sits on its replica's (the hold state's value)
 XMqd vq vq VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ M9's finger, diode: vq = V_GS9
-XCfly cft cfb cap_cmim w=36.5u l=36.5u   $ 2 pF, as Cbat: half of the error each conversion (1 pF: 12 us to converge after power-up, ss_cold)
-XMs1n cft TRK nb3g VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly top to nb3g while TRK is high (TG: 0.5-1.0 V over corners)
+XCfly cft cfb cap_cmim w=36.5u l=36.5u   $ 2 pF, as Cbat: Cbat moves Cfly/(Cfly + Cbat), half of its error, each conversion; smaller converges more slowly after power-up (row wake_20p)
+XMs1n cft TRK nb3g VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly top to nb3g while TRK is high (TG: nb3g = VDD - V_SG of Mb3, mid-rail)
 XMs1p cft trkb nb3g VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (PMOS half)
 XMs3n cft trkb ng10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly top to M10's gate while TRK is low (TG)
 XMs3p cft TRK ng10 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ (PMOS half)
-XMs2 cfb TRK vq VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to vq while TRK is high (0.3 V: NMOS alone)
+XMs2 cfb TRK vq VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to vq while TRK is high (vq = V_GS9, low: NMOS alone)
 XMs4 cfb trkb v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ Cfly bottom to v1 while TRK is low
 * ---- hold state: HOLD_N low when the clock is lost (sar_clkdet, a few conversions after the last TRK
 * edge; also in reset and until the clock runs after it). Mswhb makes Mb3 a plain diode (nb3g = nb3)
 * and Mh ties M10's gate to it, so M10 mirrors Mb3 1:1 by conduction, whatever TRK does.
 * Mh is a resistor, not a switch: R_h = L/(W mu_p Cox (V_SG - |V_tp|)), 2-5 Mohm over the corners
-* (ng10 at 0.55-0.9 V, its gate at VSS). Its bounds: R_h (Cbat + Cfly) far below the 10 nF crossover
+* (V_SG = ng10, its gate at VSS). Its bounds: R_h (Cbat + Cfly) far below the 10 nF crossover
 * (~0.1 MHz), so that the hold state's loop is the running one (TRK low: Cbat beside Cfly, no path to
-* AC ground; a shorter Mh damps v1 through Cbat and reads several degrees optimistic at 100 pF), and
-* the gate leakage of M10, Mh and the switches on ng10 (tens of pA) times R_h well inside the 5 mV
-* that M10's gate may stand off its refreshed value (the 20 pF gain margin moves 2-3 dB per 10 mV).
-* W at the minimum keeps its own gate area (leakage, and capacitance on ng10) small for that R.
+* AC ground; a shorter Mh damps v1 through Cbat, which the running buffer does not, and the loop
+* judged in hold reads optimistic: doc/failures.md 57), and the gate leakage of M10, Mh and the
+* switches on ng10 (tens of pA) times R_h well inside the 5 mV that M10's gate may stand off its
+* refreshed value (row buf_hold_ng10; the 20 pF gain margin follows that offset). W at the minimum
+* keeps its own gate area (leakage, and capacitance on ng10) small for that R (doc/failures.md 58).
 XMswhb nb3g HOLD_N nb3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ shorts MRb in hold (beside Mswtb, as Mswb in reset): Mb3 a diode
 XMh ng10 HOLD_N nb3 nb3 sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak path, 2-5 Mohm (see above); well on nb3, the low-impedance end; drawn upright
 .ends sar_refbuf

@@ -4,10 +4,10 @@
 *                                  VREF/2: the first step then moves both sides' common mode by nothing)
 *   VCMTR = 27/40 VREF = 0.54 V -> VCMT, the top plates and the comparator's input common mode.
 * Why 0.54 V (architecture, Revision 2, "Top plates inside the rails"): at the first decision a top plate
-* sits at VCMT + k (VCM - Vin), k = 0.964 (the CDAC's MSB step, 0.386 V = 0.964 VREF/2); over inputs of
-* +-0.8 V at a 0.3-0.5 V common mode, Vin runs -0.1 .. 0.9 V, so the plates reach VCMT +- 0.482 V. Both
-* rails >= 50 mV away at 1.08 V asks 0.532 V <= VCMT <= 0.548 V: 0.54 V, the middle (it was 0.70 V, and a
-* plate reached 1.17 V).
+* sits at VCMT + k (VCM - Vin), k = Ctot/(Ctot + C_top), the array's share of the top plate's
+* capacitance, about 0.96; over inputs of +-0.8 V at a 0.3-0.5 V common mode, Vin runs -0.1 .. 0.9 V,
+* so the plates reach VCMT +- k x 0.5 V. Both rails >= 50 mV away at 1.08 V asks
+* 0.05 V + k x 0.5 V <= VCMT <= 1.03 V - k x 0.5 V, about 0.53-0.55 V: 0.54 V, the middle.
 * Hand-written. 40 equal rppd units (matched segments, so the ratios hold over process and temperature):
 *   VREF -13 units- VCMTR -7 units- VCMR -20 units- VSS
 * Unit: w = 0.5 um, l = 19.2 um -> 38.4 squares x 260 ohm/sq = 10 kohm; string 400 kohm, 2.0 uA from

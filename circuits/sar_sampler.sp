@@ -5,25 +5,19 @@
 *   VCM is sar_cmbuf's output (a follower of the string's VREF/2 tap): the leakage of the off CM
 *   switches into the N plates at VSS no longer pulls the node that the self-test samples (R-4).
 *   VSN is grounded by this block's own NMOS (XMN4), never through the CDAC's GND switches (RV2-4).
-*   PHI_CM = 1 (the conversion): a line below about 0.2 V is pulled up by an NMOS follower of VCMT
-*   from VDD (doc/failures.md 40). Why: left floating after PHI_IN fell, a line sat 60 mV below ground
-*   at the 0.3 V input common mode (pulled there by the off input TG towards VINN = -0.09 V), and every
-*   off IN switch of the CDAC (gate at 0 V) then conducted from the plates on VCM into it: VCM 6.1 mV
-*   low at the first strobe (conv_fs, ff_hot). Grounded, the lines still drew about 1.8 uA from VCM
-*   through the IN switches at Vgs = 0 (VCM -1.7..-2.6 mV at the first strobes, ff_hot, 1.08 V). Held,
-*   a line whose input was -0.09 V sat at 0.19 V (ff_hot, 1.08 V), 0.23-0.28 V (ss_cold) and 0.27 V
-*   (tt) through the first two conversions of conv_fs (the sign-off run's deck cut at 2.7 us,
-*   schematic): the IN switches' gates sit 0.19 V or more below their sources, and the input TG's leak
-*   towards the input below ground comes from VDD through the follower. The line of the other input
-*   (0.69 V) floated up to 1.06/1.07/1.16 V, near VDD, as both lines did at the 0.5 V common mode
-*   before this hold; the follower only sources, and why the line rises was not analysed.
+*   PHI_CM = 1 (the conversion): a line below VCMT - V_GS is pulled up to it by an NMOS follower of
+*   VCMT from VDD. Why: left floating after PHI_IN fell, the line of an input below ground is pulled
+*   below ground by the off input TG, and every off IN switch of the CDAC (gate at 0 V) then conducts
+*   from the plates on VCM into it; grounded, the IN switches still conduct at Vgs = 0. Held at the
+*   floor, their gates sit a V_GS below their sources, and the input TG's leak towards the input below
+*   ground comes from VDD through the follower (doc/failures.md 40; rows vcm_held, vcm_held_ff_lowv).
+*   The follower only sources: a line above the floor floats (doc/failures.md 74).
 *   PHI_CM rises after PHI_IN has fallen and falls before it rises (sar_phases): the follower never
 *   drives a line that the input drives.
 *   PHI_TOP = 1: XP, XN -> VCMT (top plates held at the comparator common mode while tracking; PHI_TOP
 *   falling is the sampling instant, DR-3)
 * Lengths from the kit's reverse short-channel effect (DR-5): at ss_cold (1.08 V, -40 C) a 0.13 um TG is
-* dead near 0.55-0.65 V (about 19 kohm at 4/8 um); at 0.5 um the same TG peaks at 3.7 kohm, so 16/32 um
-* at 0.5 um peaks near 0.9 kohm over 0-0.8 V (swept on the first schematic, tg Ron run, ss_cold).
+* dead near 0.55-0.65 V (about 19 kohm at 4/8 um, kit models); at 0.5 um the same TG peaks at 3.7 kohm.
 .subckt sar_sampler VDD VSS VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN
 * ---- Control decode (kit cells) ----
 XI1 tcb    TEST_CONV VDD VSS sg13g2_inv_1          $ TEST_CONV complement (static)
@@ -38,9 +32,8 @@ XI7 ptopt  ptopn VDD VSS sg13g2_inv_1               $ ... and true, both from on
 * ---- Input TGs: VINP -> VSP, VINN -> VSN ----
 XMN1 VINP sin   VSP VSS sg13_lv_nmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u   $ low half of the range; 32 um with the PMOS below (DR-4)
 * PMOS halves in 8 um fingers: the kit's PMOS model loses current in fingers above 12-15 um (doc/failures.md
-* 1); as one 32 um finger the TG peaked at 2.5 kohm at ss_cold (sampler_ron), in 8 um fingers 0.75 kohm.
-* 128 um and the NMOS 32 um (twice 16/64 um, which left the path at 1.48 ns at ss_cold) for
-* Ctot x (Ron_max - Ron_min) <= 1 ns over 0-0.8 V at ss_cold (DR-4; Ctot 1.8 pF with the straps)
+* 1). 128 um and the NMOS 32 um, with the CDAC's IN switches, for Ctot x (Ron_max - Ron_min) <= 1 ns
+* over 0-0.8 V at ss_cold (DR-4; Ctot 1.8 pF with the straps; row sampler_ron; doc/failures.md 72)
 XMP1 VINP sinb2 VSP VDD sg13_lv_pmos w=128u l=0.5u ng=16 as=43.52p ad=43.52p ps=256.68u pd=256.68u $ high half, 16 fingers of 8 um
 XMN2 VINN sin   VSN VSS sg13_lv_nmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u   $ as XMN1
 XMP2 VINN sinb2 VSN VDD sg13_lv_pmos w=128u l=0.5u ng=16 as=43.52p ad=43.52p ps=256.68u pd=256.68u $ as XMP1
@@ -48,8 +41,8 @@ XMP2 VINN sinb2 VSN VDD sg13_lv_pmos w=128u l=0.5u ng=16 as=43.52p ad=43.52p ps=
 XMN3 VCM  stc   VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ~7 kohm: 8 ns with 1.2 pF, 30 time constants in 250 ns of tracking
 XMP3 VCM  stcb2 VSP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ PMOS half of the VCM TG
 XMN4 VSS  stc   VSN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ ground needs the NMOS only
-* ---- Line hold during the conversion (PHI_CM): a floor of VCMT - Vgs, 0.19-0.28 V ----
-XMF1 VDD  VCMT  fp1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ follower: sources the input TG's leak (~3.4 uA at ff_hot, an input at -0.09 V) at Vgs 0.3-0.4 V; gate only on VCMT
+* ---- Line hold during the conversion (PHI_CM): a floor of VCMT - Vgs ----
+XMF1 VDD  VCMT  fp1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ follower: sources the input TG's leak towards an input below ground (largest at fast devices, 105 C); gate only on VCMT
 XMN7 fp1  PHI_CM VSP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ on during the conversion only; its Ron (~10 kohm) is small beside the follower's 1/gm at uA
 XMF2 VDD  VCMT  fp2 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ as XMF1, N line
 XMN8 fp2  PHI_CM VSN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as XMN7

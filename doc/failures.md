@@ -562,3 +562,32 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     446/577 and tmode's input at the middle of code 512 read 513 with the route off (a 0.5 LSB shift):
     not kept. A 2 ns largest step saved 4 % (2.2 us of conv8 at ss_cold, 7233 accepted steps, 80 % of
     the time in the devices' load). Not mended: signoff/pending ci_time.
+
+## Sampling path and common-mode levels (earlier sizing steps)
+
+71. **VCMT's compensation: two other pairs and more output current fell short** (cmbuf_kick, schematic,
+    tt/ss_cold/ff_hot, while sizing entry 40's fix in 911787f; VCMT at the sampling instant against
+    before, the top plates as 1.8 pF a side behind 7 kohm): Cc 2 pF with Rz 100 kohm left
+    -1.13/-0.98/-1.36 mV; 2 pF with 200 kohm rang (-4.6 mV undershoot at ss_cold); 32 source units with
+    2 pF -0.81/-0.70/-0.97 mV. Kept: 24 units, 3 pF with 150 kohm, -0.58/-0.48/-0.74 mV (-4.09/-5.55/
+    -4.01 mV with the follower before entry 40).
+72. **The sampling path's on-resistance spread missed DR-4 at ss_cold** (sampler_ron, schematic, ss_cold,
+    while sizing in 3af3845): the input TG with its PMOS as one 32 um finger peaked at 2.5 kohm (the
+    kit's wide-finger loss, entry 1), in 8 um fingers at 0.75 kohm; with the input TGs at 16/64 um the
+    path's Ctot x (Ron_max - Ron_min) read 1.48 ns against 1 ns; the CDAC's IN switches at 8/16 um at
+    the MSB peaked, all in parallel, near twice the 0.5 kohm that 16/64 um gives. Fix: input TGs
+    32/128 um, the CDAC's IN switches 16/64 um at the MSB (4x PMOS for the mid-range at ss_cold), every
+    PMOS over 8 um drawn in 8 um fingers (sar_sampler, gen_cdac.py).
+73. **VCMT at 0.70 V put the top plates above the supply** (sar_refstring before 38f91ac: VCMT = 14/16
+    VREF, the comparator's choice from its ss_cold sweep). At the first decision a plate sits at
+    VCMT + k (VCM - Vin), k about 0.96, up to VCMT + 0.47 V over the 0.3-0.5 V input common mode:
+    1.17 V on a 1.08 V supply, where the top-plate switch's PMOS conducts. Fix: VCMT = 27/40 VREF =
+    0.54 V, the middle of the window that keeps every plate 50 mV inside both rails at 1.08 V, with a
+    follower of its own (sar_cmbuf).
+74. **Open: the line of the input above ground floats up near VDD during the conversion** (conv_fs, the
+    sign-off run's deck cut at 2.7 us, schematic, with entry 40's line hold, 8905379). The line whose
+    input sat at -0.09 V is held at 0.19 V (ff_hot, 1.08 V), 0.23-0.28 V (ss_cold) and 0.27 V (tt)
+    through the first two conversions; the line of the other input (0.69 V) floated up to 1.06-1.16 V,
+    as both lines did at the 0.5 V common mode before the hold. The follower only sources, so a line
+    above its floor floats; the CDAC's IN switches are off either way. Why the line rises was not
+    analysed.
