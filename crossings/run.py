@@ -19,7 +19,8 @@ run folder's spec/table.md (same rows, limits, worst values and places; it alone
 stretch rows). A run fails, and is written as failed, when signoff times out or exits other than 0 or
 1, prints no row, prints a line starting "row " that does not read as above, leaves a row not
 measured, reports a failed simulation, exits 1 with no non-stretch row missed, or disagrees with its
-table.md. Nothing is skipped without a trace.
+table.md. Nothing is skipped without a trace. Which cells a run simulated extracted and which from
+their schematic is read from its folder's netlists/.
 
 Writes doc/crossings.csv (the data: one line a row, bench and crossing, each bench naming its run) and
 doc/crossings.md (one table: a line a row, a column a crossing), both generated. With --bench, only
@@ -56,6 +57,7 @@ BENCHES = [
     ("sar_cmbuf", "cmbuf_kick", None),
     ("whole converter", "tconv", None),
 ]
+LONG = ("tconv", "bias_start", "phases")  # about 30-150 s a run; the others take seconds
 TIMEOUT_S = 3600
 FIELDS = ["block", "bench", "crossing", "row", "verdict", "value", "unit", "limit", "where", "stretch",
           "status", "detail"]
@@ -131,9 +133,21 @@ def parse(bench: str, corner: str, rc: int, text: str, folder: Path) -> tuple:
     gating_miss = any(r["verdict"] == "MISSED" and not r["stretch"] for r in rows)
     if rc != int(gating_miss):
         raise RunFailed(f"signoff exited {rc} with {'a' if gating_miss else 'no'} non-stretch row missed")
-    nets = [ln for ln in text.splitlines() if ln.startswith("Not a sign-off. ")]
-    netlists = nets[0].removeprefix("Not a sign-off. ").split(";")[0] if nets else "netlists not stated"
-    return rows, netlists
+    return rows, netlists(folder, text)
+
+
+def netlists(folder: Path, text: str) -> str:
+    """Which cells the run simulated extracted and which from their schematic: the run folder's
+    netlists/ (CELL.spice extracted, CELL.schematic.spice schematic), else signoff's own line."""
+    files = sorted(p.name for p in (folder / "netlists").glob("*.spice"))
+    if files:
+        plain = [f.removesuffix(".schematic.spice") for f in files if f.endswith(".schematic.spice")]
+        drawn = [f.removesuffix(".spice") for f in files if not f.endswith(".schematic.spice")]
+        plain.sort(key=lambda c: (c.startswith("sg13g2_"), c))
+        return "; ".join(part for part in ("extracted: " + ", ".join(drawn) if drawn else "",
+                                           "schematic: " + ", ".join(plain) if plain else "") if part)
+    said = [ln for ln in text.splitlines() if ln.startswith("Not a sign-off. ")]
+    return said[0].removeprefix("Not a sign-off. ").split(";")[0] if said else "netlists not stated"
 
 
 def run_one(bench: str, at: str, corner: str) -> dict:
@@ -148,8 +162,8 @@ def run_one(bench: str, at: str, corner: str) -> dict:
     try:
         if rc not in (0, 1):
             raise RunFailed(f"signoff exited {rc}")
-        rows, netlists = parse(bench, corner, rc, text, folder)
-        return {"failed": "", "rows": rows, "netlists": netlists}
+        rows, nets = parse(bench, corner, rc, text, folder)
+        return {"failed": "", "rows": rows, "netlists": nets}
     except RunFailed as e:
         tail = " / ".join(text.strip().splitlines()[-3:])
         return {"failed": f"{e} (exit {rc}; last lines: {tail})", "rows": [], "netlists": ""}
@@ -215,7 +229,7 @@ def render(path: Path, runs: dict, lines: list) -> tuple:
          "doc/crossings.csv. Every figure below is the worst value over a row's conditions that "
          "`signoff sim crossings/crossings.toml BENCH --corner C` judged for that row at that "
          "crossing: the reference buffer's extracted core in every bench that holds it, every other "
-         "block its schematic (the netlists column says which blocks were schematic). Outside CI.", "",
+         "block its schematic (the netlists column names each). Outside CI.", "",
          "Runs (date, tree) of each bench:", "", "| bench | run | netlists |", "|---|---|---|"]
     for _blk, b, _at in BENCHES:
         if b in runs:
@@ -236,7 +250,8 @@ def render(path: Path, runs: dict, lines: list) -> tuple:
         first = True
         for name in names or ["(no row read)"]:
             got = {ln["crossing"]: ln for ln in mine if ln["row"] == name}
-            limits = list(dict.fromkeys(ln["limit"] + " (stretch)" * bool(ln["stretch"]) for ln in got.values()))
+            limits = list(dict.fromkeys(f"{ln['limit']} {ln['unit']}".strip() + " (stretch)" * bool(ln["stretch"])
+                                        for ln in got.values()))
             cells = []
             for c in CROSSINGS:
                 if c in fails:
@@ -286,7 +301,9 @@ def main(argv=None) -> int:
     date, rev = datetime.date.today().isoformat(), tree()
     results = {}
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = {ex.submit(run_one, b, at, c): (b, c) for _blk, b, at in todo for c in CROSSINGS}
+        # the longest benches first, so that no long run is left alone at the end
+        ordered = sorted(todo, key=lambda entry: entry[1] not in LONG)
+        futs = {ex.submit(run_one, b, at, c): (b, c) for _blk, b, at in ordered for c in CROSSINGS}
         for f in cf.as_completed(futs):
             b, c = futs[f]
             results[b, c] = f.result()
