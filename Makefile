@@ -83,7 +83,8 @@ flow:
 	$(PYTHON) flow/run.py
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
-# (crossings/crossings.toml); writes doc/crossings.md.
+# (crossings/crossings.toml); writes doc/crossings.md and its data, doc/crossings.csv. Rerun some
+# benches alone, the others kept from the data: python3 crossings/run.py --bench NAME [--bench NAME].
 .PHONY: crossings
 crossings: rtl
 	$(PYTHON) crossings/run.py --jobs 4

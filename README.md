@@ -220,8 +220,9 @@ only. The specification asks for the buffer's offset sigma from a schematic mism
 runs buf_offset on the extracted core (1.92 mV above); the schematic of an earlier revision of the buffer
 gave 1.42 mV over the same 30 fixed seeds (`signoff sim signoff/sar_adc.toml buf_offset --schematic
 --samples 30`, tree of a62e835); it is not rerun on this revision's schematic.
-The crossings of the specification's ranges (`make crossings`, outside CI, on the tree of 7783497 with the
-changes committed in 558168c) are in doc/crossings.md; the runs that miss a row there are listed on
+The crossings of the specification's ranges (`make crossings`, outside CI; each bench's run, tree and
+netlists named there) are in doc/crossings.md, a row's judged figure per crossing, from the data in
+doc/crossings.csv; the runs that miss a row there are listed on
 signoff/pending (keys crossing_*), and the detector's current at the fast crossings under
 clkdet_current_corners.
 
@@ -301,7 +302,7 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
                      # extracted core, and the Gmb that the design centre needs with its current account
     make buf-sweep   # outside CI: buf_loop on the extracted core at 14 loads, 20 pF-15 nF, three corners,
                      # against make size's prediction: doc/buf_pm_vs_load.md and .png
-    make crossings   # outside CI: each block's shortest bench at the five crossings: doc/crossings.md
+    make crossings   # outside CI: each block's shortest bench at the five crossings: doc/crossings.md, .csv
     make logic       # the logic bench: tests/rtl/tb_sar_ctrl.sv and tb_sar_ctrl_reset.sv on the RTL and on
                      # the kit-cell netlist (rtl/logic_bench.py, a few seconds; logs in build/logic)
     make flow        # sar_ctrl through the kit's stock OpenROAD flow to a routed block, then its setup slack
@@ -343,4 +344,4 @@ that every item still failing is on signoff/pending, the list of rows not met an
 | crossings/ | the five crossings as extra corners, and their runner (`make crossings`) |
 | signoff/ | sar_adc.toml and sar_refbuf.toml, the lock's copies, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches), rtl/ (the logic bench and the reset test) |
-| doc/ | datasheet.md and its plots ds_*.png (written by datasheet.py), design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above and the datasheet's) |
+| doc/ | datasheet.md and its plots ds_*.png (written by datasheet.py), design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md and crossings.csv (written by crossings/run.py), sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above and the datasheet's) |
