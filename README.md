@@ -22,11 +22,12 @@ stock OpenROAD flow. The datasheet is doc/datasheet.md.
 ```
  VREF_IN ──►┌──────────┐ VREF (pin: 20 pF..10 nF)     TEST_AMUX ─► TG ──────────► ATEST_REF (pad)
  (0.8 V)    │sar_refbuf│◄─┐ INN tied to OUT here           └──► TG + 2 Mohm ──► ATEST_CM  (pad)
- sar_bias ─►│ (CM comp)├──┴──┬─────────────┐
+ sar_bias ─►│ (CM comp)├──┴──┬─────────────┐        (sar_bias: IBUF, IDET, ICMP to the comparator)
  sar_clkdet►│  HOLD_N  │     │             │   (sar_clkdet: SMP and RST_N in, bias from sar_bias)
             └──────────┘     │ sar_refstring taps (VREF/2, 27/40 VREF) ─► sar_cmbuf ─► VCM 0.40 V, VCMT 0.54 V
  VINP/VINN ─► sar_sampler ─► VSP/VSN ─► sar_cdac (9 bits + dummy a side, 4-way switches) ─► XP/XN ─► sar_comp
- (TEST_CONV: VCM / VSS)        (TGs, top-plate switches)                                    (StrongARM + SR)
+ (TEST_CONV: VCM / VSS)        (TGs, top-plate switches)                (preamplifier, offset stored while
+                                                                           PHI_TOP is high; StrongARM + SR)
  CLK 16 MHz ─► buf_8 ─► sar_phases (kit cells: PHI_TOP↓ → PHI_IN↓ → PHI_CM↑, CLKC)              │
  RST_N ──────► sar_ctrl (rtl/sar_ctrl.sv, synthesised: sar_ctrl_gates) ◄──────────────────────────┘
                    └─► DOUT[9:0], DONE

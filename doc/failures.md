@@ -591,3 +591,33 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     as both lines did at the 0.5 V common mode before the hold. The follower only sources, so a line
     above its floor floats; the CDAC's IN switches are off either way. Why the line rises was not
     analysed.
+
+## Comparator offset storage
+
+75. **The first preamplifier gave too little gain** (cmp_offset, 8 fixed-seed samples at tt,
+    schematic, signoff sim with --samples 8): a 2.45 uA tail, a 4/0.5 um pair, 1/0.5 um diode loads
+    with 0.6/0.5 um cross-coupled loads (k = 0.6) and 100 fF of Cc gave A1 5.4 and a gain to the latch
+    inputs near 4.6: 1.32 mV sigma against 0.52. The 0.5 um PMOS loads sat near weak inversion, so the
+    pair-to-load gm/ID ratio was near 1. Then: 8/0.5 um pair, 1/1 um loads, a doubled tail (A1 9.3,
+    0.55 mV), then the tail back at 2.45 uA with k = 0.85 (0.44 mV).
+76. **The strobe's kick on floating latch inputs** (the same 8 samples, a deck that prints LP - LN at
+    the strobe with the input at zero): the stored difference before the strobe was under 0.1 mV, so the
+    offset left was the latch's own, near 8 mV at its inputs in the worst sample: the pair's kick
+    lands on 100 fF instead of a 1.2 pF top plate. Fix, each step on the same samples: the latch's
+    cross-coupled pairs at 2/0.3 um (0.39 mV), k = 0.9 (0.39), Cc 200 fF (0.32), Cc 400 fF (0.31);
+    a 16 um latch pair (0.27) was not kept: its gate slowed the preamplifier's recovery (below).
+77. **k = 0.9 remembered the previous residue** (a deck with a strobe on 400 mV or 50 mV, then
+    -0.4 mV 156 or 94 ns after the DAC's move, against the same -0.4 mV alone): 2.0 mV at the latch
+    inputs at ss_cold after 400 mV (0.14 mV at the input), and a wrong decision with 2 um PMOS loads.
+    Fix: an equalizer shorts OM-OPL from the decision (NAND of the latch's buffered outputs) until
+    CLKC falls, so each bit starts from zero difference: 0.03 / 0.40 mV at the latch inputs at
+    ss_cold (400 / 50 mV before), 0.01 / 0.21 at tt.
+78. **cmp_noise read 1.5 mV**: the bench took ngspice's input-referred density, which divides the
+    latch's white noise by the preamplifier's gain at each frequency, so above the preamplifier's
+    bandwidth it grew with f. Fix: the output density, weighted by the integrator's sinc^2, referred to
+    the input by the signal's gain at 100 kHz (the input has settled at the strobe): 0.12 mV at tt.
+    The noise stored on Cc at PHI's fall is a second term, from a storage-phase copy.
+79. **cmp_power at ff_hot 13.1 uW against 12** (cmp_noise, schematic): the ICMP share at 1:2 of I0 and
+    30 fF integration capacitors. Fix: the share at 1:4 (mirrored 1:4 into the tail: the same tail
+    current) and 15 fF integration capacitors (the preamplifier's gain makes the latch's noise small):
+    11.2 uW at ff_hot, 7.2 at tt; the offset on the 8 samples 0.30 mV.
