@@ -15,9 +15,8 @@ cmp_offset: sar_comp input offset with its offset storage, by bisection on the d
 * input difference vd is applied at 12-13 ns (the bottom plates' move to VCM and the signal), and CLKC
 * rises at 135 ns (the first strobe comes two cycles, 125 ns, after the sampling instant). OUTP is read
 * at 175 ns (the NAND latch holds the decision). OUTP = 1 means V(XP) - V(XN) lies above the offset.
-* The search starts from +-5 mV (some 20 times the stored comparator's offset sigma, several times a
-* latch-only offset) and halves 11 times: resolution 5 uV. An offset outside +-5 mV sticks to that
-* bound (printed as is).
+* The search starts from +-5 mV (some 20 times the offset sigma that the storage leaves) and halves
+* 11 times: resolution 5 uV. An offset outside +-5 mV sticks to that bound (printed as is).
 * Prints offset_mv (the input at which the decision flips, XP - XN), wall_s.
 .param vcmt=0.54
 .param vd=0
