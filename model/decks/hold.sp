@@ -2,13 +2,16 @@ hold: the CDAC's top plate during the conversion: its total capacitance and the 
 * Hand-written; the model's top-plate parasitic and leakage come from it (model/cdac.py).
 * The P side of the macro's sampling path as in the top, in the conversion phase: sar_sampler with
 * PHI_TOP and PHI_IN low, PHI_CM high, TEST_CONV low; sar_cdac with every EN low (all bottom plates on
-* VCM through their CM switches); sar_comp on XP/XN with CLKC low (its reset phase, as between strobes) and PHI = PHI_TOP low (its
-* latch inputs floating on Cc: this deck holds XP only; the latch side plays no part in XP's figures),
-* its preamplifier biased from sar_bias's ICMP share.
+* VCM through their CM switches); sar_comp on XP/XN with CLKC low (its reset phase, as between strobes),
+* its preamplifier biased from sar_bias's ICMP share and its storage switches off (PHI = PHI_TOP low).
+* Its latch inputs, which float on Cc in the conversion, are held at VCMT through 1 Gohm each (bench
+* only: where the storage switches left them; the resistors' corner, below 1 kHz, is far under the
+* 1 MHz of the .ac, so XP sees the preamplifier's input with its conversion-phase gain and Miller
+* capacitance; the .dc sweep has no floating node).
 * Controls from bench sources through 1 kohm (static); VCM 0.4 V, VCMT 0.54 V, VREF 0.8 V from bench
 * sources (the followers' outputs); inputs VINP = VINN = 0.4 V.
-* XP is held by a bench source at VCMT + dx; every node here is held by a source or a conducting switch
-* (no floating capacitor: the top plate is the source's node), so the .op is the state judged.
+* XP is held by a bench source at VCMT + dx; every node here is held by a source, a conducting switch or
+* the 1 Gohm above (no floating capacitor: the top plate is the source's node), so the .op is the state judged.
 *   .ac at 1 MHz, dx = 0: cx_ff = the capacitance at XP (array, straps seen through the plates, top-plate
 *      switch junctions, comparator input, wiring); the bottom plates are AC ground through the CM switches.
 *   .dc dx from -0.5 to +0.5 V: dxdt = i(Vxp) / Cx, the rate at which XP would move, left floating, by
@@ -39,6 +42,9 @@ Xsmp VDD 0 VINP VINN VCM VCMT TEST_CONV PHI_IN PHI_CM PHI_TOP VSP VSN XP XN sar_
 Xdac VDD 0 VREF VCM VSP VSN XP XN PHI_IN PHI_CM low low low low low low low low low
 + low low low low low low low low low sar_cdac
 Xcmp VDD 0 XP XN clkc PHI_TOP VCMT icmp outp outn sar_comp
+* the comparator's floating latch inputs held at VCMT through 1 Gohm (bench only; see the header)
+Rhlp xcmp.lp VCMT 1G
+Rhln xcmp.ln VCMT 1G
 Xbias VDD 0 ibuf idet icmp sar_bias
 XMLb ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ the buffer's IBIAS diode (sar_refbuf XMb1)
 XMLd idet idet 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ stands for the detector's IBIAS input
