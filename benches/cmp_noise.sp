@@ -1,8 +1,8 @@
 cmp_noise: sar_comp input-referred noise (estimate from .noise), decision time at 0.8 mV, power, kick
 * Hand-written. Three copies of the comparator, on their own supplies, each biased from its own
 * sar_bias (ICMP share; the buffer's and the detector's shares into diode loads as in their blocks):
-*  XDUT, transient: PHI (PHI_TOP, through 1 kohm and a kit buf_2) high until 10 ns, so that the
-*    preamplifier stores its offset with both inputs at VCMT; CLKC at 16 MHz through 1 kohm and two kit
+*  XDUT, transient: PHI (PHI_TOP, through 1 kohm and two kit inverters, the stages of sar_phases'
+*    buf_2) high until 10 ns, so that the preamplifier stores its offset with both inputs at VCMT; CLKC at 16 MHz through 1 kohm and two kit
 *    inverters, strobes 1..3 at 67.5, 130 and 192.5 ns; each input from a bench source through 1 kohm onto
 *    the CDAC top-plate load (1.2 pF). From 12 ns the inputs are -0.8 mV apart (0.5 LSB), and at each
 *    CLKC fall (the DAC's move in the converter, 94 ns before the next strobe) the difference changes
@@ -62,7 +62,8 @@ XMLds idets idets VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 * storage phase: PHI_TOP as sar_phases drives it
 Vph ph_src 0 PWL(0 {vdd} 10n {vdd} 10.2n 0)
 Rph ph_src ph0 1k
-Xph PHI ph0 VDDC VSS sg13g2_buf_2
+Xph1 ph1 ph0 VDDC VSS sg13g2_inv_1
+Xph2 PHI ph1 VDDC VSS sg13g2_inv_2
 Cw_phi PHI VSS 12f
 * 16 MHz strobe: 0.2 ns edges through 1 kohm, then two kit inverters (as sar_phases drives CLKC)
 Vclk ck_src 0 PULSE(0 {vdd} 67.5n 0.2n 0.2n 31.05n 62.5n)

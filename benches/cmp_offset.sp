@@ -5,7 +5,8 @@ cmp_offset: sar_comp input offset with its offset storage, by bisection on the d
 *             their blocks), so the preamplifier's tail current is the constant-gm one of the corner
 *   inputs    each top plate from a bench source through 1 kohm onto the CDAC top-plate load (1.2 pF);
 *             both at VCMT = 0.54 V while PHI is high, as the top-plate switches hold them in tracking
-*   PHI       PHI_TOP from a 0.2 ns bench edge through 1 kohm and a kit buf_2 (as sar_phases drives it)
+*   PHI       PHI_TOP from a 0.2 ns bench edge through 1 kohm and two kit inverters (the two stages of
+*             the buf_2 that drives it in sar_phases)
 *   CLKC      from a 0.2 ns bench edge through 1 kohm and two kit inverters; one strobe
 *   outputs   sar_ctrl's input inverters
 * How the operating point reaches the judged state: each bisection step is a transient from the
@@ -32,7 +33,8 @@ Vcmt VCMT 0 {vcmt}
 * storage phase: PHI_TOP
 Vph ph_src 0 PWL(0 {vdd} 10n {vdd} 10.2n 0)
 Rph ph_src ph0 1k
-Xph PHI ph0 VDDC 0 sg13g2_buf_2
+Xph1 ph1 ph0 VDDC 0 sg13g2_inv_1
+Xph2 PHI ph1 VDDC 0 sg13g2_inv_2
 Cw_phi PHI 0 12f
 * strobe
 Vclk ck_src 0 PWL(0 0 135n 0 135.2n {vdd} 166n {vdd} 166.2n 0)

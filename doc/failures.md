@@ -621,3 +621,7 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     30 fF integration capacitors. Fix: the share at 1:4 (mirrored 1:4 into the tail: the same tail
     current) and 15 fF integration capacitors (the preamplifier's gain makes the latch's noise small):
     11.2 uW at ff_hot, 7.2 at tt; the offset on the 8 samples 0.30 mV.
+80. **The model's hold deck found no operating point** (model at tt, signoff sim: "Timestep too small;
+    vdx = -0.31", gmin and source stepping failed): the comparator's latch inputs, off their storage
+    switches in the conversion phase, floated on Cc in the .dc sweep. Fix: the deck holds them at VCMT
+    through 1 Gohm (bench only), as cmp_noise's decision copy does.
