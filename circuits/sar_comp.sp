@@ -55,15 +55,20 @@ XMX2 OPL OM VDD VDD sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u p
 * low-parasitic side) on the floating latch input. OPL (XN's drain) drives LP: the pair inverts.
 XCCP LP OPL cap_cmim w=16.3u l=16.3u
 XCCN LN OM cap_cmim w=16.3u l=16.3u
-* storage switches: small transmission gates (0.3/0.13 um), so that their injection and its mismatch stay
-* a small fraction of a mV on Cc; on for the whole tracking phase (560 ns against ~0.1 ns of R Cc)
-XSWPN LP PHI VCMT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSWPP LP PHIB VCMT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSWNN LN PHI VCMT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSWNP LN PHIB VCMT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* PHI's complement for the PMOS halves: one small inverter
+* storage switches: transmission gates at L = 0.5 um, as the sampler's top-plate switches on the same
+* VCMT: the kit's reverse short-channel effect lowers Vth at that length, so both halves conduct at
+* 0.54 V on a 1.08 V supply at ss_cold (DR-5; at 0.13 um neither does); 0.5/1 um: R Cc a small part of
+* the 250 ns tracking phase, and a channel charge whose mismatch, on 400 fF and divided by A1 a, is a
+* few uV at the input
+XSWPN LP PHIT VCMT VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSWPP LP PHIB VCMT VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWNN LN PHIT VCMT VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSWNP LN PHIB VCMT VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the switches' gates from one chain (PHIB = !PHI, PHIT = !PHIB), so that the two halves open together
 XIP PHIB PHI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIN PHIB PHI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XITP PHIT PHIB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XITN PHIT PHIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * ---- StrongARM latch on LP/LN ----
 * tail switch: narrow, so that TAIL falls over about 0.5 ns and the kick on LP/LN stays small
 XM0 TAIL CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -130,6 +135,7 @@ Cw_OPL  OPL  VSS 3f $ wire estimate: ~30 um Metal1/Metal2 to Cc and the equalize
 Cw_LP   LP   VSS 2f $ wire estimate: ~20 um Metal2 Cc to the latch pair
 Cw_LN   LN   VSS 2f $ wire estimate: ~20 um Metal2 Cc to the latch pair
 Cw_PHIB PHIB VSS 1f $ wire estimate: ~10 um Metal1
+Cw_PHIT PHIT VSS 1f $ wire estimate: ~10 um Metal1
 Cw_EQ   EQ   VSS 1f $ wire estimate: ~10 um Metal1
 Cw_EQB  EQB  VSS 1f $ wire estimate: ~10 um Metal1
 Cw_TAIL TAIL VSS 1f $ wire estimate: ~10 um Metal1
