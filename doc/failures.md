@@ -625,3 +625,10 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     vdx = -0.31", gmin and source stepping failed): the comparator's latch inputs, off their storage
     switches in the conversion phase, floated on Cc in the .dc sweep. Fix: the deck holds them at VCMT
     through 1 Gohm (bench only), as cmp_noise's decision copy does.
+81. **The storage switches did not conduct at ss_cold** (conv8 at ss_cold, 20 pF, RTL view, signoff sim:
+    codes 50 184 317 450 582 712 843 975, worst 5 LSB, against 50 182 314 446 577 709 841 973 with the
+    StrongARM alone): the 0.3/0.13 um transmission gates at VCMT = 0.54 V on a 1.08 V supply are near
+    1 Mohm at ss_cold (an .op at 1 mV: 1.03 Mohm), a 0.4 us time constant on Cc against the 250 ns
+    tracking phase, so each conversion began from the last one's stored charge. The short-length Vth is
+    the trap DR-5 names for every switch. Fix: 0.5/0.5 um NMOS and 1/0.5 um PMOS halves, as the
+    sampler's top-plate switches (27 kohm there), their gates from one inverter chain.
