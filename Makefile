@@ -82,6 +82,19 @@ datasheet:
 flow:
 	$(PYTHON) flow/run.py
 
+# Outside CI: the code error's spread with mismatch drawn (model/mismatch.py). The comparator's and the
+# buffer's offset sigma come from the sign-off report REPORT (rows cmp_offset_sigma and buf_offset_sigma;
+# without them the target fails), the CDAC's from the kit's MIM mismatch; the command bench `mismatch`
+# makes the model's block runs at tt with 20 pF in its own folder build/mismatch and converts the eight
+# levels with 200 parts (a few minutes); then doc/mismatch.md, doc/ds_mismatch.png and the datasheet's
+# mismatch block are written from its mismatch.json.
+REPORT ?= build/signoff/sar_adc/report.json
+.PHONY: mismatch
+mismatch: rtl layout
+	$(PYTHON) -m model.mismatch --sigmas $(REPORT)
+	MISMATCH_REPORT=$(abspath $(REPORT)) signoff sim $(SIGNOFF_CFG) mismatch --corner tt --out build/mismatch
+	$(PYTHON) -m model.mismatch --doc build/mismatch
+
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
 # (crossings/crossings.toml); writes doc/crossings.md.
 .PHONY: crossings

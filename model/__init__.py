@@ -11,4 +11,6 @@
     params.py     the block simulations at one corner that give every parameter above
     measure.py    FFT (SNDR, SFDR, ENOB) and ramp (DNL, INL) measurements
     bench.py      the sign-off command bench `model`; agree.py, conv8's post script (model_err_lsb)
+    mismatch.py   the code error's spread over parts with the comparator's, the buffer's and the CDAC's
+                  mismatch drawn (command bench `mismatch`, make mismatch)
 """

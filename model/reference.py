@@ -6,7 +6,8 @@ extracted buffer's response per coulomb drawn at t = 0 (ref_kick: an MSB move, A
 V_run is the reference of a running converter with no DAC charge (ref_kick's quiet copy, over one
 conversion period: the buffer's offset and the Cbat refresh's own disturbance at TRK's edges). The sum
 runs over this conversion's earlier steps and the previous conversions' steps for as long as h lasts.
-The pin's noise (ref_noise.sp, an estimate from .noise) is added by model/sar.py at each strobe.
+The pin's noise (ref_noise.sp, an estimate from .noise) is added by model/sar.py at each strobe, and
+so is a part's own random buffer offset (model/mismatch.py), on top of V_run's systematic one.
 """
 import numpy as np
 

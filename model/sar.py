@@ -8,6 +8,9 @@ With noise, VREF at each strobe also carries the reference pin's noise, drawn in
 strobe (model/decks/ref_noise.sp: the strobes are 94 ns or more apart, beyond the loop's correlation).
 Top-plate leakage moves X between events by dX/dt = f(X - VCMT) (hold: the off top-plate switch and the
 comparator's gate), integrated step by step from the sampling instant.
+A part may carry its own random offsets beside the systematic ones of the block runs (model/mismatch.py):
+the comparator's, added to V_os, and the buffer's, which moves VREF and with it the string's taps
+(circuits/sar_refstring.sp: VCM = VREF/2, VCMT = 27/40 VREF).
 """
 import numpy as np
 
@@ -15,12 +18,19 @@ from . import cdac, comparator, sampler, timing
 
 
 class Converter:
-    def __init__(self, p, draws=1, seed=None, mismatch=False, noise=False):
+    def __init__(self, p, draws=1, seed=None, mismatch=False, noise=False, cmp_offset=0.0, ref_offset=0.0):
         """p: model.params.Params. mismatch: CDAC units drawn from the kit's sigma (fixed seed);
         noise: kT/C, comparator and reference noise drawn (fixed seed). A part that has neither is the
-        transistor converter's counterpart (its transient has no device noise and no mismatch)."""
+        transistor converter's counterpart (its transient has no device noise and no mismatch).
+        cmp_offset, ref_offset: each part's random comparator offset (V at its inputs, added to
+        p.cmp_offset) and buffer offset (V, added to VREF; VCM and VCMT follow as the string's taps),
+        scalars or one per draw."""
         self.p = p
         self.draws = draws
+        self.cmp_offset = p.cmp_offset + np.broadcast_to(np.asarray(cmp_offset, dtype=float), (draws,))
+        self.ref_offset = np.broadcast_to(np.asarray(ref_offset, dtype=float), (draws,))
+        self.vcm = p.vcm + self.ref_offset / 2
+        self.vcmt = p.vcmt + self.ref_offset * 27 / 40
         self.rng = np.random.default_rng(seed) if (mismatch or noise) else None
         rm = self.rng if mismatch else None
         self.c = {s: cdac.draw_groups(p.units[s], p.c_unit, p.sigma_unit, rm, draws) for s in "pn"}
@@ -28,10 +38,10 @@ class Converter:
         self.cx = {s: self.c[s].sum(axis=0) + p.cp_top[s] for s in "pn"}
         self.noise = noise
         self.dq = np.zeros((p.ref.depth, 9, draws))      # charge history for the reference
-        self.vref0 = p.ref.v_mean
+        self.vref0 = p.ref.v_mean + self.ref_offset
 
     def _leak(self, x, dt):
-        return np.interp(x - self.p.vcmt, self.p.leak_dx, self.p.leak_dxdt) * dt
+        return np.interp(x - self.vcmt, self.p.leak_dx, self.p.leak_dxdt) * dt
 
     def convert(self, vp, vn, dvp=0.0, dvn=0.0):
         """One conversion of the inputs vp, vn (V, scalars or per draw) with slopes dvp, dvn (V/s) at
@@ -41,7 +51,7 @@ class Converter:
         self.dq[0] = 0.0
         vs = {s: sampler.sampled(v, dv, p.ron_v, p.ron_ohm, p.rsrc, p.cpin, p.cpl, p.rtop, self.cx[s])
               for s, v, dv in (("p", vp, dvp), ("n", vn, dvn))}
-        xcm = {s: cdac.top_after_cm(p.vcmt, p.vcm, vs[s], self.c[s], self.cx[s]) for s in "pn"}
+        xcm = {s: cdac.top_after_cm(self.vcmt, self.vcm, vs[s], self.c[s], self.cx[s]) for s in "pn"}
         if self.noise:
             for s in "pn":
                 xcm[s] = xcm[s] + self.rng.standard_normal(D) * sampler.ktc_sigma(p.temp, self.cx[s])
@@ -53,14 +63,14 @@ class Converter:
         rng_n = self.rng if self.noise else None
         for i in range(timing.NBITS):
             t = timing.T_STROBE[i]
-            vref = p.ref.at_strobe(i, self.dq)
+            vref = p.ref.at_strobe(i, self.dq) + self.ref_offset
             if self.noise and p.ref_sigma > 0:
                 vref = vref + self.rng.standard_normal(D) * p.ref_sigma
             x = {}
             for s in "pn":
                 leak[s] = leak[s] + self._leak(x_prev[s], t - t_prev)
-                x[s] = cdac.top_at(xcm[s], self.c[s], state[s], vref, p.vcm, self.cx[s]) + leak[s]
-            bit = comparator.decide(x["p"], x["n"], p.cmp_offset, p.cmp_sigma, rng_n)
+                x[s] = cdac.top_at(xcm[s], self.c[s], state[s], vref, self.vcm, self.cx[s]) + leak[s]
+            bit = comparator.decide(x["p"], x["n"], self.cmp_offset, p.cmp_sigma, rng_n)
             code += bit.astype(int) << (timing.NBITS - 1 - i)
             x_prev, t_prev = x, t
             if i == timing.NBITS - 1:
@@ -72,13 +82,13 @@ class Converter:
             new = {"p": np.where(bit, cdac.REF, cdac.GND), "n": np.where(bit, cdac.GND, cdac.REF)}
             dq = 0.0
             for s in "pn":
-                x0 = cdac.top_at(xcm[s], self.c[s], state[s], self.vref0, p.vcm, self.cx[s]) + leak[s]
+                x0 = cdac.top_at(xcm[s], self.c[s], state[s], self.vref0, self.vcm, self.cx[s]) + leak[s]
                 joins = (new[s] == cdac.REF)
-                q0 = cdac.ref_charge(self.c[s], state[s], self.vref0, x0) + joins * self.c[s][g] * (p.vcm - x0)
+                q0 = cdac.ref_charge(self.c[s], state[s], self.vref0, x0) + joins * self.c[s][g] * (self.vcm - x0)
                 state[s][g] = new[s]
-                x1 = cdac.top_at(xcm[s], self.c[s], state[s], self.vref0, p.vcm, self.cx[s]) + leak[s]
+                x1 = cdac.top_at(xcm[s], self.c[s], state[s], self.vref0, self.vcm, self.cx[s]) + leak[s]
                 dq = dq + cdac.ref_charge(self.c[s], state[s], self.vref0, x1) - q0
-                dq = dq + joins * self.strap[s][g] * (self.vref0 - p.vcm)
+                dq = dq + joins * self.strap[s][g] * (self.vref0 - self.vcm)
             self.dq[0, i] = dq
         return code
 

@@ -310,6 +310,9 @@ On a machine with this workplace's tools (ngspice 45, Icarus, Yosys, the IHP kit
     make sine-tt     # outside CI: a -0.5 dBFS coherent sine near Nyquist (64 conversions, 31 cycles) at tt on
                      # transistors, eight segments JOBS at a time (default 8; 21-28 minutes each in the run of a72776d), and the
                      # model's figure for the same record beside it: build/sine/codes.csv, sndr_db, model_sndr_db
+    make mismatch    # outside CI: the code error's spread over 200 model parts with the comparator's and the
+                     # buffer's offset (sigmas from the last sign-off report) and the CDAC's units drawn, at
+                     # tt with 20 pF: doc/mismatch.md, doc/ds_mismatch.png, the datasheet's mismatch block
     make results     # rewrites the tables above and in doc/datasheet.md from the last sign-off report
     make datasheet   # the datasheet's plots (doc/ds_*.png) from the last sign-off run's folders
 
@@ -336,11 +339,11 @@ that every item still failing is on signoff/pending, the list of rows not met an
 | rtl/ | sar_ctrl.sv, synthesis script, gate-netlist-to-SPICE script, logic_bench.py (the logic bench's runner), TIMING.md |
 | benches/ | plain ngspice decks, one per bench, and shared pieces in benches/inc/ |
 | layout/ | sar_refbuf.py: the buffer's core drawn from the kit's PCells (`make layout`) |
-| model/ | the conversion model, one module a mechanism (cdac, sampler, comparator, reference, sar), its block runs (params.py, decks/), the measurements (measure.py), the bench `model`, conv8's agreement post (agree.py) and the sine record's counterpart (record.py) |
+| model/ | the conversion model, one module a mechanism (cdac, sampler, comparator, reference, sar), its block runs (params.py, decks/), the measurements (measure.py), the bench `model`, conv8's agreement post (agree.py), the sine record's counterpart (record.py) and the code error's spread with mismatch drawn (mismatch.py, `make mismatch`) |
 | flow/ | the OpenROAD flow's design configuration, SDC, timing script and runner for sar_ctrl (`make flow`) |
 | rules/ | own_rules.drc: the project's own LU.b and wide-metal spacing measure (KLayout) |
 | sizing/ | gm/ID and gate-delay tables, the buffer's figures and PM prediction (`make size`, `make buf-sweep`) |
 | crossings/ | the five crossings as extra corners, and their runner (`make crossings`) |
 | signoff/ | sar_adc.toml and sar_refbuf.toml, the lock's copies, pending |
 | tests/ | pytest tests, cases/, fixtures/, faults/ (planted bugs as patches), rtl/ (the logic bench and the reset test) |
-| doc/ | datasheet.md and its plots ds_*.png (written by datasheet.py), design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above and the datasheet's) |
+| doc/ | datasheet.md and its plots ds_*.png (written by datasheet.py), design_review.rst (the one review table), failures.md (design failures met), buf_pm_vs_load.md/.png, crossings.md, mismatch.md and ds_mismatch.png (written by `make mismatch`), sar_refbuf_layout.png (written by layout/sar_refbuf.py), results_table.py (writes the tables above and the datasheet's) |

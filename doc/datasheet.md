@@ -8,7 +8,8 @@ other blocks as schematics), the **schematic** (hand-written SPICE with junction
 wire loads), or the **model** (model/, Python, with parameters from block simulations at the same
 corner). Every number here was printed by a named run; none is typed in from memory. The tables between
 the markers are written by `make results` from the last sign-off run's report, the plots (doc/ds_*.png)
-by `make datasheet` from the same run's folders; each plot's title names its run.
+by `make datasheet` from the same run's folders; each plot's title names its run. The mismatch block and
+doc/ds_mismatch.png are written by `make mismatch` (outside CI), which names its own run.
 
 ## Pins
 
@@ -211,6 +212,19 @@ the other runs): each code against ideal, and the model's codes against them (mo
 
 ![codes of the eight levels](ds_codes.png)
 
+### Code error with mismatch drawn (model)
+
+The eight levels above are converted by parts with nominal devices: the conv rows judge the corner alone.
+A part also carries the comparator's and the buffer's random offsets (their sigmas are the sign-off's own
+rows cmp_offset_sigma and buf_offset_sigma, 30 fixed-seed samples at tt) and the CDAC's unit mismatch.
+`make mismatch` (outside CI) draws all three in 200 model parts at tt with 20 pF, no noise, and converts
+the same eight levels; doc/mismatch.md holds the sigmas, the runs it read and made, and each source alone.
+
+<!-- mismatch:begin -->
+<!-- mismatch:end -->
+
+![worst code error over the parts](ds_mismatch.png)
+
 A second comparison, outside CI (`make sine-tt`, transistors at tt with 20 pF, the buffer extracted, the
 logic's RTL in d_cosim): a coherent sine near Nyquist, -0.5 dBFS, 242.19 kHz (31 cycles in 64
 conversions), converted in eight segments of eight conversions, against the model's codes for the same
@@ -297,5 +311,5 @@ signoff/pending.
 
 signoff/pending lists every row not met, every crossing of the operating range that misses a row, and
 every part of the specification not built. The comparator's offset (own row cmp_offset_sigma) is an
-offset error common to every code: it moves no SNDR or linearity figure above, and its spread in the
-code error is not yet stated.
+offset error common to every code: it moves no SNDR or linearity figure above; its spread in the code
+error, with the buffer's offset and the CDAC's mismatch, is in the mismatch block above (make mismatch).
