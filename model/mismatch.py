@@ -294,10 +294,10 @@ def results_table(out):
     return "\n".join(lines)
 
 
-def run_words(out):
+def run_words(out, sep="; "):
     r = out["report"]
     return (f"model at {out['corner']} with {out['cref'][:-1]} pF: block runs on tree {out['tree']}, "
-            f"{out['date_utc']}; sigmas from the sign-off report written {r['written_utc']}")
+            f"{out['date_utc']}{sep}sigmas from the sign-off report written {r['written_utc']}")
 
 
 def sigma_rows(out):
@@ -420,7 +420,7 @@ def plot(out, png):
     ax.set_xlabel("worst |code - ideal| over the eight levels (LSB)")
     ax.set_ylabel(f"parts of {out['parts']}")
     ax.legend(fontsize=6)
-    ax.set_title(f"{run_words(out)}", fontsize=6)
+    ax.set_title(run_words(out, "\n"), fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
     plt.close(fig)
