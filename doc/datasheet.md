@@ -221,6 +221,21 @@ rows cmp_offset_sigma and buf_offset_sigma, 30 fixed-seed samples at tt) and the
 the same eight levels; doc/mismatch.md holds the sigmas, the runs it read and made, and each source alone.
 
 <!-- mismatch:begin -->
+From `make mismatch` (model at tt with 20 pF: block runs on tree 6c60c0c, 2026-12-26 20:07 UTC; sigmas
+from the sign-off report written 2026-12-26 20:04 UTC; doc/mismatch.md holds the sigmas and the run): 200
+model parts convert conv8's eight levels with mismatch drawn and no noise; each part's worst code error
+in LSB:
+
+| parts with | median | 90th percentile | 99th percentile | maximum | parts over 4 LSB |
+|---|---|---|---|---|---|
+| corner only (the nominal part) | 1 | 1 | 1 | 1 | 0.0 % |
+| all three drawn | 3 | 6 | 8 | 9 | 25.5 % |
+| comparator offset only | 3 | 5 | 7 | 7 | 16.0 % |
+| buffer offset only | 1 | 2 | 4 | 5 | 0.5 % |
+| CDAC units only | 1 | 1 | 1 | 1 | 0.0 % |
+
+conv8 on transistors at tt with 20 pF, nominal devices (row conv_tt, the same report): "2 LSB (at most 4)
+at tt cref=20p".
 <!-- mismatch:end -->
 
 ![worst code error over the parts](ds_mismatch.png)
