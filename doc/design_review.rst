@@ -4,8 +4,7 @@ Design review table
 The project's one review table: every finding of the plan's review (DR-1 .. DR-14), of the second
 review of the plan (R2-1 .. R2-3), of the review of the first landed circuit (R-1 .. R-6) and of the
 review of the plan's Revision 2 (RV2-1 .. RV2-5), and of the review of the drawn buffer and of
-Revision 3 that followed it (R3-1, R3-2, R3-4, RV3-1 .. RV3-3; R3-3, R3-5 and RV3-4 come with the
-comparator's offset storage and are not built yet). Each row gives the failing case, its severity, the
+Revision 3 that followed it (R3-1 .. R3-5, RV3-1 .. RV3-4). Each row gives the failing case, its severity, the
 fix (or the reason there is none yet) and the test, row or run that covers it, with its status.
 "Shown" means that the named run printed the figure at the named corner(s). Figures of runs before
 the buffer's core was drawn are schematic; since then every bench that holds the buffer simulates its
@@ -207,6 +206,20 @@ benches at one corner.
        (doc/failures.md 62, 63).
      - Own rows buf_pm_centre (>= 45 deg) and buf_gm_centre (>= 12 dB) at the locked corners, TRK low
        and high; buf_loop and buf_step at the five crossings (make crossings). Shown: buf_pm_centre/buf_gm_centre and their TRK-high rows met in the CI of f3ac306 (45.4 deg, 12.7 dB); make crossings on 7783497 with 558168c's changes: every locked loop row at the five crossings (lowest 40.7 deg at ss_cold_bcs, 100 pF, where the design centre is not held: pending), buf_settle_10n 27.0 us at ff_hot_lv (pending); ref_recovery 0.14/0.38/0.41 LSB (tt/ss_cold/ff_hot, CI of f3ac306).
+   * - R3-3
+     - Comparator offset 7x its budget: cmp_offset 3.64 mV sigma (own row 0.52 mV), 2.3 LSB of offset
+       error, the 4 LSB code row missed in about one part in ten once mismatch is drawn.
+     - medium
+     - A preamplifier with output offset storage ahead of the StrongARM (circuits/sar_comp.sp): an NMOS
+       pair with diode and cross-coupled PMOS loads (k = 0.9, A1 near 15), 400 fF coupling capacitors
+       onto the latch inputs, which transmission gates hold at VCMT while PHI_TOP is high; an
+       equalizer zeroes the preamplifier's output after each decision, so no bit remembers the last
+       residue. The tail current is a quarter share of sar_bias's constant-gm current (ICMP), mirrored
+       1:4. Steps and misses in doc/failures.md 75-81.
+     - Own row cmp_offset_sigma (30 fixed-seed samples at tt, the whole comparator: storage phase, the
+       switches' injection with its mismatch, then the first decision 125 ns after the sampling
+       instant); cmp_noise, cmp_decision, cmp_power (12 uW, Revision 3) and the new cmp_kick at every
+       corner; every converter row. Shown: SHOWN_R33
    * - R3-4
      - Power past the plan: 177.6 uW at tt, of which 33 uA in the common-mode followers, outside the
        budget; no room for a faster local loop or a preamplifier.
@@ -218,6 +231,18 @@ benches at one corner.
        is printed by block (bench power_split). Not mended: the power aim of Revision 3.
      - Rows power, buf_current_budget (90 uA at tt), vcm/vcmt_follower_kick, vcm/vcmt_held; the power
        split in README.md and doc/datasheet.md. Shown: power_split at tt in the CI of f3ac306: buffer 89.0 uA, bias 8.6 uA, followers 36.8 uA, detector 0.19 uA; conv8 at tt 189.4 uW (VDDR 161.5, VDDA 1.5, VDDD 26.3 uW). The aim of 185 uW is missed (budget_power on pending).
+   * - R3-5
+     - Measured figures and run histories lived in netlist headers (sar_refbuf.sp about 70 lines,
+       sar_cmbuf.sp likewise); doc/crossings.md's figures were raw log lines.
+     - low
+     - Headers of every block hold function, ports, equations and the reasons for sizes; measured figures
+       are in README.md and doc/datasheet.md (written from the sign-off report by make results) and the
+       histories in doc/failures.md (71-74 moved there). crossings/run.py writes doc/crossings.md as a
+       table of each judged row's worst figure per crossing, from doc/crossings.csv (each bench's run
+       named; --bench reruns some benches and keeps the others').
+     - The files. Shown: circuits/*.sp (comment-only change, the netlists with comments stripped
+       byte-identical before and after); doc/crossings.md from make crossings on d2d59e2 with cmp_noise
+       and tconv rerun on the comparator with offset storage.
    * - RV3-1
      - A stronger MR cannot hold M10's gate with the clock stopped (both failures below nb3, where MR is
        off; its zero-bias current swings ~3000x over the corners).
@@ -240,3 +265,10 @@ benches at one corner.
      - make size states the Gmb that the design centre needs at each corner and where its current comes
        from (M3/M4, the bias units); the followers' cut came first.
      - make size in CI (its "Gmb the loop needs" section); row buf_current_budget. Shown: make size in the CI of f3ac306 printed the need (Gmb x 0.94/1.00/0.91 of the drawn one at tt/ss_cold/ff_hot, set by ss_cold) and the buffer at 88.7 uA against 90; buf_current_budget 89.0 uA (power_split).
+   * - RV3-4
+     - A larger comparator pair cannot reach 0.52 mV: its gate divides the top-plate signal (optimum
+       near 0.14 A_VT, 0.6-0.7 mV at about 200 um2, the noise nearly doubled).
+     - medium
+     - Offset storage only (R3-3): the preamplifier's input pair keeps 4 um2 of gate on each top plate;
+       its own offset is stored, and the latch's is divided by the preamplifier's gain.
+     - As R3-3. Shown: SHOWN_RV34
