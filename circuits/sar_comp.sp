@@ -20,10 +20,9 @@
 * Preamplifier gain with diode loads MD and cross-coupled loads MX (same L, W ratio k = Wx/Wd):
 *   A1 = gm1 / (gmd - gmx) = (gm/ID)_1 (1 + k) / ((gm/ID)_d (1 - k))      k < 1: no hysteresis
 * (each side's current I splits I/(1+k) into MD, kI/(1+k) into MX), and its output time constant
-* tau = C_OP / (gmd - gmx) rises with A1. From a small-signal start each bit settles in a few tau
-* within the 94 ns from the DAC's move to the next strobe; from a saturated output (the previous
-* bit's residue, up to the MSB's) it would take far longer, so an equalizer zeroes OM-OPL after
-* every decision (below).
+* tau = C_OP / (gmd - gmx) = C_OP A1 / gm1 rises with A1. From a small-signal start each bit settles
+* in a few tau within the 94 ns from the DAC's move to the next strobe; an equalizer zeroes OM-OPL
+* after every decision (below), so no bit starts from the last one's saturated output.
 * Noise: the preamplifier's white noise appears twice (stored at PHI's fall, and at the decision) and
 * the switches' kT/Cc once, both divided by A1 a at the input; the latch's own noise is divided by A1 a.
 * Junction data on every MOS: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u), ng = 1.
@@ -39,26 +38,29 @@ XMT PT IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * plate (part of its parasitic, which scales input and DAC alike); its own offset is stored
 XM1 OM XP PT VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM2 OPL XN PT VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* loads: diode MD and cross-coupled MX, k = Wx/Wd = 0.9, same L (k is a width ratio, so it holds over
+* loads: diode MD and cross-coupled MX, k = Wx/Wd = 0.8, same L (k is a width ratio, so it holds over
 * process and temperature). L = 1 um puts the PMOS nearer strong inversion than the input pair (lower
-* gm/ID: more gain) while the output's common mode, VDD - Vsg, leaves the pair in saturation at 1.08 V;
-* k = 0.9 gives A1 (1+k)/(1-k) = 19 times the pair-to-load gm/ID ratio; recovery from a saturating step
-* slows as 1/(1-k), which the equalizer below takes out of the decisions
+* gm/ID: more gain) while the output's common mode, VDD - Vsg, leaves the pair in saturation at 1.08 V.
+* k = 0.8 gives A1 (1+k)/(1-k) = 9 times the pair-to-load gm/ID ratio. k is bounded by the storage:
+* while PHI is high the output drives all of Cc, tau_s = (Cc + C_OP) A1 / gm1, and the tracking phase
+* (250 ns) must take the output from the last conversion's saturated state to A1 Vos1; at k = 0.8 and
+* Cc = 100 fF what is left at PHI's fall is a small part of an LSB at the input (doc/failures.md 82)
 XMD1 OM OM VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD2 OPL OPL VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMX1 OM OPL VDD VDD sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMX2 OPL OM VDD VDD sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMX1 OM OPL VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMX2 OPL OM VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * ---- storage: Cc and the switches ----
-* Cc: 400 fF (16.3 x 16.3 um cap_cmim), large against the latch pair's gate (a near 0.9) and against
-* the charge the strobe kicks into the floating latch inputs through that pair; the preamplifier sees
-* Cc in series with LP's own ~20 fF, so a larger Cc costs area, not speed. Top plate (PLUS, the
-* low-parasitic side) on the floating latch input. OPL (XN's drain) drives LP: the pair inverts.
-XCCP LP OPL cap_cmim w=16.3u l=16.3u
-XCCN LN OM cap_cmim w=16.3u l=16.3u
+* Cc: 100 fF (8.2 x 8.2 um cap_cmim): large against the latch pair's off-state gate (the division a)
+* and against the charge the strobe kicks into the floating latch inputs through that pair, small
+* enough for the storage time constant tau_s above (in the decisions the preamplifier sees Cc in
+* series with LP's own capacitance only). Top plate (PLUS, the low-parasitic side) on the floating
+* latch input. OPL (XN's drain) drives LP: the pair inverts.
+XCCP LP OPL cap_cmim w=8.2u l=8.2u
+XCCN LN OM cap_cmim w=8.2u l=8.2u
 * storage switches: transmission gates at L = 0.5 um, as the sampler's top-plate switches on the same
 * VCMT: the kit's reverse short-channel effect lowers Vth at that length, so both halves conduct at
 * 0.54 V on a 1.08 V supply at ss_cold (DR-5; at 0.13 um neither does); 0.5/1 um: R Cc a small part of
-* the 250 ns tracking phase, and a channel charge whose mismatch, on 400 fF and divided by A1 a, is a
+* the 250 ns tracking phase, and a channel charge whose mismatch, on Cc and divided by A1 a, is a
 * few uV at the input
 XSWPN LP PHIT VCMT VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSWPP LP PHIB VCMT VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -72,9 +74,10 @@ XITN PHIT PHIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * ---- StrongARM latch on LP/LN ----
 * tail switch: narrow, so that TAIL falls over about 0.5 ns and the kick on LP/LN stays small
 XM0 TAIL CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input pair: L = 0.5 um (reverse short-channel: low Vth at VCMT), W = 8 um for gm/ID about 9
-XM3 DP LP TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM4 DN LN TAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* input pair: L = 0.5 um (reverse short-channel: low Vth at VCMT); W = 16 um: its offset, divided by
+* A1 a, is the largest term left, and its gate loads only the floating LP/LN behind Cc
+XM3 DP LP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM4 DN LN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * cross-coupled NMOS: 2/0.3 um: the latch's own offset falls with their area (Vth sigma ~ A_VT/sqrt(WL))
 * and the preamplifier's gain leaves the decision time (CLKC rise to output) far inside its row
 XM5 QN QP DP VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
