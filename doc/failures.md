@@ -632,3 +632,14 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     tracking phase, so each conversion began from the last one's stored charge. The short-length Vth is
     the trap DR-5 names for every switch. Fix: 0.5/0.5 um NMOS and 1/0.5 um PMOS halves, as the
     sampler's top-plate switches (27 kohm there), their gates from one inverter chain.
+82. **The storage did not settle within the tracking phase** (conv8 at ss_cold, 20 pF, RTL view, with
+    entry 81's switches: codes 50 183 316 448 580 711 842 974, worst 3 LSB; model_agree 3 LSB). A
+    two-conversion deck (-0.103 V, then +0.103 V; the comparator's nodes written out) showed the
+    preamplifier's output still 40.5 mV from its balance at the second sampling instant: while PHI is
+    high it drives all of Cc, so with k = 0.9 and 400 fF its time constant, (Cc + C_OP) A1 / gm1,
+    was several hundred ns against the 250 ns tracking phase, starting from the saturation that the
+    DAC's return to VCM leaves. A deck with a saturated output before a 250 ns storage: 142 / 181 mV
+    left at tt / ss_cold; with k = 0.8 and Cc = 100 fF 0.72 / 1.59 mV (0.07 / 0.15 mV at the input),
+    k = 0.75 0.73 mV at ss_cold, k = 0.7 0.32 mV. Kept: k = 0.8, Cc = 100 fF, and the latch pair at
+    16/0.5 um for its offset (8 fixed-seed samples: 0.35 mV with 8 um, 0.32 with 12 um, 0.31 with 16 um;
+    k = 0.75 0.40, k = 0.7 0.45).
