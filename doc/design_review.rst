@@ -196,7 +196,7 @@ benches at one corner.
        point), TRK low and high.
      - Rows buf_pm/buf_gm (TRK low), buf_pm_stopped_trk_hi/buf_gm_stopped_trk_hi, buf_hold_ng10,
        clkdet_*, conv_stop_hold/tracking/bit_cycles, every corner; make crossings at the five crossings.
-       Shown: fresh-clone CI of f3ac306 (extracted buffer): lowest PM 45.4 deg (ss_cold, 100 pF, TRK low), 49.1 with TRK high; lowest GM 13.5 dB (ff_hot, 20 pF, TRK low), 12.7 dB with TRK high; clkdet hold 4.7/5.3/6.8 us (ff_hot/tt/ss_cold), released at the second TRK edge after a restart and only while TRK is high (0.84-1.00 of VDD: the release latch of doc/failures.md 69, which took the release's kick out of the bit cycles: ref_recovery 0.41 LSB at ff_hot against 0.90 before); conv_stop at tt loses no conversion (code 704 five times), and the same at ss_cold and ff_hot in signoff sim on 558168c; at fast, -40 C, 1.32 V (make crossings on 7783497 with 558168c's changes) 20 pF PM 66.9 deg, GM 14.0 dB with TRK low.
+       Shown: fresh-clone CI of f3ac306 (extracted buffer): lowest PM 45.4 deg (ss_cold, 100 pF, TRK low), 49.1 with TRK high; lowest GM 13.5 dB (ff_hot, 20 pF, TRK low), 12.7 dB with TRK high; clkdet hold 4.7/5.3/6.8 us (ff_hot/tt/ss_cold), released at the second TRK edge after a restart and only while TRK is high (0.84-1.00 of VDD: the release latch of doc/failures.md 69, which took the release's kick out of the bit cycles: ref_recovery 0.41 LSB at ff_hot against 0.90 before); conv_stop at tt loses no conversion (code 704 five times), and the same at ss_cold and ff_hot in signoff sim on 558168c; at fast, -40 C, 1.32 V (make crossings on d2d59e2) 20 pF PM 66.9 deg, GM 14.0 dB with TRK low.
    * - R3-2
      - Margins: 1 deg to spare at the locked corners (41.1 deg at ss_cold, 100 pF; ref_recovery
        0.47 LSB) and missed at crossings (36.7 deg, 7.95 dB, buf_settle_10n 31.1 us).
@@ -205,7 +205,7 @@ benches at one corner.
        21 um, M10/Mb3 in 8 um fingers for the 10 nF sourcing at 1.08 V; three attempts each recorded
        (doc/failures.md 62, 63).
      - Own rows buf_pm_centre (>= 45 deg) and buf_gm_centre (>= 12 dB) at the locked corners, TRK low
-       and high; buf_loop and buf_step at the five crossings (make crossings). Shown: buf_pm_centre/buf_gm_centre and their TRK-high rows met in the CI of f3ac306 (45.4 deg, 12.7 dB); make crossings on 7783497 with 558168c's changes: every locked loop row at the five crossings (lowest 40.7 deg at ss_cold_bcs, 100 pF, where the design centre is not held: pending), buf_settle_10n 27.0 us at ff_hot_lv (pending); ref_recovery 0.14/0.38/0.41 LSB (tt/ss_cold/ff_hot, CI of f3ac306).
+       and high; buf_loop and buf_step at the five crossings (make crossings). Shown: buf_pm_centre/buf_gm_centre and their TRK-high rows met in the CI of f3ac306 (45.4 deg, 12.7 dB); make crossings on d2d59e2: every locked loop row at the five crossings (lowest 40.7 deg at ss_cold_bcs, 100 pF, where the design centre is not held: pending), buf_settle_10n 27.0 us at ff_hot_lv (pending); ref_recovery 0.14/0.38/0.41 LSB (tt/ss_cold/ff_hot, CI of f3ac306).
    * - R3-3
      - Comparator offset 7x its budget: cmp_offset 3.64 mV sigma (own row 0.52 mV), 2.3 LSB of offset
        error, the 4 LSB code row missed in about one part in ten once mismatch is drawn.
@@ -252,13 +252,13 @@ benches at one corner.
        refreshed value, for which vq's diode now carries M9's finger current (Mq 2.05/4 um,
        doc/failures.md 59).
      - Own row buf_hold_ng10 (+-5 mV: the operating point against buf_loop's own transient 20
-       conversions after the clock starts), every corner and crossing. Shown: buf_hold_ng10 -4.4/+0.7/+4.0 mV (ff_hot/tt/ss_cold, CI of f3ac306); within +-5 mV at the five crossings (make crossings on 7783497 with 558168c's changes).
+       conversions after the clock starts), every corner and crossing. Shown: buf_hold_ng10 -4.4/+0.7/+4.0 mV (ff_hot/tt/ss_cold, CI of f3ac306); within +-5 mV at the five crossings (make crossings on d2d59e2).
    * - RV3-2
      - The 10 nF step at fast devices, 105 C, 1.08 V was left failing (31.1 us).
      - high
      - M10's sourcing sized there: 8 um fingers (27.5 us); shorter L and more quiescent current tried and
        not kept (doc/failures.md 63). The step settles at the 10 nF loop's own rate there, not on a slew.
-     - buf_settle_10n at the crossing ff_hot_lv (make crossings). Shown: 27.0 us (make crossings on 7783497 with 558168c's changes; pending, not met).
+     - buf_settle_10n at the crossing ff_hot_lv (make crossings). Shown: 27.0 us (make crossings on d2d59e2; pending, not met).
    * - RV3-3
      - The faster local loop had no power budget.
      - medium

@@ -129,7 +129,8 @@ def op_deck(net_files: dict, corner: str, elements: dict, ports=None) -> str:
     for f in net_files.values():
         L.append(f".include {Path(f).resolve()}")
     L += ["Vdd vdd 0 {vdd}",
-          "Xbias vdd 0 ibias idet sar_bias",
+          "Xbias vdd 0 ibias idet icmp sar_bias",
+          "XMBc icmp icmp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",  # ICMP's load as in the top
           "Vref nref 0 0.8",
           "Rref nref inp 100",
           "Vrst rst 0 {vdd}",

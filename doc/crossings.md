@@ -11,11 +11,11 @@ Runs (date, tree) of each bench:
 | buf_step | 2026-12-26, tree d2d59e2 | extracted: sar_refbuf; schematic: sar_bias, sar_clkdet, sar_refstring |
 | bias_start | 2026-12-26, tree d2d59e2 | extracted: sar_refbuf; schematic: sar_bias, sar_clkdet, sar_refstring |
 | clkdet | 2026-12-26, tree d2d59e2 | schematic: sar_bias, sar_clkdet |
-| cmp_noise | 2026-12-26, tree 070991f | schematic: sar_bias, sar_comp, sg13g2_buf_2, sg13g2_inv_1, sg13g2_inv_2 |
+| cmp_noise | 2026-12-26, tree af6313f-dirty | schematic: sar_bias, sar_comp, sg13g2_inv_1, sg13g2_inv_2 |
 | phases | 2026-12-26, tree d2d59e2 | schematic: sar_phases, sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1 |
 | sampler_ron | 2026-12-26, tree d2d59e2 | schematic: sar_cdac, sar_comp, sar_sampler |
 | cmbuf_kick | 2026-12-26, tree d2d59e2 | schematic: sar_cmbuf, sar_refstring |
-| tconv | 2026-12-26, tree 070991f | extracted: sar_refbuf; schematic: sar_atest, sar_bias, sar_cdac, sar_clkdet, sar_cmbuf, sar_comp, sar_ctrl_gates, sar_phases, sar_refstring, sar_sampler, sg13g2_buf_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1 |
+| tconv | 2026-12-26, tree af6313f-dirty | extracted: sar_refbuf; schematic: sar_atest, sar_bias, sar_cdac, sar_clkdet, sar_cmbuf, sar_comp, sar_ctrl_gates, sar_phases, sar_refstring, sar_sampler, sg13g2_buf_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1 |
 
 The crossings (crossings/crossings.toml):
 
@@ -55,10 +55,10 @@ Each cell is the row's judged figure at that crossing; a miss is marked **MISSED
 |  |  | clkdet_release | at most 3 | 2 | 2 | 2 | 2 | 2 |
 |  |  | clkdet_release_tracking | at least 0.8 | 0.9698 | 0.9556 | 1 | 0.8523 | 0.8617 |
 |  |  | clkdet_current | at most 1 uA | 0.6084 uA | **1.351 uA MISSED** | 0.697 uA | **1.173 uA MISSED** | 0.9113 uA |
-| sar_comp | cmp_noise | cmp_noise | at most 0.5 mV | 0.0935 mV | 0.1585 mV | 0.09976 mV | 0.1397 mV | 0.09115 mV |
-|  |  | cmp_decision | at most 20 ns | 1.549 ns | 0.913 ns | 1.757 ns | 0.8968 ns | 0.8376 ns |
-|  |  | cmp_power | at most 12 uW | 6.871 uW | 8.22 uW | 5.532 uW | 9.807 uW | 7.796 uW |
-|  |  | cmp_kick | at most 1.5625 mV | 0.2955 mV | 0.5244 mV | 0.2771 mV | 0.5347 mV | 0.4496 mV |
+| sar_comp | cmp_noise | cmp_noise | at most 0.5 mV | 0.1202 mV | 0.1972 mV | 0.1326 mV | 0.174 mV | 0.1204 mV |
+|  |  | cmp_decision | at most 20 ns | 2.087 ns | 1.042 ns | 2.442 ns | 1.004 ns | 1.067 ns |
+|  |  | cmp_power | at most 12 uW | 7.253 uW | 8.558 uW | 5.771 uW | 10.32 uW | 8.13 uW |
+|  |  | cmp_kick | at most 1.5625 mV | 0.3464 mV | 0.6101 mV | 0.3131 mV | 0.6364 mV | 0.5008 mV |
 | sar_phases | phases | phases_order | at least 0.1 ns | 0.61 ns | 0.721 ns | 0.947 ns | 0.544 ns | 0.443 ns |
 |  |  | phases_first_dac | at least 62.5 ns | 154.8 ns | 154.6 ns | 153.9 ns | 155 ns | 155.2 ns |
 | sar_sampler | sampler_ron | sampler_ron | at most 1 ns | 0.2463 ns | 0.202 ns | 0.6287 ns | 0.1176 ns | 0.1032 ns |

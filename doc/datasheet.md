@@ -306,8 +306,9 @@ kit's deck and LVS-matched to circuits/sar_refbuf.sp in `signoff run signoff/sar
 
 Beside the three locked corners, `make crossings` (outside CI) runs each block's shortest bench at the
 five crossings of the specification's ranges (crossings/crossings.toml; the buffer extracted, the other
-blocks schematic). From its run on tree 7783497 with the changes committed in 558168c (doc/crossings.md
-holds every figure and verdict):
+blocks schematic). From its runs that doc/crossings.md names (the buffer's, bias, detector, phases,
+sampler and follower benches on tree d2d59e2; cmp_noise and tconv rerun on the comparator with offset
+storage); doc/crossings.md holds every judged row's figure at each crossing:
 
 | crossing | devices, supply, temperature, passives | buffer: lowest PM / GM (deg / dB) | 1 % settling 20 pF / 10 nF (us) | hold after TRK's last edge, high / low (us) | self-test code |
 |---|---|---|---|---|---|
