@@ -219,7 +219,13 @@ benches at one corner.
      - Own row cmp_offset_sigma (30 fixed-seed samples at tt, the whole comparator: storage phase, the
        switches' injection with its mismatch, then the first decision 125 ns after the sampling
        instant); cmp_noise, cmp_decision, cmp_power (12 uW, Revision 3) and the new cmp_kick at every
-       corner; every converter row. Shown: SHOWN_R33
+       corner; every converter row. Shown: fresh-clone CI of 1443514 (schematic comparator):
+       cmp_offset_sigma 0.39 mV (30 samples; 3.64 mV before), cmp_noise 0.13-0.18 mV, cmp_decision
+       at most 2.45 ns, cmp_power at most 11.67 uW (ff_hot), cmp_kick at most 0.62 mV; conv8 within 1 LSB
+       in its five RTL-view runs; the power row's run (conv8 at tt with 20 pF, logic on transistors)
+       stopped at 4.01 us (doc/failures.md 83; signoff/pending sar_adc:spec:conv_tt and the rows it
+       feeds). The code error with the offsets drawn (make mismatch, model at tt with 20 pF, 200 parts,
+       doc/mismatch.md): 1.0 % of the parts above 4 LSB, 25.5 % with the StrongARM alone.
    * - R3-4
      - Power past the plan: 177.6 uW at tt, of which 33 uA in the common-mode followers, outside the
        budget; no room for a faster local loop or a preamplifier.
@@ -271,4 +277,5 @@ benches at one corner.
      - medium
      - Offset storage only (R3-3): the preamplifier's input pair keeps 4 um2 of gate on each top plate;
        its own offset is stored, and the latch's is divided by the preamplifier's gain.
-     - As R3-3. Shown: SHOWN_RV34
+     - As R3-3. Shown: cmp_offset_sigma 0.39 mV in the fresh-clone CI of 1443514 with the preamplifier's
+       8/0.5 um pair on the top plates (4 um2 of gate, as the StrongARM's pair had).

@@ -43,70 +43,71 @@ largest steps and 94 ns after the four smallest (rtl/TIMING.md has the diagram).
 ## Results
 
 <!-- results:begin -->
-Sign-off verdict of the run that made this table: SIGNOFF OPEN (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. The model rows come from the Python model (model/) with parameters from block runs at the same corner (the buffer extracted); model_agree compares its codes with conv8's transistor codes at each run's corner and load. 'open' rows are on signoff/pending.
+Sign-off verdict of the run that made this table: SIGNOFF FAIL (`signoff run signoff/sar_adc.toml`, its report build/signoff/sar_adc/report.json). A figure of a bench that holds the reference buffer comes from the buffer's extracted layout (layout/sar_refbuf.py, extracted by the sign-off: devices and wiring capacitance) with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads); the other figures come from schematics. The converter rows have the synthesised logic on kit-cell transistors in conv8 at tt with 20 pF and the RTL in d_cosim behind kit gates in the other converter runs. The model rows come from the Python model (model/) with parameters from block runs at the same corner (the buffer extracted); model_agree compares its codes with conv8's transistor codes at each run's corner and load. 'open' rows are on signoff/pending.
 
 | row | what | limit | worst figure, where | status | source |
 |---|---|---|---|---|---|
 | buf_pm | buffer phase margin, unity-gain loop, reference pin load | >= 40 deg | 45.4258 deg (at least 40) at ss_cold cref=100p; 12 values from 45.426 to 95.038 | pass | extracted buffer, other blocks schematic |
 | buf_pm_pad | buffer phase margin with 1 nF on the analog test pad | >= 40 deg | 91.5599 deg (at least 40) at ss_cold cpad=1n cref=10n; 6 values from 91.56 to 107.81 | pass | extracted buffer, other blocks schematic |
-| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 13.4757 dB (at least 10) at ff_hot cref=20p; 12 values from 13.476 to 60 | pass | extracted buffer, other blocks schematic |
-| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 20.8277 dB (at least 10) at ff_hot cpad=1n cref=20p; 6 values from 20.828 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm | buffer gain margin, unity-gain loop, reference pin load | >= 10 dB | 13.4758 dB (at least 10) at ff_hot cref=20p; 12 values from 13.476 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm_pad | buffer gain margin with 1 nF on the analog test pad | >= 10 dB | 20.8278 dB (at least 10) at ff_hot cpad=1n cref=20p; 6 values from 20.828 to 60 | pass | extracted buffer, other blocks schematic |
 | buf_pm_stretch | stretch: buffer phase margin | >= 50 deg | 45.4258 deg (at least 50) at ss_cold cref=100p; 12 values from 45.426 to 95.038, 3 outside | stretch (gates nothing) | extracted buffer, other blocks schematic |
 | buf_pm_pad_stretch | stretch: buffer phase margin with 1 nF on the analog test pad | >= 50 deg | 91.5599 deg (at least 50) at ss_cold cpad=1n cref=10n; 6 values from 91.56 to 107.81 | stretch (gates nothing) | extracted buffer, other blocks schematic |
 | buf_settle_20p | 1% settling of a 200 mV step, worse of rising and falling, 20 pF | <= 1 us | 0.127671 us (at most 1) at ss_cold cref=20p; 3 values from 0.0792 to 0.12767 | pass | extracted buffer, other blocks schematic |
-| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 16.0729 us (at most 20) at ff_hot cref=10n; 3 values from 10.318 to 16.073 | pass | extracted buffer, other blocks schematic |
-| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 1.918055 mV (at most 2.5) at tt, sigma of 30 samples | pass | extracted buffer, other blocks schematic |
-| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.20318 us (at most 20) at ss_cold; 3 values from 0 to 0.20318 | pass | extracted buffer, other blocks schematic |
-| cmp_noise | comparator input-referred noise, an estimate from .noise | <= 0.5 mV | 0.301971 mV (at most 0.5) at ff_hot; 3 values from 0.17056 to 0.30197 | pass | schematic |
-| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 2 LSB (at most 4) at tt cref=20p | pass | extracted buffer, other blocks schematic |
-| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 2 LSB (at most 4) at tt cref=20p; 6 values from 1 to 2 | pass | extracted buffer, other blocks schematic |
-| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 0.414014 LSB (at most 0.5) at ff_hot cref=20p; 3 values from 0.13585 to 0.41401 | pass | extracted buffer, other blocks schematic |
-| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 189.397 uW (at most 200) at tt cref=20p | pass | extracted buffer, other blocks schematic |
+| buf_settle_10n | 1% settling of a 200 mV step, worse of rising and falling, 10 nF | <= 20 us | 16.073 us (at most 20) at ff_hot cref=10n; 3 values from 10.318 to 16.073 | pass | extracted buffer, other blocks schematic |
+| buf_offset_sigma | buffer input offset, untrimmed, sigma over fixed-seed mismatch samples | <= 2.5 mV | 2.029605 mV (at most 2.5) at tt, sigma of 30 samples | pass | extracted buffer, other blocks schematic |
+| bias_start | time from VDD at 90% until the bias output current is within 5% of its final value, worse of a fast and a slow VDD ramp | <= 20 us | 0.20342 us (at most 20) at ss_cold; 3 values from 0 to 0.20342 | pass | extracted buffer, other blocks schematic |
+| cmp_noise | comparator input-referred noise, an estimate from .noise | <= 0.5 mV | 0.178654 mV (at most 0.5) at ff_hot; 3 values from 0.13104 to 0.17865 | pass | schematic |
+| conv_tt | main function at the typical corner: eight DC inputs, 5% to 95% of range, worst code error | <= 4 LSB | 1 of 1 runs gave no value: at tt cref=20p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.01167e-06, timestep = 5e-21: trouble with node "test_amux", tran simulation(s) aborted and 1 more; see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | error | extracted buffer, other blocks schematic |
+| conv_codes | eight DC inputs, 5% to 95% of range, worst code error against ideal | <= 4 LSB | 1 of 6 runs gave no value: at tt cref=20p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.01167e-06, timestep = 5e-21: trouble with node "test_amux", tran simulation(s) aborted and 1 more; see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | error | extracted buffer, other blocks schematic |
+| ref_recovery | largest reference error at any comparator decision, against its settled value, 20 pF | <= 0.5 LSB | 1 of 3 runs gave no value: at tt cref=20p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.01167e-06, timestep = 5e-21: trouble with node "test_amux", tran simulation(s) aborted and 1 more; see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | error | extracted buffer, other blocks schematic |
+| power | total supply power at 500 kS/s, averaged over whole conversions | <= 200 uW | 1 of 1 runs gave no value: at tt cref=20p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.01167e-06, timestep = 5e-21: trouble with node "test_amux", tran simulation(s) aborted and 1 more; see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | error | extracted buffer, other blocks schematic |
 | test_mode | mid-scale code, test route on with 1 nF on the pad, against test route off | <= 1 LSB | 0 LSB (at most 1) at tt cpad=1n cref=20p; 3 values from 0 to 0 | pass | extracted buffer, other blocks schematic |
-| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 1 LSB (at most 1) at tt cref=20p; 6 values from 0 to 1 | pass | model (conv8's post: block runs at the run's corner and load) against transistors (extracted buffer, other blocks schematic) |
-| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | 58.552 dB (at least 56) at ff_hot; 3 values from 58.552 to 59.672 | pass | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
-| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | 58.552 dB (at least 59) at ff_hot; 3 values from 58.552 to 59.672, 1 outside | stretch (gates nothing) | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| model_agree | model codes against the transistor codes of the eight-level test | <= 1 LSB | 1 of 6 runs gave no value: at tt cref=20p, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.01167e-06, timestep = 5e-21: trouble with node "test_amux", tran simulation(s) aborted and 1 more; see build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log | error | model (conv8's post: block runs at the run's corner and load) against transistors (extracted buffer, other blocks schematic) |
+| sndr | SNDR near Nyquist, model with this corner's block parameters | >= 56 dB | 59.502 dB (at least 56) at ff_hot; 3 values from 59.502 to 59.886 | pass | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
+| sndr_stretch | stretch: model SNDR near Nyquist | >= 59 dB | 59.502 dB (at least 59) at ff_hot; 3 values from 59.502 to 59.886 | stretch (gates nothing) | model (model/), block parameters simulated at the corner: extracted buffer, other blocks schematic |
 | logic_bench | self-checking bench of the SAR control: failed checks | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
 | logic_reset | Icarus reset test: outputs unknown after reset | <= 0 | 0 (at most 0) at tt | pass | RTL and synthesised kit-cell netlist (Icarus) |
 | flow_violations | stock OpenROAD flow: routing and DRC violations after detailed route | <= 0 | 0 (at most 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | flow_setup | worst setup slack at the slow Liberty corner with a 5% derate | >= 0 ns | 9.1365 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | flow_hold | worst hold slack at the fast Liberty corner with a 5% derate | >= 0 ns | 0.1321 ns (at least 0) at tt | pass | OpenROAD flow: routed sar_ctrl, OpenRCX parasitics |
 | tmode_recovery (own row) | test route switched on mid-run with 1 nF on each pad charged to 0 V or to VDD: time from the switching until the mid-scale code is back within 1 LSB of its route-off value and VREF (read at each DONE) within 0.5 LSB of its route-off value, for good. A test program switches the route and reads codes in the same insertion; 20 us (ten conversions, the 10 nF step settling row's own time) lets it do so without an extra wait | <= 20 us | 11.9725 us (at most 20) at tt pad=1; 2 values from 5.9725 to 11.973 | pass | extracted buffer, other blocks schematic |
-| conv_stop_hold (own row) | clock stopped for 12 us in each phase of a conversion (conv_stop): HOLD_N's highest level in the last 4 us of either stop, so the buffer is in its hold state | <= 0.1 V | 2.78618e-07 V (at most 0.1) at tt | pass | extracted buffer, other blocks schematic |
+| conv_stop_hold (own row) | clock stopped for 12 us in each phase of a conversion (conv_stop): HOLD_N's highest level in the last 4 us of either stop, so the buffer is in its hold state | <= 0.1 V | 2.78617e-07 V (at most 0.1) at tt | pass | extracted buffer, other blocks schematic |
 | conv_stop_tracking (own row) | clock stopped for 12 us while the converter tracks, then restarted: conversions completed after the restart before the codes are back within 1 LSB of the converter before the stop (the delayed conversion samples after the restart, so none may be lost) | <= 0 | 0 (at most 0) at tt | pass | extracted buffer, other blocks schematic |
 | conv_stop_bit_cycles (own row) | clock stopped for 12 us in a conversion's bit cycles, then restarted: conversions completed after the restart before the codes are back within 1 LSB of the converter before the stop (the cut conversion has held its top plates for the stop and may be lost; the next one is valid) | <= 1 | 0 (at most 1) at tt | pass | extracted buffer, other blocks schematic |
 | tconv_window (own row) | self-test conversion (TEST_CONV: VCM against VSS, +256 LSB on the 767/768 edge): code inside 764-771 | >= 764 and <= 771 | 766 (at least 764, at most 771) at ff_hot; 3 values from 766 to 768 | pass | extracted buffer, other blocks schematic |
 | phases_order (own row) | end-of-sampling sequence PHI_TOP fall, PHI_IN fall, PHI_CM rise: smallest gap between successive edges | >= 0.1 ns | 0.544 ns (at least 0.1) at ff_hot; 3 values from 0.544 to 0.947 | pass | schematic |
 | phases_first_dac (own row) | PHI_CM rise to the first DAC step (EN8): at least one clock (DR-3) | >= 62.5 ns | 153.943 ns (at least 62.5) at ss_cold; 3 values from 153.94 to 155 | pass | schematic |
-| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.14457 % (at least -10, at most 10) at ff_hot cref=10n; 6 values from 0.028336 to 1.1446 | pass | extracted buffer, other blocks schematic |
-| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | -1.25801 mV (at least -1.5, at most 1.5) at ss_cold; 3 values from -1.258 to -0.79574 | pass | extracted buffer, other blocks schematic |
-| cmp_decision (own row) | comparator decision time at 0.8 mV (0.5 LSB), worse polarity | <= 20 ns | 1.7124 ns (at most 20) at ss_cold; 3 values from 0.69927 to 1.7124 | pass | schematic |
-| cmp_power (own row) | comparator power at 16 MHz strobes | <= 8 uW | 4.34482 uW (at most 8) at ff_hot; 3 values from 2.6947 to 4.3448 | pass | schematic |
-| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.39609 us (at most 10) at ss_cold cref=20p; 3 values from 2.3798 to 6.3961 | pass | extracted buffer, other blocks schematic |
+| buf_iq_step (own row) | buffer supply current after the two 200 mV steps against its quiescent value (R-1: class-AB battery kept), TRK driven as the macro drives it (the Cbat refresh) | >= -10 and <= 10 % | 1.14391 % (at least -10, at most 10) at ff_hot cref=10n; 6 values from 0.028265 to 1.1439 | pass | extracted buffer, other blocks schematic |
+| buf_sys_offset (own row) | buffer offset with nominal devices (DR-1: no systematic offset), follower gain error included, at VREF_IN = 0.8 V | >= -1.5 and <= 1.5 mV | -1.25801 mV (at least -1.5, at most 1.5) at ss_cold; 3 values from -1.258 to -0.79575 | pass | extracted buffer, other blocks schematic |
+| cmp_decision (own row) | comparator decision time at 0.8 mV (0.5 LSB), worse polarity | <= 20 ns | 2.4521 ns (at most 20) at ss_cold; 3 values from 0.9784 to 2.4521 | pass | schematic |
+| cmp_power (own row) | comparator power at 16 MHz strobes, preamplifier and its share of sar_bias included (architecture.md Revision 3: the preamplifier with offset storage within 12 uW) | <= 12 uW | 11.6658 uW (at most 12) at ff_hot; 3 values from 5.1964 to 11.666 | pass | schematic |
+| cmp_kick (own row) | the top plates' largest move while the comparator decides (strobes 2 and 3 of cmp_noise, against their value just before the strobe): at most 1 LSB, so that the share of it mismatched between the sides, and its echo on VCM through the bottom plates, stay small parts of the code budget's 0.5 LSB for charge injection | <= 1.5625 mV | 0.6222 mV (at most 1.5625) at ff_hot; 3 values from 0.3241 to 0.6222 | pass | schematic |
+| wake_20p (own row) | reference ready after power-up with 20 pF: from the end of the VDD ramp (RST_N released) until VREF stays within 0.5 LSB and the buffer's supply current within 10 % of their final values, worse of a 1 us and a 100 us ramp. The host starts converting a few conversions after it releases reset; 10 us (five conversions) keeps the first valid code inside the wake-up time a monitor channel is given after the transceiver powers up | <= 10 us | 6.39472 us (at most 10) at ss_cold cref=20p; 3 values from 2.3798 to 6.3947 | pass | extracted buffer, other blocks schematic |
 | wake_10n (own row) | reference ready after power-up with 10 nF on the pin, same measure: a board that fits 10 nF for a quiet reference accepts a longer wake, but within one power-sequencing step of the transceiver (100 us, the scale of a regulator's soft start), so the host needs no board-dependent wait | <= 100 us | 48.6629 us (at most 100) at ff_hot cref=10n; 3 values from 12 to 48.663 | pass | extracted buffer, other blocks schematic |
 | conv_fs_codes (own row) | full scale, +0.78 V and -0.78 V at the 0.3 V and the 0.5 V input common mode (top plates at VCMT -+0.47 V): worst code error against ideal | <= 4 LSB | 1 LSB (at most 4) at tt; 3 values from 1 to 1 | pass | extracted buffer, other blocks schematic |
-| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 2 LSB (at most 4) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
-| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.70245 mV (at most 2) at ff_hot; 3 values from 0.60843 to 1.7025 | pass | extracted buffer, other blocks schematic |
-| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.68192 mV (at most 2) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| conv_fs_codes_ff_lowv (own row) | full-scale codes as conv_fs_codes, fast devices at 105 C and the lowest supply | <= 4 LSB | 1 LSB (at most 4) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
+| vcm_held (own row) | VCM against VREF/2 at rest, worst at every sampling instant and comparator strobe over full-scale inputs at 0.3 and 0.5 V common mode (the self-test samples VCM; R-4) | <= 2 mV | 1.70125 mV (at most 2) at ff_hot; 3 values from 0.60573 to 1.7012 | pass | extracted buffer, other blocks schematic |
+| vcm_held_ff_lowv (own row) | VCM held as vcm_held, fast devices at 105 C and the lowest supply | <= 2 mV | 1.65011 mV (at most 2) at ff_hot vdd=1.08 | pass | extracted buffer, other blocks schematic |
 | vcm_follower_kick (own row) | VCM's follower alone (cmbuf_kick): worst deviation at ten strobes after the plates' +0.24 pC kick at PHI_CM and the strobes' own kicks, as conv_fs takes them at the 0.5 V input common mode | <= 2 mV | 0.1452 mV (at most 2) at ff_hot; 3 values from 0.1365 to 0.1452 | pass | schematic |
 | vcmt_follower_kick (own row) | VCMT's follower alone (cmbuf_kick): VCMT at the sampling instant, 245 ns after the top plates come back with their bottoms on an input common mode 0.2 V higher, against VCMT before | >= -2 and <= 2 mV | -0.7394 mV (at least -2, at most 2) at ff_hot; 3 values from -0.7394 to -0.4818 | pass | schematic |
-| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.36929 mV (at most 2) at ff_hot; 3 values from 0.35944 to 1.3693 | pass | extracted buffer, other blocks schematic |
-| sampler_ron (own row) | sampling path (input TG and the CDAC's IN switches): Ctot x (Ron_max - Ron_min) over 0-0.8 V (DR-4: tracking distortion near Nyquist) | <= 1 ns | 0.71008 ns (at most 1) at ss_cold; 3 values from 0.10549 to 0.71008 | pass | schematic |
-| cmp_offset_sigma (own row) | comparator input offset, sigma over 30 fixed-seed mismatch samples. Limit from the code-accuracy budget (architecture.md): the comparator's offset line is 1 LSB of the 4 LSB code error, and an untrimmed random offset must stay inside it at 3 sigma: sigma <= 1.5625 mV / 3 = 0.52 mV | <= 0.52 mV | 3.643947 mV (at most 0.52) at tt, sigma of 30 samples | fail | schematic |
+| vcmt_held (own row) | VCMT against 27/40 VREF at rest, worst at every sampling instant (the top plates take it there), full-scale inputs at 0.3 and 0.5 V common mode, a 0.2 V common-mode step included | <= 2 mV | 1.37979 mV (at most 2) at ff_hot; 3 values from 0.35904 to 1.3798 | pass | extracted buffer, other blocks schematic |
+| sampler_ron (own row) | sampling path (input TG and the CDAC's IN switches): Ctot x (Ron_max - Ron_min) over 0-0.8 V (DR-4: tracking distortion near Nyquist) | <= 1 ns | 0.710061 ns (at most 1) at ss_cold; 3 values from 0.10549 to 0.71006 | pass | schematic |
+| cmp_offset_sigma (own row) | comparator input offset, sigma over 30 fixed-seed mismatch samples. Limit from the code-accuracy budget (architecture.md): the comparator's offset line is 1 LSB of the 4 LSB code error, and an untrimmed random offset must stay inside it at 3 sigma: sigma <= 1.5625 mV / 3 = 0.52 mV | <= 0.52 mV | 0.3933911 mV (at most 0.52) at tt, sigma of 30 samples | pass | schematic |
 | clkdet_detect_hi (own row) | clock-loss detector: TRK stopped high (the converter's SMP held high while tracking); time from TRK's last edge to HOLD high. At least 3 us: one and a half conversions, so a running clock never trips it; at most 10 us: five conversions, so the buffer's hold path is on before leakage moves Cbat (architecture.md Revision 3) | >= 3 and <= 10 us | 4.74529 us (at least 3, at most 10) at ff_hot; 3 values from 4.7453 to 6.8493 | pass | schematic |
 | clkdet_detect_lo (own row) | clock-loss detector: TRK stopped low (the clock stopped while converting); time from TRK's last edge to HOLD high, the same window | >= 3 and <= 10 us | 4.73938 us (at least 3, at most 10) at ff_hot; 3 values from 4.7394 to 6.7209 | pass | schematic |
 | clkdet_running (own row) | clock-loss detector, clock running (250 ns high every 2 us): the detector's node det stays below the comparator's trip point in effect by at least this margin (det's highest value in the running windows against det where the comparator decides in the two stops) | >= 100 mV | 136.379 mV (at least 100) at ss_cold; 3 values from 136.38 to 246.95 | pass | schematic |
 | clkdet_release (own row) | clock-loss detector: TRK pulses from the clock's restart until HOLD falls, worst of the restart after a stop high, after a stop low and after reset released before the clock (a level held high at the restart counts as the first pulse) | <= 3 | 2 (at most 3) at tt; 3 values from 2 to 2 | pass | schematic |
 | clkdet_release_tracking (own row) | clock-loss detector: TRK's level at the instant HOLD falls as a fraction of VDD, lowest of the four releases; the release latch lets the buffer leave its hold only in a tracking phase (TRK high), where the reference carries no charge, never inside a conversion's bit cycles | >= 0.8 | 0.841882 (at least 0.8) at ff_hot; 3 values from 0.84188 to 1 | pass | schematic |
-| clkdet_current (own row) | clock-loss detector: average current from VDD, the detector plus IDET (its branch of sar_bias), higher of clock running and clock stopped | <= 1 uA | 0.896021 uA (at most 1) at tt | pass | schematic |
+| clkdet_current (own row) | clock-loss detector: average current from VDD, the detector plus IDET (its branch of sar_bias), higher of clock running and clock stopped | <= 1 uA | 0.896019 uA (at most 1) at tt | pass | schematic |
 | buf_pm_stopped_trk_hi (own row) | buffer phase margin with the clock stopped while the converter tracks (TRK high, RST_N high: the hold state that sar_clkdet sets), reference pin load; the locked rows judge the same state with TRK low | >= 40 deg | 49.1369 deg (at least 40) at ss_cold cref=100p trk=1; 12 values from 49.137 to 102.18 | pass | extracted buffer, other blocks schematic |
 | buf_gm_stopped_trk_hi (own row) | buffer gain margin with the clock stopped while the converter tracks (TRK high, the hold state), reference pin load | >= 10 dB | 12.7422 dB (at least 10) at ff_hot cref=20p trk=1; 12 values from 12.742 to 60 | pass | extracted buffer, other blocks schematic |
-| buf_hold_ng10 (own row) | M10's gate in the clockless operating point (the hold state, where every buf_loop row is judged) against its refreshed value with the clock running: ng10 - nb3g at the operating point less the same 20 conversions after the clock starts (buf_loop's transient), TRK low and high. The 20 pF gain margin moves 2-3 dB per 10 mV of it | >= -5 and <= 5 mV | -4.41796 mV (at least -5, at most 5) at ff_hot cref=20p ng10tran=1 trk=0; 6 values from -4.418 to 4.0443 | pass | extracted buffer, other blocks schematic |
+| buf_hold_ng10 (own row) | M10's gate in the clockless operating point (the hold state, where every buf_loop row is judged) against its refreshed value with the clock running: ng10 - nb3g at the operating point less the same 20 conversions after the clock starts (buf_loop's transient), TRK low and high. The 20 pF gain margin moves 2-3 dB per 10 mV of it | >= -5 and <= 5 mV | -4.41897 mV (at least -5, at most 5) at ff_hot cref=20p ng10tran=1 trk=0; 6 values from -4.419 to 4.0443 | pass | extracted buffer, other blocks schematic |
 | buf_pm_centre (own row) | design centre of the buffer's phase margin (architecture.md Revision 3): 5 deg above the locked 40 deg at the locked corners, clock stopped with TRK low (the locked rows' runs), reference pin load | >= 45 deg | 45.4258 deg (at least 45) at ss_cold cref=100p; 12 values from 45.426 to 95.038 | pass | extracted buffer, other blocks schematic |
 | buf_pm_centre_trk_hi (own row) | design centre of the buffer's phase margin as buf_pm_centre, clock stopped with TRK high (buf_pm_stopped_trk_hi's runs) | >= 45 deg | 49.1369 deg (at least 45) at ss_cold cref=100p trk=1; 12 values from 49.137 to 102.18 | pass | extracted buffer, other blocks schematic |
-| buf_gm_centre (own row) | design centre of the buffer's gain margin (architecture.md Revision 3): 2 dB above the locked 10 dB at the locked corners, clock stopped with TRK low (the locked rows' runs), reference pin load | >= 12 dB | 13.4757 dB (at least 12) at ff_hot cref=20p; 12 values from 13.476 to 60 | pass | extracted buffer, other blocks schematic |
+| buf_gm_centre (own row) | design centre of the buffer's gain margin (architecture.md Revision 3): 2 dB above the locked 10 dB at the locked corners, clock stopped with TRK low (the locked rows' runs), reference pin load | >= 12 dB | 13.4758 dB (at least 12) at ff_hot cref=20p; 12 values from 13.476 to 60 | pass | extracted buffer, other blocks schematic |
 | buf_gm_centre_trk_hi (own row) | design centre of the buffer's gain margin as buf_gm_centre, clock stopped with TRK high (buf_gm_stopped_trk_hi's runs) | >= 12 dB | 12.7422 dB (at least 12) at ff_hot cref=20p trk=1; 12 values from 12.742 to 60 | pass | extracted buffer, other blocks schematic |
-| buf_current_budget (own row) | the buffer's supply current with its bias branches, the converter's TRK running (power_split), against the plan's budget of 90 uA (RV2-5); the split of the reference side's power by block is printed beside it | <= 90 uA | 89.0105 uA (at most 90) at tt | pass | extracted buffer, other blocks schematic |
+| buf_current_budget (own row) | the buffer's supply current with its bias branches, the converter's TRK running (power_split), against the plan's budget of 90 uA (RV2-5); the split of the reference side's power by block is printed beside it | <= 90 uA | 89.0104 uA (at most 90) at tt | pass | extracted buffer, other blocks schematic |
 
 The drawn buffer core (`signoff run signoff/sar_refbuf.toml`, its report build/signoff/sar_refbuf/report.json): SIGNOFF PASS.
 
@@ -127,27 +128,27 @@ Model bench `model` in the same sign-off run (model/bench.py: 16 parts with CDAC
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, worst part and load (dB) | 59.3 | 59.67 | 58.55 |
-| SNDR 20 pF (dB) | 59.3 | 59.67 | 58.55 |
-| SNDR 10 nF (dB) | 59.42 | 59.76 | 58.74 |
-| SNDR median part (dB) | 59.78 | 60.26 | 59.22 |
-| SFDR, worst part (dB) | 71.97 | 71.55 | 70.95 |
-| ENOB, worst | 9.558 | 9.62 | 9.434 |
-| DNL, largest magnitude (LSB) | 0.5026 | 0.5646 | 0.5616 |
-| INL end-point, largest magnitude (LSB) | 0.7547 | 0.7222 | 0.7306 |
+| SNDR, worst part and load (dB) | 59.73 | 59.89 | 59.5 |
+| SNDR 20 pF (dB) | 59.73 | 59.89 | 59.5 |
+| SNDR 10 nF (dB) | 59.93 | 59.98 | 59.68 |
+| SNDR median part (dB) | 60.29 | 60.46 | 60.1 |
+| SFDR, worst part (dB) | 72.17 | 71.37 | 71.49 |
+| ENOB, worst | 9.63 | 9.655 | 9.592 |
+| DNL, largest magnitude (LSB) | 0.565 | 0.5646 | 0.503 |
+| INL end-point, largest magnitude (LSB) | 0.6292 | 0.6369 | 0.6719 |
 | missing codes | 0 | 0 | 0 |
-| comparator noise (mV rms, .noise estimate) | 0.2323 | 0.1706 | 0.302 |
-| comparator offset, nominal (mV) | -0.006104 | 0.006104 | 0.006104 |
-| VREF noise 20 pF (uV rms, .noise estimate) | 149.9 | 126.7 | 176.1 |
+| comparator noise (mV rms, .noise estimate) | 0.1543 | 0.131 | 0.1787 |
+| comparator offset, nominal (mV) | 0.002441 | -0.002441 | 0.002441 |
+| VREF noise 20 pF (uV rms, .noise estimate) | 149.8 | 126.7 | 176 |
 | VREF noise 10 nF (uV rms, .noise estimate) | 22.74 | 19.53 | 26.09 |
 | VREF running, 20 pF (V) | 0.79874 | 0.79902 | 0.79828 |
-| top plate Cx (fF) | 1261 | 1371 | 1150 |
-| top-plate parasitic (fF) | 56.65 | 56.5 | 56.46 |
+| top plate Cx (fF) | 1288 | 1398 | 1177 |
+| top-plate parasitic (fF) | 83.38 | 83.86 | 83.23 |
 | CDAC unit (fF) | 2.352 | 2.567 | 2.137 |
 | sampling path Ron min (ohm) | 94.12 | 79.43 | 115.7 |
 | sampling path Ron max (ohm) | 214.9 | 449.4 | 170.5 |
 | top-plate switch, tracking (ohm) | 2152 | 5582 | 1715 |
-| top-plate drift at VCMT-0.45 V (mV/us) | 0.0192 | 0.0007939 | 2.316 |
+| top-plate drift at VCMT-0.45 V (mV/us) | 0.01852 | 0.0008288 | 2.26 |
 <!-- model:end -->
 
 <!-- power:begin -->
@@ -155,16 +156,20 @@ Power at tt, 500 kS/s, in the same sign-off run: the converter's supplies from c
 
 | part | uW |
 |---|---|
-| converter, all supplies (conv8: power row) | 189.4 |
-| VDDR: reference side, converting (conv8) | 161.5 |
-| VDDA: comparator, sampler drivers, test routes (conv8) | 1.5 |
-| VDDD: clock buffer, phases, CDAC drivers, SAR control (conv8) | 26.3 |
+| converter, all supplies (conv8: power row) | 193.1 |
+| VDDR: reference side, converting (conv8) | 162.2 |
+| VDDA: comparator, sampler drivers, test routes (conv8) | 5.0 |
+| VDDD: clock buffer, phases, CDAC drivers, SAR control (conv8) | 26.0 |
 | VDDR standing, by block (power_split): sar_refbuf, the string's current through VREF (2.52 uA) included | 106.8 |
-| VDDR standing: sar_bias (its IDET branch feeds the detector) | 10.3 |
+| VDDR standing: sar_bias (its IDET branch feeds the detector) | 11.1 |
 | VDDR standing: sar_cmbuf (VCM and VCMT followers) | 44.1 |
 | VDDR standing: sar_clkdet | 0.2 |
-| VDDR standing, sum | 161.4 |
+| VDDR standing, sum | 162.3 |
 <!-- power:end -->
+In this run the conv8 figures above come from a run that stopped at 4.01 us (doc/failures.md 83): its
+supply currents are averaged from 0.135 to 4.01 us only (the first two conversions, the first of them in
+the clock-loss detector's hold), so the power row is not judged (signoff/pending: sar_adc:spec:power);
+they are not the row's figure. The preamplifier adds about 2.5 uA to VDDA and a 0.6 uA share to sar_bias.
 
 <!-- stop:begin -->
 The clock stopped for 12 us and restarted, in the same sign-off run (conv_stop: DC input, 20 pF; clkdet: the detector on its bias):
@@ -177,25 +182,39 @@ The clock stopped for 12 us and restarted, in the same sign-off run (conv_stop: 
 <!-- stop:end -->
 
 The tables above are the reports of the last whole sign-off run, `.ci/run` on a fresh clone of commit
-f3ac306 with an empty HOME (CI wall time 3045 s on this 8-core machine; signoff/sar_adc.toml SIGNOFF OPEN:
-the one item that fails, cmp_offset_sigma, is on signoff/pending; its three planted faults caught in 211 s;
-signoff/sar_refbuf.toml SIGNOFF PASS). The commits after f3ac306 change documents, comments and signoff/pending only.
-Figures from that run's logs (build/signoff/sar_adc/spec/*/*/run.log, post.log and command.log; the
-buffer extracted, the other blocks schematic unless said):
-- conv8 (transistors): codes 50 182 314 446 577 709 841 973 in the five runs with the RTL view (every
-  corner with 10 nF, ss_cold and ff_hot with 20 pF; 51 at ff_hot with 10 nF), against the ideal
-  51 182 314 446 577 709 841 972; at tt with 20 pF (the logic on kit-cell transistors) 49 182 313 446 578
-  709 841 973, 2 LSB off at the lowest level. conv8 starts in reset, where the clock-loss detector holds
-  the buffer; conversion 0 runs in that hold state and the release comes in conversion 1's tracking phase
-  (doc/failures.md 69). ref_err_lsb 0.14/0.38/0.41 with 20 pF and 0.11/0.35/0.38 with 10 nF
-  (tt/ss_cold/ff_hot); power_uw 189.4 at tt (p_ref 161.5, p_ana 1.5, p_dig 26.3).
-- model_agree (conv8's post, model/agree.py, block runs at the run's corner and load): 0 LSB in four runs
-  and 1 LSB at tt with 20 pF (levels 0, 2 and 4: 49/313/578 on transistors against the model's
-  50/314/577) and at ff_hot with 10 nF (level 0: 51 against 50); the model's codes are 50 182 314 446 577
-  709 841 973 at every corner and load.
-- model (model/bench.py): sndr_db 59.30/59.67/58.55 dB (tt/ss_cold/ff_hot), worst of 16 parts and both
-  loads at 245 kHz; 59 dB (the stretch row) is missed at ff_hot, where the comparator's noise estimate is
-  0.30 mV rms. Its block runs go three at a time (model/params.py): 128-145 s a corner.
+1443514 with an empty HOME (CI wall time 2752 s on this 8-core machine; signoff/sar_adc.toml SIGNOFF FAIL:
+53 of 58 spec items passed, and the five others gave no value because one run, conv8 at tt with 20 pF,
+stopped at 4.01 us with "Timestep too small" (doc/failures.md 83); those five are on signoff/pending since;
+its three planted faults caught in 289 s; signoff/sar_refbuf.toml SIGNOFF PASS). The commits after 1443514
+change documents and signoff/pending only. Figures from that run's logs (build/signoff/sar_adc/spec/*/*/
+run.log, post.log and command.log; the buffer extracted, the other blocks schematic unless said):
+- The comparator (sar_comp: preamplifier with output offset storage, StrongARM, SR latch; schematic):
+  cmp_offset_sigma 0.39 mV over 30 fixed-seed samples at tt (the storage phase, the switches' injection
+  with its mismatch, then the first decision; the StrongARM alone on the top plates gave 3.64 mV in the
+  CI of f3ac306); cmp_noise 0.154/0.131/0.179 mV (tt/ss_cold/ff_hot; the decision's noise and the noise
+  stored on Cc, .noise estimates); cmp_decision 1.36/2.45/0.98 ns; cmp_power 7.55/5.20/11.67 uW at 16 MHz
+  strobes with the preamplifier and its bias share; cmp_kick 0.48/0.32/0.62 mV on the top plates. Outside
+  the sign-off (own decks on the schematic, doc/failures.md 77 and 82): after a saturating conversion, the
+  preamplifier's output at the next sampling instant is 0.72 mV (tt) and 1.59 mV (ss_cold) from its
+  balance, 0.07 and 0.15 mV at the input; a bit's residue of 50 mV leaves 0.02-0.04 mV at the input of
+  the next bit's decision 94 ns later.
+- conv8 (transistors): codes 50 182 314 446 578 709 841 973 in the four RTL-view runs at ss_cold and
+  ff_hot (20 pF and 10 nF), 50 182 314 446 577 709 841 973 at tt with 10 nF, against the ideal 51 182 314
+  446 577 709 841 972: 1 LSB at most. The run at tt with 20 pF (the logic on kit-cell transistors, the
+  power row's) stopped at 4.01 us (signoff/pending: sar_adc:spec:conv_tt, power, conv_codes,
+  ref_recovery, model_agree). ref_err_lsb 0.38/0.42 with 20 pF (ss_cold/ff_hot) and 0.11/0.34/0.38 with
+  10 nF (tt/ss_cold/ff_hot). Power: not measured in this run; 189.4 uW in the CI of f3ac306, before the
+  preamplifier (signoff/pending: budget_power).
+- model_agree (conv8's post, model/agree.py, block runs at the run's corner and load): 1 LSB in the four
+  runs at ss_cold and ff_hot (level 4: 578 against the model's 577), 0 at tt with 10 nF; the model's
+  codes are 50 182 314 446 577 709 841 973 at every corner and load.
+- model (model/bench.py): sndr_db 59.50 dB the worst (ff_hot), 59.89 dB the best over tt/ss_cold/ff_hot,
+  worst of 16 parts and both loads at 245 kHz; the 59 dB stretch row is met at every corner with the
+  comparator's noise now 0.13-0.18 mV. Its block runs go three at a time (model/params.py).
+- The code error with mismatch drawn (make mismatch after this run, model at tt with 20 pF, 200 parts,
+  doc/mismatch.md): worst error over the eight levels median 1, 90th percentile 3, largest 5 LSB, 1.0 %
+  of the parts above 4 LSB (the buffer's offset the larger share; the comparator's offset alone at most 2
+  LSB); the nominal part 1 LSB.
 - The clock stopped and restarted (conv_stop at tt): code 704 in all five conversions, no conversion lost
   after the stop in tracking or the one in the bit cycles, HOLD_N at most 0.3 uV in the stops' last 4 us.
   clkdet: the hold 5.34/6.85/4.75 us after TRK's last edge held high and 5.28/6.72/4.74 us held low
@@ -205,7 +224,8 @@ buffer extracted, the other blocks schematic unless said):
   with TRK high), lowest GM 13.5 dB (ff_hot, 20 pF; 12.7 dB with TRK high): the design centre of 45 deg
   and 12 dB holds at the locked corners. buf_hold_ng10 (M10's gate in the hold against its refreshed
   value): +0.68/+4.04/-4.42 mV with TRK low, +0.71/+4.04/-4.31 mV with TRK high (tt/ss_cold/ff_hot).
-  power_split at tt: buffer 89.0 uA with its bias branches (budget 90), sar_bias 8.6 uA, the common-mode
+  power_split at tt: buffer 89.0 uA with its bias branches (budget 90), sar_bias 9.25 uA (with the
+  comparator's ICMP share), the common-mode
   followers 36.8 uA, the detector 0.19 uA. make size (in the same CI) prints the Gmb the design centre
   needs: 0.94/1.00/0.91 of the drawn one (tt/ss_cold/ff_hot), set by ss_cold.
 - logic: 448 conversions checked on the RTL and the kit-cell netlist, failures 0, reset_unknown 0; flow:
@@ -214,11 +234,11 @@ buffer extracted, the other blocks schematic unless said):
 - tconv 768 at tt and ss_cold, 766 at ff_hot; tmode code_on = code_off = 512 at every corner; tmode_rec
   (tt) recovered 5.97 us after the route switched on with the pad at 0 V, 11.97 us with it at VDD;
   buf_sysoff -1.14 mV (tt), -1.26 mV (ss_cold), -0.80 mV (ff_hot); conv_fs worst code error 1/1/1 LSB,
-  2 LSB at ff_hot with 1.08 V; VCM and VCMT within 2 mV of their taps at every sampling instant and
-  strobe (1.70 mV the largest, VCM at ff_hot).
+  1 LSB at ff_hot with 1.08 V; VCM and VCMT within 2 mV of their taps at every sampling instant and
+  strobe (1.70 mV the largest, VCM at ff_hot; VCMT 1.38 mV).
 The comparator, phases, sampler, detector and common-mode follower rows hold no buffer and are schematic
 only. The specification asks for the buffer's offset sigma from a schematic mismatch run; the sign-off
-runs buf_offset on the extracted core (1.92 mV above); the schematic of an earlier revision of the buffer
+runs buf_offset on the extracted core (2.03 mV above; 1.92 mV in the CI of f3ac306 over the same seeds, whose draws fall on other devices since sar_bias gained its ICMP output); the schematic of an earlier revision of the buffer
 gave 1.42 mV over the same 30 fixed seeds (`signoff sim signoff/sar_adc.toml buf_offset --schematic
 --samples 30`, tree of a62e835); it is not rerun on this revision's schematic.
 The crossings of the specification's ranges (`make crossings`, outside CI; each bench's run, tree and
@@ -270,19 +290,17 @@ it on the core in `make test`, and its cases are in tests/test_rules.py. The pla
 ## Run times (DR-13)
 
 Every bench prints wall_s. In the sign-off run above (up to eight runs at once): conv8 (eight conversions,
-16.15 us simulated) 2262 s at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and
-trtol 10: doc/failures.md 43), 1251-1318 s in the five RTL-view runs, each followed by its post script's
-block runs (one to two minutes); tmode_rec (twelve conversions with the 1 nF pad) 1784 and 1825 s, started
-775 and 813 s into the spec check (the sign-off starts runs in the order the rows name their benches, the
-locked file's first); conv_stop 1207 s; conv_fs 553-627 s; tmode 303-371 s; tconv 181-193 s; model
-128-145 s a corner; flow and logic about a minute together. The spec check took 2673 s and the three planted
-faults 211 s after it (the CDAC fault runs the model at every corner); make size 106 s before them. The
-runs add up to about 20,500 s on one core each, so on eight cores the spec check cannot end much before
-2560 s: the whole CI takes 51 minutes and misses the plan's 30 and the aim of 45 (signoff/pending,
-ci_time). An RTL-view run forces ngspice's trtol to 1 (XSPICE devices); 'set xtrtol=3' made them 1.3-1.4
-times faster but moved codes by 1 LSB (tmode's mid-code input read 513 against 512, conv8 at ss_cold
-445/578 against 446/577), so the converter runs keep it (doc/failures.md 70). doc/failures.md 26 has the
-counts behind the choice of logic view and solver.
+16.15 us simulated) 1097-1114 s in the five RTL-view runs, each followed by its post script's block runs;
+the run at tt with 20 pF (logic on kit-cell transistors, KLU, at most 4 ns a step and trtol 10:
+doc/failures.md 43) stopped after 517 s at 4.01 us (doc/failures.md 83), where it took 2262 s whole in
+the CI of f3ac306; tmode_rec (twelve conversions with the 1 nF pad) 1560 and 1579 s; conv_stop 1064 s;
+conv_fs 525-534 s; tmode 273-312 s; tconv 139-143 s; the model 162-185 s a corner; cmp_offset 31-34 s a
+sample (30 samples); cmp_noise 48 s. The spec check took 2317 s and the three planted faults 289 s after it;
+the CI 2752 s. With the tt run whole the runs add up to about 20,500 s on one core each, so on eight cores
+the spec check cannot end much before 2560 s, and the whole CI near 51 minutes misses the plan's 30 and
+the aim of 45 (signoff/pending, ci_time). An RTL-view run forces ngspice's trtol to 1 (XSPICE devices);
+'set xtrtol=3' made them 1.3-1.4 times faster but moved codes by 1 LSB, so the converter runs keep it
+(doc/failures.md 70). doc/failures.md 26 has the counts behind the choice of logic view and solver.
 
 ## Set-up
 

@@ -643,3 +643,12 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     k = 0.75 0.73 mV at ss_cold, k = 0.7 0.32 mV. Kept: k = 0.8, Cc = 100 fF, and the latch pair at
     16/0.5 um for its offset (8 fixed-seed samples: 0.35 mV with 8 um, 0.32 with 12 um, 0.31 with 16 um;
     k = 0.75 0.40, k = 0.7 0.45).
+83. **The power row's run stopped again** (fresh-clone CI of 1443514: conv8 at tt with 20 pF, the logic
+    on kit-cell transistors, 4 ns largest step, trtol 10: "Timestep too small; time = 4.01167e-06 ...
+    trouble with node test_amux", 517 s in; the codes before it were not read). 4.01 us is 5 ns after
+    the DAC's return to VCM at the end of conversion 1, where the preamplifier saturates. Every other
+    converter run in that CI went through (conv8 in the RTL view at ss_cold and ff_hot, both loads, and
+    at tt with 10 nF: codes within 1 LSB; conv_fs, tconv, tmode, tmode_rec, conv_stop). The stop is
+    entry 68's (an integration failure at a clock or strobe edge that a change of any block may bring
+    back), not mended; runs of the same deck with trtol 7, and with a 3 ns largest step, were started
+    on copies of the tree after the CI (signoff/pending: sar_adc:spec:conv_tt).

@@ -7,22 +7,22 @@ doc/datasheet.md.
 **What was run.** The conversion model (model/) with its block parameters from block runs at tt (1.2 V,
 27 C) with 20 pF on the reference pin (model/params.py: the buffer extracted, the other blocks
 schematic), made by the command bench `mismatch` (`signoff sim signoff/sar_adc.toml mismatch --corner
-tt`) on tree 6c60c0c, 2026-12-26 20:07 UTC. 200 parts (seed 4242) each convert conv8's eight DC levels (5
-% + k x 90 %/7 of range, at the 0.4 V common mode, back to back) with no noise drawn (kT/C, comparator
-and reference noise off: the DC code error, as conv8 judges it on transistors). A part's figure is its
-worst |code - ideal| over the eight levels, ideal = floor(Vdiff/LSB) + 512, LSB = 1.5625 mV. The
-systematic parts stay the block runs': the comparator's offset with nominal devices (-0.006104 mV,
+tt`) on tree 1443514+changes, 2026-12-26 22:00 UTC. 200 parts (seed 4242) each convert conv8's eight DC
+levels (5 % + k x 90 %/7 of range, at the 0.4 V common mode, back to back) with no noise drawn (kT/C,
+comparator and reference noise off: the DC code error, as conv8 judges it on transistors). A part's
+figure is its worst |code - ideal| over the eight levels, ideal = floor(Vdiff/LSB) + 512, LSB = 1.5625
+mV. The systematic parts stay the block runs': the comparator's offset with nominal devices (0.002441 mV,
 cmp_offset) and the buffer's in the running reference (VREF_run = 0.79874 V, ref_kick).
 
-**The sign-off run read.** build/signoff/sar_adc/report.json, written 2026-12-26 20:04 UTC (the file's
-time: the report holds no date or tree), SIGNOFF PARTIAL (signoff 1.6c; checks not run: lock, logic,
-liberty, arcs, reference, rebuilt, goals, faults); all 38 of its input files are equal to those of tree
-6c60c0c. The sigmas:
+**The sign-off run read.** build/signoff/sar_adc/report.json, written 2026-12-26 21:59 UTC (the file's
+time: the report holds no date or tree), SIGNOFF FAIL (signoff 1.6c; checks not run: none); 2 of its 41
+input files differ from tree 1443514+changes's: build/layout/sar_refbuf.gds, build/rtl/sar_ctrl.vvp. The
+sigmas:
 
 | source | sigma | drawn as | from |
 |---|---|---|---|
-| comparator input offset | 3.644 mV at its inputs (2.33 LSB); 2.44 LSB at the converter's input (divided by the array's share of the top plate, 0.955) | added to the comparator's systematic offset | row cmp_offset_sigma (cmp_offset.offset_mv): "3.643947 mV (at most 0.52) at tt, sigma of 30 samples", status fail; its 30 samples -6.842 to 7.269 mV, mean 0.254 mV |
-| buffer input offset | 1.918 mV (0.240 % of VREF: 1.11 LSB at the 5 % and 95 % levels) | added to VREF; VCM and VCMT, its string's taps, follow | row buf_offset_sigma (buf_offset.offset_mv): "1.918055 mV (at most 2.5) at tt, sigma of 30 samples", status pass; its 30 samples -5.567 to 2.715 mV, mean -1.118 mV |
+| comparator input offset | 0.3934 mV at its inputs (0.25 LSB); 0.27 LSB at the converter's input (divided by the array's share of the top plate, 0.935) | added to the comparator's systematic offset | row cmp_offset_sigma (cmp_offset.offset_mv): "0.3933911 mV (at most 0.52) at tt, sigma of 30 samples", status pass; its 30 samples -0.754 to 0.813 mV, mean 0.092 mV |
+| buffer input offset | 2.03 mV (0.254 % of VREF: 1.17 LSB at the 5 % and 95 % levels) | added to VREF; VCM and VCMT, its string's taps, follow | row buf_offset_sigma (buf_offset.offset_mv): "2.029605 mV (at most 2.5) at tt, sigma of 30 samples", status pass; its 30 samples -5.151 to 3.237 mV, mean -1.605 mV |
 | CDAC unit | 0.833 % a unit | each group of n units C_u (n + sqrt(n) sigma_u e), the P and N sides apart | the kit's MIM mismatch (model/cdac.py): 1 % / sqrt(1.2 um x 1.2 um) |
 
 Each source is drawn from its own seed, so a part has the same offsets alone and with the others.
@@ -33,13 +33,16 @@ Each source is drawn from its own seed, so a part has the same offsets alone and
 | parts with | median | 90th percentile | 99th percentile | maximum | parts over 4 LSB |
 |---|---|---|---|---|---|
 | corner only (the nominal part) | 1 | 1 | 1 | 1 | 0.0 % |
-| all three drawn | 3 | 6 | 8 | 9 | 25.5 % |
-| comparator offset only | 3 | 5 | 7 | 7 | 16.0 % |
-| buffer offset only | 1 | 2 | 4 | 5 | 0.5 % |
+| all three drawn | 1 | 3 | 4.01 | 5 | 1.0 % |
+| comparator offset only | 1 | 1 | 2 | 2 | 0.0 % |
+| buffer offset only | 1 | 2.1 | 4 | 5 | 0.5 % |
 | CDAC units only | 1 | 1 | 1 | 1 | 0.0 % |
 
-The conv8 row on transistors at tt with 20 pF in the same report (conv_tt, nominal devices): "2 LSB (at
-most 4) at tt cref=20p". Of the three sources alone, the comparator's offset gives the largest median.
+The conv8 row on transistors at tt with 20 pF in the same report (conv_tt, nominal devices): "1 of 1 runs
+gave no value: at tt cref=20p, ngspice: doAnalyses: TRAN: Timestep too small; time = 4.01167e-06,
+timestep = 5e-21: trouble with node "test_amux", tran simulation(s) aborted and 1 more; see
+build/signoff/sar_adc/spec/conv8/tt_cref_20p/run.log". Of the three sources alone, the comparator's
+offset gives the largest median.
 
 ![worst code error over the parts](ds_mismatch.png)
 
