@@ -650,5 +650,7 @@ Each entry: what did not work, why, and what was done. Figures are from schemati
     converter run in that CI went through (conv8 in the RTL view at ss_cold and ff_hot, both loads, and
     at tt with 10 nF: codes within 1 LSB; conv_fs, tconv, tmode, tmode_rec, conv_stop). The stop is
     entry 68's (an integration failure at a clock or strobe edge that a change of any block may bring
-    back), not mended; runs of the same deck with trtol 7, and with a 3 ns largest step, were started
-    on copies of the tree after the CI (signoff/pending: sar_adc:spec:conv_tt).
+    back), not mended. The same deck with a 3 ns largest step (signoff sim on a copy of 1443514) went
+    past 4.01 us and stopped at 9.57 us ("trouble with node clk"); with trtol 7 in place of 10 it went
+    through (codes 50 182 314 446 577 709 841 973, power 193.8 uW, model_agree 0), as in entry 68; not
+    taken into the bench without a whole CI run (signoff/pending sar_adc:spec:conv_tt).
