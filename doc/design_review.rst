@@ -4,7 +4,7 @@ Design review table
 The project's one review table: every finding of the plan's review (DR-1 .. DR-14), of the second
 review of the plan (R2-1 .. R2-3), of the review of the first landed circuit (R-1 .. R-6) and of the
 review of the plan's Revision 2 (RV2-1 .. RV2-5), and of the review of the drawn buffer and of
-Revision 3 that followed it (R3-1 .. R3-5, RV3-1 .. RV3-4). Each row gives the failing case, its severity, the
+Revision 3 that followed it (R3-1 .. R3-5, RV3-1 .. RV3-4), and of the datasheet (DS-1). Each row gives the failing case, its severity, the
 fix (or the reason there is none yet) and the test, row or run that covers it, with its status.
 "Shown" means that the named run printed the figure at the named corner(s). Figures of runs before
 the buffer's core was drawn are schematic; since then every bench that holds the buffer simulates its
@@ -279,3 +279,8 @@ benches at one corner.
        its own offset is stored, and the latch's is divided by the preamplifier's gain.
      - As R3-3. Shown: cmp_offset_sigma 0.39 mV in the fresh-clone CI of 1443514 with the preamplifier's
        8/0.5 um pair on the top plates (4 um2 of gate, as the StrongARM's pair had).
+   * - DS-1
+     - Wake rows claimed without their running clock; no input source impedance given.
+     - low
+     - Stated: CLK runs from RST_N's release; converter figures use 1 kohm sources.
+     - doc/datasheet.md; the about text of wake_20p and wake_10n.

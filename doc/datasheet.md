@@ -30,6 +30,10 @@ doc/ds_mismatch.png are written by `make mismatch` (outside CI), which names its
 | DOUT9..DOUT0 | digital out | the code, offset binary: ideal = clamp(floor((VINP - VINN)/LSB) + 512, 0, 1023), LSB = 1.5625 mV; latched at cycle 30, held for a whole conversion |
 | DONE | digital out | high for cycle 31 of each conversion (DOUT stable since the cycle before) |
 
+Every converter figure here, of the schematic and of the model, is measured with each input driven
+through 1 kohm (benches/inc/adc_rig.sp, model/params.py). A source of higher impedance must settle
+each side's sampling capacitance, starting from VCM, within the 250 ns of tracking.
+
 ## Operating range and timing
 
 - Supply 1.08-1.32 V, -40 to 105 C; the locked corners are tt (1.2 V, 27 C), ss_cold (slow devices,
@@ -37,8 +41,11 @@ doc/ds_mismatch.png are written by `make mismatch` (outside CI), which names its
 - Conversion: 2 us, 32 cycles of CLK (rtl/TIMING.md): tracking in cycles 0-3, the sampling instant at the
   fall of SMP (cycle 4), the ten decisions at the rising edges of cycles 6, 9, ..., 21, 23, ..., 29, DOUT
   latched at cycle 30, DONE in cycle 31. Latency: a code is on DOUT 1.69 us after its sampling instant.
-- The first conversion after RST_N rises is valid once the reference is ready (rows wake_20p and
-  wake_10n below: the time from the end of the supply ramp).
+- The first conversion after RST_N rises is valid once the reference is ready. Rows wake_20p and
+  wake_10n give that time from the end of the supply ramp, with CLK running from the release of RST_N.
+  Start CLK with that release. Until the clock runs, sar_clkdet holds the buffer, which then sources
+  only its quiescent current, and with 10 nF on VREF the reference is not ready within the 100 us of
+  wake_10n.
 - The clock may stop in either phase, for any time, and restart; RST_N may rise before the first clock
   edge. A clock-loss detector (sar_clkdet, biased from sar_bias) puts the reference buffer into a hold
   state 3-10 us after SMP's last edge, in reset, and after reset until the clock runs: the buffer's
