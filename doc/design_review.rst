@@ -283,4 +283,4 @@ benches at one corner.
      - Wake rows claimed without their running clock; no input source impedance given.
      - low
      - Stated: CLK runs from RST_N's release; converter figures use 1 kohm sources.
-     - doc/datasheet.md; the about text of wake_20p and wake_10n.
+     - doc/datasheet.md; wake_20p, wake_10n about text. Documents only: no run.

@@ -30,9 +30,10 @@ doc/ds_mismatch.png are written by `make mismatch` (outside CI), which names its
 | DOUT9..DOUT0 | digital out | the code, offset binary: ideal = clamp(floor((VINP - VINN)/LSB) + 512, 0, 1023), LSB = 1.5625 mV; latched at cycle 30, held for a whole conversion |
 | DONE | digital out | high for cycle 31 of each conversion (DOUT stable since the cycle before) |
 
-Every converter figure here, of the schematic and of the model, is measured with each input driven
-through 1 kohm (benches/inc/adc_rig.sp, model/params.py). A source of higher impedance must settle
-each side's sampling capacitance, starting from VCM, within the 250 ns of tracking.
+Every converter figure here (the benches with the extracted buffer and the other blocks as schematics,
+and the model) is measured with each input driven through 1 kohm (benches/inc/adc_rig.sp,
+model/params.py). A source of higher impedance must settle each side's sampling capacitance, starting
+from VCM, within the 250 ns of tracking.
 
 ## Operating range and timing
 
